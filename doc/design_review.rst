@@ -1,0 +1,67 @@
+Design review
+=============
+
+The plan was reviewed before design work began, by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases through it and reported faults they could show. A second set of cases came later from reading the plan again. Each finding below is kept with the fix that the plan now carries and the test or run that covers it. Where that test belongs to a part not built yet, the part is named, and its row stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 10 um2 input pair loses 60 to 80 fF of gate capacitance when it is steered, so the sampled top-plate charge bends by 1.5 to 2 LSB and the DC error row fails at typical.
+     - serious
+     - Input pair of 2 um2 per device (4 x 0.5 um). The top-node charge must stay within 0.25 LSB of a straight line over +-0.8 V.
+     - ``sampling`` bench, project row ``sampling_error_lsb`` at every corner. Then ``adc`` rows ``dc_error_typical`` and ``dc_error``. The model's sampling table and ``model_agreement`` come with the model.
+   * - R2
+     - ``code`` and ``done`` changed on the same edge, so a reader capturing at the rising edge of ``done`` could read any mix of old and new bits.
+     - serious
+     - ``code`` is loaded at the edge that captures D0, and ``done`` rises one clock later for one clock.
+     - ``adc`` bench reads ``code`` at the rising edge of ``done`` on steps between DC inputs. The engine bench check that ``code`` is stable one clock before every ``done`` comes with the engine bench (pending).
+   * - R3
+     - A slip that leaves the trim DAC on a misspelled net lets calibration run to the full code with no effect, and every whole-circuit row still passes on nominal devices.
+     - serious
+     - The trim DAC meets the preamplifier outputs in one level only, ``comparator_trim``, which both the core and the calibrate bench include.
+     - ``offset_calibrated_mismatch`` on 20 samples, and the planted fault ``trim_polarity_swapped`` aimed at ``offset_calibrated``.
+   * - R4
+     - With the widened reference span the 8 test inputs miss code centres, so an ideal quantizer scores anywhere up to 0.7 LSB and a small change of alpha decides ``dc_error_typical``.
+     - serious
+     - Each input is converted four times with offsets of -3/8, -1/8, +1/8 and +3/8 LSB and the mean code is used.
+     - ``tests/test_endpoint.tcl``: an ideal quantizer at alpha 0.959 and 0.960 scores below 0.3 LSB with dither (0.21 and 0.11 LSB) and 0.43 LSB without it at 0.959. Then the ``adc`` rows.
+   * - R5
+     - Trim currents taken from the constant-gm bias give an input-referred step that grows 1.3 to 1.5 times from 0 to 85 C, so a column calibrated cold is off by 1.8 to 2.7 mV when hot.
+     - serious
+     - ``trim_reference`` forces vcm across an rppd resistor, so the step becomes a resistor ratio.
+     - ``trim_reference_stability`` (``stability`` bench), and the project row ``offset_drift_hot``: samples calibrated at ss_1p14V_0C are measured at 85 C with the same word.
+   * - R6
+     - A synthesised engine held in reset still draws about 200 uW and passes the power row, and a dead bias passes a start-up check judged against its own final value.
+     - serious
+     - Power is averaged between two rising edges of ``done`` and printed only when ``ready`` is high, ``done`` comes every 14 clocks and the code is right. Start-up is judged against a fixed band around the design current.
+     - ``power`` and ``startup`` benches, and the planted fault ``bias_startup_removed`` aimed at ``bias_startup``.
+   * - R7
+     - The quantization term used 1.6 V / 1024 instead of the converter's own LSB of 2 x span x alpha / 1024.
+     - minor
+     - The noise table uses 1.62 mV.
+     - ``model_sndr`` at every corner, with the model (pending).
+   * - R8
+     - The trim range falls to about 27 mV at ss_1p14V_0C.
+     - minor
+     - Coarse step sized for at least 30 mV at ss_1p14V_0C.
+     - Project row ``trim_range`` on the ``calibrate`` bench at every corner.
+   * - R9
+     - The CI estimate left out the faults, the start-up runs and the build, and a power run holding reset for 10 us would take over an hour.
+     - minor
+     - Whole-circuit benches start from the operating point and hold reset for 3 clocks. Faults aim at short rows.
+     - The table of bench times in the README and the wall time of the CI run.
+   * - R10
+     - A controller that drops ``trim_load`` with ``rst_n`` gets a fresh calibration instead of its stored word.
+     - minor
+     - ``trim_load`` and ``trim_in`` are read at the second falling edge after ``rst_n`` rises, and must be stable from one clock before ``rst_n`` rises until ``ready`` is high.
+     - The ``adc`` bench loads its word this way. Engine bench cases with ``trim_load`` falling 0, 1 and 3 clocks after ``rst_n`` rises come with the engine bench (pending).

@@ -1,0 +1,155 @@
+#!/usr/bin/env tclsh
+# Whole-circuit DC conversions
+
+set here [file dirname [file normalize [info script]]]
+foreach library {ngspice stimulus codes endpoint} {
+    source [file join $here $library.tcl]
+}
+
+set corner [ngspice::corner]
+set root [pwd]
+set folder [dict get $corner dir]
+set vdd [dict get $corner vdd]
+set period $stimulus::period
+set reset_release [expr {3.25 * $period}]
+set inputs [endpoint::test_inputs 1.6 0.94 8]
+set alpha_estimate 0.98
+set lsb [expr {2.0 * ($stimulus::vrefp - $stimulus::vrefn) * $alpha_estimate / 1024}]
+
+# Demo mode converts three inputs once each
+set demo [expr {[lsearch $argv --demo] >= 0}]
+if {$demo} {
+    set inputs {-0.4 0.0 0.4}
+    set dithers {0.0}
+} else {
+    set dithers $endpoint::dither_lsb
+}
+
+# Return the common part of both decks
+proc deck_top {title} {
+    global corner root vdd
+    return [join [list $title \
+        ".include [dict get $corner header]" \
+        ".include [dict get $corner netlist]" \
+        ".include $root/cells/comparator_trim.spice" \
+        ".include $root/cells/asatrim_core.spice" \
+        [stimulus::sources $vdd] \
+        [stimulus::control rst_n "pwl(0 0 $::reset_release 0 [expr {$::reset_release + 100e-12}] $vdd)"] \
+        [stimulus::engine $root $vdd] \
+        [stimulus::core]] \n]
+}
+
+# Return a PWL that steps through values at given times
+proc steps {times values} {
+    set points [list 0 [lindex $values 0]]
+    foreach time [lrange $times 1 end] previous [lrange $values 0 end-1] value [lrange $values 1 end] {
+        lappend points $time $previous [expr {$time + 1e-9}] $value
+    }
+    return "pwl($points)"
+}
+
+# Calibrate from reset release
+puts "adc: calibrating at [dict get $corner corner]"
+set stop [expr {150 * $period}]
+set trim_bits [stimulus::bus trim 11]
+set lines [list [deck_top "* adc bench, calibration run"] \
+    "Vinp vinp_source 0 $stimulus::vcm" "Rinp vinp_source vinp 2k" \
+    "Vinn vinn_source 0 $stimulus::vcm" "Rinn vinn_source vinn 2k" \
+    [stimulus::control trim_load 0]]
+foreach node [stimulus::bus trim_in 11] {
+    lappend lines [stimulus::control $node 0]
+}
+# Loosen the tolerance for the search alone; the conversions run at the full tolerance.
+lappend lines ".option reltol=1e-3" \
+    ".control" "save v(ready) [join [lmap node $trim_bits {string cat v( $node )}]]" \
+    "tran 2n $stop" \
+    "meas tran ready_at when v(ready)=[expr {$vdd / 2}] rise=1"
+foreach node $trim_bits {
+    lappend lines "meas tran level_$node find v($node) at=[expr {$stop - $period}]"
+}
+lappend lines ".endc" ".end"
+ngspice::write [file join $folder calibrate.sp] [join $lines \n]
+set log [ngspice::run [file join $folder calibrate.sp] [file join $folder calibrate.log]]
+set ready_cycles [expr {([ngspice::value $log ready_at] - $reset_release) / $period}]
+set word {}
+foreach node $trim_bits {
+    lappend word [expr {[ngspice::value $log level_$node] > $vdd / 2 ? 1 : 0}]
+}
+puts "adc: trim word [join $word {}] (polarity, coarse, fine)"
+
+# Convert with the word loaded, one input a frame
+set frame_start [expr {5 * $period}]
+set times {}
+set vd {}
+set records_in {}
+foreach input $inputs {
+    foreach dither $dithers {
+        set count [llength $times]
+        lappend times [expr {$frame_start + (14 * $count + 0.25) * $period}]
+        lappend vd [expr {$input + $dither * $lsb}]
+        lappend records_in [list $input $dither]
+    }
+}
+set conversions [llength $times]
+set stop [expr {$frame_start + (14 * ($conversions + 1) + 2) * $period}]
+set vinp {}
+set vinn {}
+foreach value $vd {
+    lappend vinp [expr {$stimulus::vcm + $value / 2}]
+    lappend vinn [expr {$stimulus::vcm - $value / 2}]
+}
+puts "adc: converting $conversions inputs with the word loaded"
+set lines [list [deck_top "* adc bench, conversion run"] \
+    "Vinp vinp_source 0 [steps $times $vinp]" "Rinp vinp_source vinp 2k" \
+    "Vinn vinn_source 0 [steps $times $vinn]" "Rinn vinn_source vinn 2k" \
+    [stimulus::control trim_load $vdd]]
+foreach node [stimulus::bus trim_in 11] bit $word {
+    lappend lines [stimulus::control $node [expr {$bit * $vdd}]]
+}
+set saved [concat done [stimulus::bus code 9]]
+set table [file join $folder codes.txt]
+lappend lines ".control" "save [join [lmap node $saved {string cat v( $node )}]]" \
+    "tran 1n $stop" \
+    "wrdata $table [join [lmap node $saved {string cat v( $node )}]]" \
+    ".endc" ".end"
+ngspice::write [file join $folder convert.sp] [join $lines \n]
+ngspice::run [file join $folder convert.sp] [file join $folder convert.log]
+
+# Read the codes at each rising edge of done
+set found [codes::at_done [codes::read_table $table] [expr {$vdd / 2}]]
+if {[llength $found] < $conversions} {
+    error "adc: [llength $found] rising edges of done, $conversions conversions expected"
+}
+set previous ""
+foreach edge [lrange $found 0 [expr {$conversions - 1}]] {
+    set time [lindex $edge 0]
+    if {$previous ne "" && abs($time - $previous - 14 * $period) > 0.1 * $period} {
+        error "adc: done came [format %.1f [expr {($time - $previous) / $period}]] clocks after the one before, not 14"
+    }
+    set previous $time
+}
+set handle [open [file join $folder records.txt] w]
+puts $handle "# input_v dither_lsb code"
+foreach record $records_in edge [lrange $found 0 [expr {$conversions - 1}]] {
+    puts $handle "$record [lindex $edge 1]"
+}
+close $handle
+
+# Report
+set records [endpoint::read_records [file join $folder records.txt]]
+if {$demo} {
+    set index 0
+    foreach record $records {
+        incr index
+        puts "input${index}_v = [format %+.3f [lindex $record 0]]"
+        puts "code${index} = [lindex $record 2]"
+    }
+    puts "ready_cycles = [format %.2f $ready_cycles]"
+    exit 0
+}
+lassign [endpoint::means $records [llength $dithers]] means_in means
+foreach input $means_in mean $means deviation [endpoint::deviations $means_in $means] {
+    puts "adc: input [format %+.4f $input] V, mean code [format %7.2f $mean], [format %+.3f $deviation] LSB from the end-point line"
+}
+puts "ready_cycles = [format %.2f $ready_cycles]"
+puts "dc_error_lsb = [format %.4f [endpoint::worst $means_in $means]]"

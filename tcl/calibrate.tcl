@@ -1,0 +1,171 @@
+#!/usr/bin/env tclsh
+# Offset calibration of the comparator
+
+set here [file dirname [file normalize [info script]]]
+foreach library {ngspice stimulus} {
+    source [file join $here $library.tcl]
+}
+
+set corner [ngspice::corner]
+set root [pwd]
+set folder [dict get $corner dir]
+set vdd [dict get $corner vdd]
+set period $stimulus::period
+set reset_release [expr {3.25 * $period}]
+set lsb_mv 1.56
+set trim_nodes [stimulus::bus trim 11]
+
+# Return the deck lines shared by every run
+proc common {title} {
+    global corner root
+    return [list $title \
+        ".include [dict get $corner header]" \
+        ".include [dict get $corner netlist]" \
+        ".include $root/cells/comparator_trim.spice"]
+}
+
+# Return the comparator, its references and the top-plate load
+proc comparator_section {inp} {
+    return [join [list \
+        "* comparator, references and top-plate load" \
+        "Xbias nbias vdd 0 bias" \
+        "Xtrim_reference vcm tcoarse tfine vdd 0 trim_reference" \
+        "Xcomparator $inp top_n clk_comp comp [join $::trim_nodes] nbias tcoarse tfine vdd 0 comparator_trim" \
+        "Xarray_p top_p vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 cdac_array" \
+        "Xarray_n top_n vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 cdac_array" \
+        "Xclock clk clk_comp clk_logic vdd 0 clock_buffer"] \n]
+}
+
+# Estimate the input-referred noise of the preamplifier
+puts "calibrate: .noise estimate at [dict get $corner corner]"
+set lines [common "* calibrate bench, preamplifier noise"]
+lappend lines "Vdd vdd 0 $vdd" "Xbias nbias vdd 0 bias" "Xtrim_reference vcm tcoarse tfine vdd 0 trim_reference" \
+    "Vcm vcm 0 $stimulus::vcm" \
+    "Vdiff difference 0 dc 0 ac 1" \
+    "Ep top_p vcm difference 0 0.5" "En top_n vcm difference 0 -0.5" \
+    "Vclk clk_comp 0 0" \
+    "Xcomparator top_p top_n clk_comp comp [join [lrepeat 12 0]] nbias tcoarse tfine vdd 0 comparator_trim" \
+    "Cload comp 0 10f" \
+    ".control" "op" "ac dec 20 1k 10g" \
+    "let gain_vector = mag(v(xcomparator.pre_p) - v(xcomparator.pre_n))" \
+    "meas ac gain find gain_vector at=10k" \
+    "noise v(xcomparator.pre_p,xcomparator.pre_n) vdiff dec 20 1k 10g 1" \
+    "setplot noise2" \
+    "let noise_uv = onoise_total / ac1.gain * 1e6" \
+    "echo \"noise_estimate_uv = \$&noise_uv\"" \
+    ".endc" ".end"
+ngspice::write [file join $folder noise.sp] [join $lines \n]
+set log [ngspice::run [file join $folder noise.sp] [file join $folder noise.log]]
+set noise_uv [ngspice::value $log noise_estimate_uv]
+
+# Search the trim word with the engine, noise at the comparator input
+puts "calibrate: engine search with [format %.0f $noise_uv] uV rms of seeded noise"
+set stop [expr {140 * $period}]
+set noise_v [expr {$noise_uv * 1e-6}]
+set lines [common "* calibrate bench, engine search"]
+lappend lines [stimulus::sources $vdd] \
+    [stimulus::control rst_n "pwl(0 0 $reset_release 0 [expr {$reset_release + 100e-12}] $vdd)"] \
+    [stimulus::control trim_load 0]
+foreach node [stimulus::bus trim_in 11] {
+    lappend lines [stimulus::control $node 0]
+}
+lappend lines [stimulus::engine $root $vdd] \
+    "* noise acts between the top plate and the comparator, one draw a clock" \
+    "Vnoise noisy_p top_p dc 0 trrandom(2 $period [expr {0.25 * $period}] $noise_v 0)" \
+    [comparator_section noisy_p] \
+    "Xcal top_p top_n vcm cal vdd 0 cal_switch" \
+    "* engine outputs that this bench leaves unused" \
+    "Cunused_sample sample 0 10f"
+foreach node [concat [stimulus::bus up 8] [stimulus::bus dn 8]] {
+    lappend lines "Cunused_$node $node 0 10f"
+}
+# Loosen the tolerance for the search alone, because it halves the run and the
+# thresholds of the word it finds are measured afterwards at the full tolerance.
+lappend lines ".option reltol=1e-3" \
+    ".control" "save v(ready) [join [lmap node $trim_nodes {string cat v( $node )}]]" \
+    "tran 2n $stop" \
+    "meas tran ready_at when v(ready)=[expr {$vdd / 2}] rise=1"
+foreach node $trim_nodes {
+    lappend lines "meas tran level_$node find v($node) at=[expr {$stop - $period}]"
+}
+lappend lines ".endc" ".end"
+ngspice::write [file join $folder search.sp] [join $lines \n]
+set log [ngspice::run [file join $folder search.sp] [file join $folder search.log]]
+set word {}
+foreach node $trim_nodes {
+    lappend word [expr {[ngspice::value $log level_$node] > $vdd / 2 ? 1 : 0}]
+}
+set ready_cycles [expr {([ngspice::value $log ready_at] - $reset_release) / $period}]
+puts "calibrate: word [join $word {}] after [format %.1f $ready_cycles] clocks"
+
+# Find the input thresholds by bisection, one short decision a step
+set zero [lrepeat 12 0]
+set full_positive [concat 0 [lrepeat 11 1]]
+set full_negative [concat 1 [lrepeat 11 1]]
+set cases [list loaded $word zero $zero full_positive $full_positive full_negative $full_negative]
+puts "calibrate: thresholds at [dict get $corner temp] C and of the found word at 85 C"
+set lines [common "* calibrate bench, input thresholds"]
+set short_period 20e-9
+lappend lines "Vdd vdd_source 0 $vdd" "Rdd vdd_source vdd 1" \
+    "Vcm vcm_source 0 $stimulus::vcm" "Rcm vcm_source vcm 10" \
+    "Vclk clk_source 0 pulse(0 $vdd 1n 100p 100p [expr {$short_period / 2 - 100e-12}] $short_period)" \
+    "Rclk clk_source clk 50" \
+    "Vinp inp_source 0 $stimulus::vcm" "Rinp inp_source top_p 1k" \
+    "Vinn inn_source 0 $stimulus::vcm" "Rinn inn_source top_n 1k" \
+    [comparator_section top_p] \
+    "Cload comp 0 10f" "Cload_logic clk_logic 0 10f"
+foreach node $trim_nodes {
+    lappend lines "V$node $node 0 0"
+}
+
+# Emit one bisection over +-80 mV in 14 steps (10 uV); comp = 1 means the input is above the threshold
+proc bisection {name word} {
+    global trim_nodes vdd
+    set lines {}
+    foreach node $trim_nodes bit $word {
+        lappend lines "alter V$node dc = [expr {$bit * $vdd}]"
+    }
+    lappend lines "let low = -0.08" "let high = 0.08" "let count = 0" \
+        "while count < 14" \
+        "let middle = (low + high) / 2" \
+        "let plus = $stimulus::vcm + middle / 2" "let minus = $stimulus::vcm - middle / 2" \
+        "alter Vinp dc = \$&plus" "alter Vinn dc = \$&minus" \
+        "tran 50p 10n" \
+        "meas tran decision find v(comp) at=9.5n" \
+        "set decided = \"\$&decision\"" \
+        "set run_plot = \$curplot" "setplot const" "destroy \$run_plot" \
+        "if \$decided > [expr {$vdd / 2}]" "let high = middle" "else" "let low = middle" "end" \
+        "let count = count + 1" \
+        "end" \
+        "let threshold = (low + high) / 2 * 1000" \
+        "echo \"threshold_$name = \$&threshold\""
+    return $lines
+}
+
+lappend lines ".control"
+foreach {name tested} $cases {
+    lappend lines {*}[bisection $name $tested]
+}
+lappend lines "option temp=85" {*}[bisection hot $word] ".endc" ".end"
+ngspice::write [file join $folder thresholds.sp] [join $lines \n]
+set log [ngspice::run [file join $folder thresholds.sp] [file join $folder thresholds.log]]
+if {![regexp {TEMP = 85} $log] && [dict get $corner temp] != 85} {
+    error "calibrate: the hot thresholds did not run at 85 C; see [file join $folder thresholds.log]"
+}
+foreach name {loaded zero full_positive full_negative hot} {
+    set threshold($name) [ngspice::value $log threshold_$name]
+    puts "calibrate: threshold of the $name word [format %+.3f $threshold($name)] mV"
+}
+
+# Report
+set after [expr {abs($threshold(loaded))}]
+set hot [expr {abs($threshold(hot))}]
+set range [expr {min(abs($threshold(full_positive) - $threshold(zero)), abs($threshold(full_negative) - $threshold(zero)))}]
+puts "offset_after_mv = [format %.4f $after]"
+puts "offset_before_mv = [format %.4f $threshold(zero)]"
+puts "calibrated = [expr {$after <= $lsb_mv ? 1 : 0}]"
+puts "calibrated_hot = [expr {$hot <= $lsb_mv ? 1 : 0}]"
+puts "offset_hot_mv = [format %.4f $hot]"
+puts "trim_range_mv = [format %.3f $range]"
+puts "noise_uv = [format %.1f $noise_uv]"
+puts "search_cycles = [format %.1f $ready_cycles]"

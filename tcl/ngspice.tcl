@@ -1,0 +1,68 @@
+# ngspice runs for command benches
+
+namespace eval ngspice {}
+
+# Read the corner and files that signoff hands a command bench
+proc ngspice::setting {name} {
+    if {![info exists ::env(SIGNOFF_$name)] || $::env(SIGNOFF_$name) eq "" && $name ne "SEED"} {
+        error "ngspice: SIGNOFF_$name is not set; run this bench through signoff run or signoff sim"
+    }
+    return $::env(SIGNOFF_$name)
+}
+
+proc ngspice::corner {} {
+    set corner [dict create]
+    foreach name {HEADER NETLIST DIR CORNER VDD TEMP} {
+        dict set corner [string tolower $name] [setting $name]
+    }
+    dict set corner seed [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : ""}]
+    foreach name {header netlist} {
+        if {![file readable [dict get $corner $name]]} {
+            error "ngspice: the $name file [dict get $corner $name] is missing"
+        }
+    }
+    return $corner
+}
+
+# Write a deck
+proc ngspice::write {path text} {
+    set handle [open $path w]
+    puts $handle $text
+    close $handle
+}
+
+# Run one deck in batch mode and return its log, failing on any simulator error
+proc ngspice::run {deck log} {
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice: ngspice is not installed"
+    }
+    set status [catch {exec ngspice -b $deck >& $log} message]
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    set pattern {(?m)^\s*(Error|ERROR|Fatal|error:)|simulation\(s\) aborted|Timestep too small|timestep too small|Unable to open|no such command|is not a valid|Too (few|many) parameters|Transient op failed}
+    if {[regexp -line -- $pattern $text match]} {
+        error "ngspice: $deck failed ('[string trim $match]'); see $log"
+    }
+    if {$status && ![string match "*child process exited abnormally*" $message]} {
+        error "ngspice: $deck did not run: $message"
+    }
+    if {$status} {
+        error "ngspice: $deck exited with an error; see $log"
+    }
+    return $text
+}
+
+# Return the last value printed as "name = number"
+proc ngspice::value {text name} {
+    set found ""
+    foreach line [split $text \n] {
+        if {[regexp -nocase -- "^\\s*$name\\s*=\\s*(\\S+)" $line -> value]} {
+            set found $value
+        }
+    }
+    if {$found eq "" || ![string is double -strict $found]} {
+        error "ngspice: no value of $name in the log"
+    }
+    return $found
+}

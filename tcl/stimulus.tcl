@@ -1,0 +1,77 @@
+# Deck pieces shared by the whole-circuit benches
+
+namespace eval stimulus {
+    variable period 71.428571e-9
+    variable vcm 0.70
+    variable vrefp 1.1225
+    variable vrefn 0.2775
+}
+
+# Return a bus of nodes, most significant first
+proc stimulus::bus {name high} {
+    set nodes {}
+    for {set bit $high} {$bit >= 0} {incr bit -1} {
+        lappend nodes $name$bit
+    }
+    return $nodes
+}
+
+# Supplies, references and clock, each behind its source impedance
+proc stimulus::sources {vdd} {
+    variable period
+    variable vcm
+    variable vrefp
+    variable vrefn
+    set half [expr {$period / 2}]
+    return [join [list \
+        "* supply and references" \
+        "Vdd vdd_source 0 $vdd" \
+        "Rdd vdd_source vdd 1" \
+        "Vrefp vrefp_source 0 $vrefp" \
+        "Rrefp vrefp_source vrefp 10" \
+        "Vrefn vrefn_source 0 $vrefn" \
+        "Rrefn vrefn_source vrefn 10" \
+        "Vcm vcm_source 0 $vcm" \
+        "Rcm vcm_source vcm 10" \
+        "" \
+        "* 14 MHz clock, 100 ps edges, falling edges at whole periods" \
+        "Vclk clk_source 0 pulse(0 $vdd $half 100p 100p [expr {$half - 100e-12}] $period)" \
+        "Rclk clk_source clk 50"] \n]
+}
+
+# A digital control driven from the bench through a resistor, as a level or PWL
+proc stimulus::control {name value} {
+    return "V$name ${name}_source 0 $value\nR$name ${name}_source $name 100"
+}
+
+# The engine in d_cosim with its bridges; digital outputs load 10 fF each
+proc stimulus::engine {root vdd} {
+    set inputs [concat clk_logic rst_n comp trim_load [bus trim_in 11]]
+    set outputs [concat sample cal [bus up 8] [bus dn 8] [bus trim 11] [bus code 9] done ready]
+    set lines [list "* engine, co-simulated"]
+    set digital_in {}
+    foreach node $inputs {
+        lappend digital_in d_$node
+    }
+    set digital_out {}
+    foreach node $outputs {
+        lappend digital_out d_$node
+    }
+    lappend lines "Aengine_in \[$inputs\] \[$digital_in\] to_digital"
+    lappend lines "Aengine \[$digital_in\] \[$digital_out\] engine"
+    lappend lines "Aengine_out \[$digital_out\] \[$outputs\] to_analog"
+    foreach node {code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done ready} {
+        lappend lines "Cload_$node $node 0 10f"
+    }
+    set threshold [expr {$vdd / 2.0}]
+    lappend lines ".model to_digital adc_bridge(in_low=$threshold in_high=$threshold rise_delay=100p fall_delay=100p)"
+    lappend lines ".model to_analog dac_bridge(out_low=0 out_high=$vdd out_undef=[expr {$vdd / 2.0}] input_load=1e-15 t_rise=100p t_fall=100p)"
+    lappend lines ".model engine d_cosim(simulation=\"$root/build/cosim/sar_engine_cosim.so\")"
+    return [join $lines \n]
+}
+
+# The analog core between the pins and the engine
+proc stimulus::core {} {
+    set nodes [concat vinp vinn vrefp vrefn vcm clk sample cal [bus up 8] [bus dn 8] [bus trim 11] comp clk_logic vdd 0]
+    return "Xcore $nodes asatrim_core"
+}
