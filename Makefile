@@ -28,7 +28,7 @@ demo: all
 
 # Run every sign-off configuration
 signoff: all
-	@status=0; for config in signoff/*.toml; do \
+	@mkdir -p $(BUILD); status=0; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    echo "signoff run $$config"; \
 	    signoff run $$config | tee $(BUILD)/signoff-$$(basename $$config .toml).log; \

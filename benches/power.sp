@@ -5,7 +5,7 @@ ASATRIM power at 1 MS/s, engine in transistors
 
 * operating point of the measurement
 .param period=71.428571n
-.param vcm_level=0.70 vrefp_level=1.1225 vrefn_level=0.2775
+.param vcm_level=0.70 vrefp_level=1.1200 vrefn_level=0.2800
 .param input_v=0.0505
 
 * supply, references and clock behind their source impedances
@@ -68,11 +68,11 @@ Cload_ready ready 0 10f
 .control
 save v(done) v(ready) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + i(Vdd) i(Vrefp) i(Vrefn) i(Vcm) v(vdd_source) v(vrefp_source) v(vrefn_source) v(vcm_source)
-tran 1n 3.6u
+tran 1n 2.6u
 
-* take the second and third conversions, after one warm-up conversion
-meas tran first_edge when v(done)=0.6 rise=2
-meas tran second_edge when v(done)=0.6 rise=3
+* The first done ends the warm-up conversion, so the frame up to the second one is measured.
+meas tran first_edge when v(done)=0.6 rise=1
+meas tran second_edge when v(done)=0.6 rise=2
 let supply_power = -(v(vdd_source)*i(Vdd) + v(vrefp_source)*i(Vrefp) + v(vrefn_source)*i(Vrefn) + v(vcm_source)*i(Vcm))
 meas tran energy integ supply_power from=$&first_edge to=$&second_edge
 meas tran ready_level find v(ready) at=$&first_edge
@@ -81,7 +81,7 @@ meas tran code_read find code_value at=$&second_edge
 
 * print a figure only for a converter seen converting
 let frame_clocks = (second_edge - first_edge) / 71.428571e-9
-let lsb = 2 * (1.1225 - 0.2775) * 0.98 / 1024
+let lsb = 2 * (1.1200 - 0.2800) * 0.985 / 1024
 let code_error = abs(code_read + 0.5 - 512 - 0.0505 / lsb)
 echo "power_frame_clocks = $&frame_clocks"
 echo "power_code = $&code_read"

@@ -11,6 +11,12 @@ XMck2p clk_i clk_b vdd vdd sg13_lv_pmos w=4u l=0.13u
 * preamplifier
 XMin_p pre_n inp tail vss sg13_lv_nmos w=10u l=0.2u      ; 2 um2 keeps top-plate gate charge small, short for gm
 XMin_n pre_p inn tail vss sg13_lv_nmos w=10u l=0.2u      ; 2 um2 keeps top-plate gate charge small, short for gm
+
+* Each input drives the opposite output through a copy of its pair device's
+* gate-drain capacitance, so the charge drawn from the floating top plate stays
+* linear when the pair is steered.
+XCneut_p inp pre_p cap_cmim w=1.78u l=1.78u              ; about 5 fF, cancels the Miller charge of XMin_p
+XCneut_n inn pre_n cap_cmim w=1.78u l=1.78u              ; about 5 fF, cancels the Miller charge of XMin_n
 XRload_n vdd pre_n vss rppd w=1u l=60u                   ; 16 kOhm sets gain near 5.5
 XRload_p vdd pre_p vss rppd w=1u l=60u                   ; 16 kOhm sets gain near 5.5
 XMtail tail nbias vss vss sg13_lv_nmos w=2u l=1u m=8     ; eight bias units give 60 uA

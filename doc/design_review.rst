@@ -65,3 +65,26 @@ First review
      - minor
      - ``trim_load`` and ``trim_in`` are read at the second falling edge after ``rst_n`` rises, and must be stable from one clock before ``rst_n`` rises until ``ready`` is high.
      - The ``adc`` bench loads its word this way. Engine bench cases with ``trim_load`` falling 0, 1 and 3 clocks after ``rst_n`` rises come with the engine bench (pending).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Outcome
+     - Covered by
+   * - S1
+     - The adc bench converts with a nearly empty trim word, because nominal devices have almost no offset. A column that needs 15 mV of trim could see its trim sinks leave saturation while the preamplifier is fully steered, and a slow recovery of their gate line would move the next threshold by about 1.5 mV.
+     - serious, if it held
+     - Simulated on the comparator with its trim at a word worth about 15 mV: a full-scale decision moves the next threshold by 0.12 mV at ss_1p14V_0C (``signoff sim`` of ``trim_recovery``, schematic) and by 0.30 mV at tt_1p20V_27C in a first scratch run of the same deck, against about 1.5 mV in the estimate. The mechanism is real but small, so the design is unchanged.
+     - ``trim_recovery`` bench and project row ``trim_recovery`` (at most 0.78 mV, half an LSB, at ss_1p14V_0C).
+   * - S2
+     - The model would take nominal capacitor weights, which are exactly binary at every corner, so its DNL row could not see unit mismatch. The code next to mid-scale has a DNL sigma of about 16 times the unit mismatch.
+     - serious
+     - Held for the plan. ``cdac_array`` already draws every unit as its own instance, so mismatch runs of the array give independent units. The model is not built yet. Its description in ``signoff/pending`` requires weights from fixed-seed mismatch runs of ``cdac_array`` at each corner and the worst DNL and missing codes over the seeds.
+     - The model and its rows ``model_dnl`` and ``model_missing_codes`` (pending).

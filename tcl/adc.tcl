@@ -13,7 +13,7 @@ set vdd [dict get $corner vdd]
 set period $stimulus::period
 set reset_release [expr {3.25 * $period}]
 set inputs [endpoint::test_inputs 1.6 0.94 8]
-set alpha_estimate 0.98
+set alpha_estimate 0.985
 set lsb [expr {2.0 * ($stimulus::vrefp - $stimulus::vrefn) * $alpha_estimate / 1024}]
 
 # Demo mode converts three inputs once each
@@ -77,61 +77,72 @@ foreach node $trim_bits {
 }
 puts "adc: trim word [join $word {}] (polarity, coarse, fine)"
 
-# Convert with the word loaded, one input a frame
-set frame_start [expr {5 * $period}]
-set times {}
-set vd {}
-set records_in {}
+# Convert with the word loaded, one input a frame, in parts that run side by side
+set conversions {}
 foreach input $inputs {
     foreach dither $dithers {
-        set count [llength $times]
-        lappend times [expr {$frame_start + (14 * $count + 0.25) * $period}]
-        lappend vd [expr {$input + $dither * $lsb}]
-        lappend records_in [list $input $dither]
+        lappend conversions [list $input $dither]
     }
 }
-set conversions [llength $times]
-set stop [expr {$frame_start + (14 * ($conversions + 1) + 2) * $period}]
-set vinp {}
-set vinn {}
-foreach value $vd {
-    lappend vinp [expr {$stimulus::vcm + $value / 2}]
-    lappend vinn [expr {$stimulus::vcm - $value / 2}]
+set parts [expr {$demo ? 1 : 4}]
+set conversion_options [expr {[info exists env(ADC_RELTOL)] ? ".option reltol=$env(ADC_RELTOL)" : "*"}]
+set per_part [expr {([llength $conversions] + $parts - 1) / $parts}]
+set frame_start [expr {5 * $period}]
+puts "adc: converting [llength $conversions] inputs with the word loaded, in $parts parts"
+
+# Write the deck of one part and start it
+proc start_part {part records} {
+    global frame_start period lsb vdd word folder
+    set times {}
+    set vinp {}
+    set vinn {}
+    foreach record $records {
+        lassign $record input dither
+        set value [expr {$input + $dither * $lsb}]
+        lappend times [expr {$frame_start + (14 * [llength $times] + 0.25) * $period}]
+        lappend vinp [expr {$stimulus::vcm + $value / 2}]
+        lappend vinn [expr {$stimulus::vcm - $value / 2}]
+    }
+    set stop [expr {$frame_start + (14 * ([llength $records] + 1) + 2) * $period}]
+    set lines [list [deck_top "* adc bench, conversion run, part $part"] \
+        "Vinp vinp_source 0 [steps $times $vinp]" "Rinp vinp_source vinp 2k" \
+        "Vinn vinn_source 0 [steps $times $vinn]" "Rinn vinn_source vinn 2k" \
+        [stimulus::control trim_load $vdd]]
+    foreach node [stimulus::bus trim_in 11] bit $word {
+        lappend lines [stimulus::control $node [expr {$bit * $vdd}]]
+    }
+    set saved [lmap node [concat done [stimulus::bus code 9]] {string cat v( $node )}]
+    lappend lines $::conversion_options ".control" "save [join $saved]" "tran 1n $stop" \
+        "wrdata [file join $folder codes$part.txt] [join $saved]" ".endc" ".end"
+    set deck [file join $folder convert$part.sp]
+    ngspice::write $deck [join $lines \n]
+    return [ngspice::start $deck [file join $folder convert$part.log]]
 }
-puts "adc: converting $conversions inputs with the word loaded"
-set lines [list [deck_top "* adc bench, conversion run"] \
-    "Vinp vinp_source 0 [steps $times $vinp]" "Rinp vinp_source vinp 2k" \
-    "Vinn vinn_source 0 [steps $times $vinn]" "Rinn vinn_source vinn 2k" \
-    [stimulus::control trim_load $vdd]]
-foreach node [stimulus::bus trim_in 11] bit $word {
-    lappend lines [stimulus::control $node [expr {$bit * $vdd}]]
+
+set runs {}
+for {set part 0} {$part < $parts} {incr part} {
+    lappend runs [start_part $part [lrange $conversions [expr {$part * $per_part}] [expr {($part + 1) * $per_part - 1}]]]
 }
-set saved [concat done [stimulus::bus code 9]]
-set table [file join $folder codes.txt]
-lappend lines ".control" "save [join [lmap node $saved {string cat v( $node )}]]" \
-    "tran 1n $stop" \
-    "wrdata $table [join [lmap node $saved {string cat v( $node )}]]" \
-    ".endc" ".end"
-ngspice::write [file join $folder convert.sp] [join $lines \n]
-ngspice::run [file join $folder convert.sp] [file join $folder convert.log]
 
 # Read the codes at each rising edge of done
-set found [codes::at_done [codes::read_table $table] [expr {$vdd / 2}]]
-if {[llength $found] < $conversions} {
-    error "adc: [llength $found] rising edges of done, $conversions conversions expected"
-}
-set previous ""
-foreach edge [lrange $found 0 [expr {$conversions - 1}]] {
-    set time [lindex $edge 0]
-    if {$previous ne "" && abs($time - $previous - 14 * $period) > 0.1 * $period} {
-        error "adc: done came [format %.1f [expr {($time - $previous) / $period}]] clocks after the one before, not 14"
-    }
-    set previous $time
-}
 set handle [open [file join $folder records.txt] w]
 puts $handle "# input_v dither_lsb code"
-foreach record $records_in edge [lrange $found 0 [expr {$conversions - 1}]] {
-    puts $handle "$record [lindex $edge 1]"
+for {set part 0} {$part < $parts} {incr part} {
+    ngspice::finish [lindex $runs $part]
+    set records [lrange $conversions [expr {$part * $per_part}] [expr {($part + 1) * $per_part - 1}]]
+    set found [codes::at_done [codes::read_table [file join $folder codes$part.txt]] [expr {$vdd / 2}]]
+    if {[llength $found] < [llength $records]} {
+        error "adc: part $part gave [llength $found] rising edges of done, [llength $records] conversions expected"
+    }
+    set previous ""
+    foreach record $records edge [lrange $found 0 [expr {[llength $records] - 1}]] {
+        set time [lindex $edge 0]
+        if {$previous ne "" && abs($time - $previous - 14 * $period) > 0.1 * $period} {
+            error "adc: done came [format %.1f [expr {($time - $previous) / $period}]] clocks after the one before, not 14"
+        }
+        set previous $time
+        puts $handle "$record [lindex $edge 1]"
+    }
 }
 close $handle
 

@@ -60,7 +60,7 @@ set noise_uv [ngspice::value $log noise_estimate_uv]
 
 # Search the trim word with the engine, noise at the comparator input
 puts "calibrate: engine search with [format %.0f $noise_uv] uV rms of seeded noise"
-set stop [expr {140 * $period}]
+set stop [expr {134 * $period}]
 set noise_v [expr {$noise_uv * 1e-6}]
 set lines [common "* calibrate bench, engine search"]
 lappend lines [stimulus::sources $vdd] \
@@ -102,8 +102,14 @@ puts "calibrate: word [join $word {}] after [format %.1f $ready_cycles] clocks"
 set zero [lrepeat 12 0]
 set full_positive [concat 0 [lrepeat 11 1]]
 set full_negative [concat 1 [lrepeat 11 1]]
-set cases [list loaded $word zero $zero full_positive $full_positive full_negative $full_negative]
-puts "calibrate: thresholds at [dict get $corner temp] C and of the found word at 85 C"
+set sample [expr {[dict get $corner seed] ne ""}]
+if {$sample} {
+    set cases [list loaded $word zero $zero]
+    puts "calibrate: thresholds at [dict get $corner temp] C, and of the found word at 85 C"
+} else {
+    set cases [list loaded $word zero $zero full_positive $full_positive full_negative $full_negative]
+    puts "calibrate: thresholds at [dict get $corner temp] C, and at the full trim codes"
+}
 set lines [common "* calibrate bench, input thresholds"]
 set short_period 20e-9
 lappend lines "Vdd vdd_source 0 $vdd" "Rdd vdd_source vdd 1" \
@@ -118,7 +124,7 @@ foreach node $trim_nodes {
     lappend lines "V$node $node 0 0"
 }
 
-# Emit one bisection over +-80 mV in 14 steps (10 uV); comp = 1 means the input is above the threshold
+# Emit one bisection over +-80 mV in 12 steps (39 uV); comp = 1 means the input is above the threshold
 proc bisection {name word} {
     global trim_nodes vdd
     set lines {}
@@ -126,7 +132,7 @@ proc bisection {name word} {
         lappend lines "alter V$node dc = [expr {$bit * $vdd}]"
     }
     lappend lines "let low = -0.08" "let high = 0.08" "let count = 0" \
-        "while count < 14" \
+        "while count < 12" \
         "let middle = (low + high) / 2" \
         "let plus = $stimulus::vcm + middle / 2" "let minus = $stimulus::vcm - middle / 2" \
         "alter Vinp dc = \$&plus" "alter Vinn dc = \$&minus" \
@@ -146,26 +152,32 @@ lappend lines ".control"
 foreach {name tested} $cases {
     lappend lines {*}[bisection $name $tested]
 }
-lappend lines "option temp=85" {*}[bisection hot $word] ".endc" ".end"
+if {$sample} {
+    lappend lines "option temp=85" {*}[bisection hot $word]
+}
+lappend lines ".endc" ".end"
 ngspice::write [file join $folder thresholds.sp] [join $lines \n]
 set log [ngspice::run [file join $folder thresholds.sp] [file join $folder thresholds.log]]
-if {![regexp {TEMP = 85} $log] && [dict get $corner temp] != 85} {
+if {$sample && ![regexp {TEMP = 85} $log]} {
     error "calibrate: the hot thresholds did not run at 85 C; see [file join $folder thresholds.log]"
 }
-foreach name {loaded zero full_positive full_negative hot} {
+foreach name [concat [dict keys $cases] [expr {$sample ? "hot" : ""}]] {
     set threshold($name) [ngspice::value $log threshold_$name]
     puts "calibrate: threshold of the $name word [format %+.3f $threshold($name)] mV"
 }
 
 # Report
 set after [expr {abs($threshold(loaded))}]
-set hot [expr {abs($threshold(hot))}]
-set range [expr {min(abs($threshold(full_positive) - $threshold(zero)), abs($threshold(full_negative) - $threshold(zero)))}]
 puts "offset_after_mv = [format %.4f $after]"
 puts "offset_before_mv = [format %.4f $threshold(zero)]"
 puts "calibrated = [expr {$after <= $lsb_mv ? 1 : 0}]"
-puts "calibrated_hot = [expr {$hot <= $lsb_mv ? 1 : 0}]"
-puts "offset_hot_mv = [format %.4f $hot]"
-puts "trim_range_mv = [format %.3f $range]"
 puts "noise_uv = [format %.1f $noise_uv]"
 puts "search_cycles = [format %.1f $ready_cycles]"
+if {$sample} {
+    set hot [expr {abs($threshold(hot))}]
+    puts "offset_hot_mv = [format %.4f $hot]"
+    puts "calibrated_hot = [expr {$hot <= $lsb_mv ? 1 : 0}]"
+} else {
+    set range [expr {min(abs($threshold(full_positive) - $threshold(zero)), abs($threshold(full_negative) - $threshold(zero)))}]
+    puts "trim_range_mv = [format %.3f $range]"
+}

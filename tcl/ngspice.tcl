@@ -31,26 +31,34 @@ proc ngspice::write {path text} {
     close $handle
 }
 
-# Run one deck in batch mode and return its log, failing on any simulator error
-proc ngspice::run {deck log} {
+# Start one deck in batch mode, its output going to a log
+proc ngspice::start {deck log} {
     if {[auto_execok ngspice] eq ""} {
         error "ngspice: ngspice is not installed"
     }
-    set status [catch {exec ngspice -b $deck >& $log} message]
+    return [list [open [list | ngspice -b $deck >& $log] w] $deck $log]
+}
+
+# Wait for a started deck and return its log, failing on any simulator error
+proc ngspice::finish {run} {
+    lassign $run channel deck log
+    set status [catch {close $channel} message]
     set handle [open $log]
     set text [read $handle]
     close $handle
-    set pattern {(?m)^\s*(Error|ERROR|Fatal|error:)|simulation\(s\) aborted|Timestep too small|timestep too small|Unable to open|no such command|is not a valid|Too (few|many) parameters|Transient op failed}
+    set pattern {(?m)^\s*(Error|ERROR|Fatal|error:)|simulation\(s\) aborted|Timestep too small|timestep too small|Unable to open|no such command|is not a valid|Too (few|many) parameters|Transient op failed|is not available|no such vector}
     if {[regexp -line -- $pattern $text match]} {
         error "ngspice: $deck failed ('[string trim $match]'); see $log"
     }
-    if {$status && ![string match "*child process exited abnormally*" $message]} {
-        error "ngspice: $deck did not run: $message"
-    }
     if {$status} {
-        error "ngspice: $deck exited with an error; see $log"
+        error "ngspice: $deck exited with an error ($message); see $log"
     }
     return $text
+}
+
+# Run one deck and return its log
+proc ngspice::run {deck log} {
+    return [finish [start $deck $log]]
 }
 
 # Return the last value printed as "name = number"

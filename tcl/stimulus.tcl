@@ -3,8 +3,8 @@
 namespace eval stimulus {
     variable period 71.428571e-9
     variable vcm 0.70
-    variable vrefp 1.1225
-    variable vrefn 0.2775
+    variable vrefp 1.1200
+    variable vrefn 0.2800
 }
 
 # Return a bus of nodes, most significant first
