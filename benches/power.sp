@@ -10,7 +10,7 @@ ASATRIM power at 1 MS/s, engine in transistors
 
 * supply, references and clock behind their source impedances
 Vdd vdd_source 0 {vdd}
-Rdd vdd_source vdd 1
+Rdd vdd_source vdd 0.1
 Vrefp vrefp_source 0 {vrefp_level}
 Rrefp vrefp_source vrefp 10
 Vrefn vrefn_source 0 {vrefn_level}

@@ -33,6 +33,63 @@ Bias started from leakage without its start-up branch
 Coarse trim step of 1.25 mV
    The trim resistor was 175 kOhm. It became 200 kOhm, and the step is 1.106 mV at tt_1p20V_27C.
 
+Sampling path and DAC
+---------------------
+
+Boost capacitor bottom plate dipped to -0.25 V at the start of tracking
+   The bottom plate floated while the boost capacitor shared its charge with the switch gate, and the kick device saw 1.51 V from gate to source. The bottom plate is now released only from a delayed hold signal, and its pull-down is 5 um wide.
+
+Cascode node of the gate discharge path reached 1.38 V at ff_1p26V_85C
+   With its gate at vdd, the cascode leaked more than the gate-off device below it. The cascode gate now comes from a five-diode divider at 0.95 V (0.16 uA at ff_1p26V_85C).
+
+Cascode bias node kicked to 1.72 V
+   The step on the first cascode node coupled into the bias node. A 98 fF cap_cmim holds it.
+
+Cascode drain to source at 1.4 to 1.5 V during gate discharge
+   The lower node fell faster than the upper one. 14 fF was added on the lower node, the upper cascode was made half as wide as the lower one, and the cascode bias was raised.
+
+Input pulled at the sampling instant, 1.0 LSB without the comparator
+   The hold edge grounded the boost bottom plate and the switch well while devices gated by the boosted gate still tied them to the input. Both are now grounded only after the switch is off, and a PMOS lifts the boost switch's gate to the boosted plate as the gate falls.
+
+Injected charge that depended on the input, 0.63 LSB without the comparator
+   A slow gate fall made the split of the channel charge depend on vin. The gate-off device and its cascode became 4 um wide, and the error fell to 0.012 LSB.
+
+MSB plate return to vcm took 23.4 ns at ss_1p14V_0C
+   The vcm transmission gate has little overdrive at 0.7 V. The transmission gates became 1.5 times the width of the reference switches, and the return takes 15.8 ns.
+
+Comparator clock edges of 138 ps at ss_1p14V_0C
+   The clock buffer was undersized for the latch clock. It was upsized, and the edges are 97 ps.
+
+Operating point failed with mismatch models
+   The top plates floated at the operating point. The sampling bench starts with the calibration switch closed for 10 ns.
+
+Sampling error of 0.45 to 0.49 LSB from the comparator
+   The Miller and gate charge of the 10/0.2 um input pair is drawn from the floating top plates and is not linear when the pair is steered (0.012 LSB with the comparator removed). Each input now drives the opposite preamplifier output through a 5 fF cap_cmim, which cancels the gate-drain charge of its pair device. The sampling bench gives 0.041 LSB at tt_1p20V_27C.
+
+Engine
+------
+
+vlnggen stopped with MODDUP
+   ngspice took ``--top-module`` as its own option. The option was dropped, because Verilator finds the top module itself.
+
+sample, cal, up and dn stayed low in co-simulation
+   The vlnggen shim reads output bits with a shift on an int, so every output bit above 31 was lost. The wrapper's output was split into a 12-bit and a 32-bit vector, which keeps the node order of the instance.
+
+d_cosim ran on with no engine
+   In a deck run by hand ``$ROOT`` was not expanded, and d_cosim only printed "failed to load". The command benches write the library's full path, and every bench checks that ``ready`` rises.
+
+Output redirection inside a control block
+   ``>`` inside a ``let`` expression is taken as output redirection. Control blocks use ``gt`` and ``lt``.
+
+Yosys reported every output as undriven
+   The cell pin directions were unknown. The Liberty is read with ``read_liberty -lib`` before ``read_slang``.
+
+One clock inverter per flip-flop
+   dfflibmap gave each of the 64 falling-edge flip-flops its own clock inverter. ``opt_merge`` after dfflibmap leaves one shared inverter.
+
+Gate-level transient far too slow
+   ngspice caps the step at tstep, and ``tran 0.1n`` on the gates had not finished 2 us after 15 minutes. The gates run with ``tran 1n``.
+
 Benches
 -------
 

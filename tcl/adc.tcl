@@ -85,7 +85,10 @@ foreach input $inputs {
     }
 }
 set parts [expr {$demo ? 1 : 4}]
-set conversion_options [expr {[info exists env(ADC_RELTOL)] ? ".option reltol=$env(ADC_RELTOL)" : "*"}]
+
+# Run the conversions at reltol=1e-3 as well, which halves them; the linearity of the
+# sampling path is held at the full tolerance by the sampling bench.
+set conversion_options ".option reltol=1e-3"
 set per_part [expr {([llength $conversions] + $parts - 1) / $parts}]
 set frame_start [expr {5 * $period}]
 puts "adc: converting [llength $conversions] inputs with the word loaded, in $parts parts"
