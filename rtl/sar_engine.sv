@@ -64,7 +64,9 @@ module sar_engine (
       converted <= 1'b0;
       state     <= '0;
       sample    <= 1'b0;
-      cal       <= 1'b0;
+      // Hold the top plates at vcm through reset, because floating plates would
+      // still be settling when the polarity is voted.
+      cal       <= 1'b1;
       up        <= '0;
       dn        <= '0;
       trim      <= '0;
@@ -78,8 +80,7 @@ module sar_engine (
         if (trim_load) begin
           trim  <= trim_in;
           ready <= 1'b1;
-        end else begin
-          cal <= 1'b1;
+          cal   <= 1'b0;
         end
       end
 

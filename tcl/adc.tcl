@@ -69,7 +69,7 @@ foreach node $trim_bits {
 }
 lappend lines ".endc" ".end"
 ngspice::write [file join $folder calibrate.sp] [join $lines \n]
-set log [ngspice::run [file join $folder calibrate.sp] [file join $folder calibrate.log]]
+set log [ngspice::retry [ngspice::start [file join $folder calibrate.sp] [file join $folder calibrate.log]]]
 set ready_cycles [expr {([ngspice::value $log ready_at] - $reset_release) / $period}]
 set word {}
 foreach node $trim_bits {
@@ -131,7 +131,7 @@ for {set part 0} {$part < $parts} {incr part} {
 set handle [open [file join $folder records.txt] w]
 puts $handle "# input_v dither_lsb code"
 for {set part 0} {$part < $parts} {incr part} {
-    ngspice::finish [lindex $runs $part]
+    ngspice::retry [lindex $runs $part]
     set records [lrange $conversions [expr {$part * $per_part}] [expr {($part + 1) * $per_part - 1}]]
     set found [codes::at_done [codes::read_table [file join $folder codes$part.txt]] [expr {$vdd / 2}]]
     if {[llength $found] < [llength $records]} {

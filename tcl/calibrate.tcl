@@ -90,7 +90,7 @@ foreach node $trim_nodes {
 }
 lappend lines ".endc" ".end"
 ngspice::write [file join $folder search.sp] [join $lines \n]
-set log [ngspice::run [file join $folder search.sp] [file join $folder search.log]]
+set log [ngspice::retry [ngspice::start [file join $folder search.sp] [file join $folder search.log]]]
 set word {}
 foreach node $trim_nodes {
     lappend word [expr {[ngspice::value $log level_$node] > $vdd / 2 ? 1 : 0}]

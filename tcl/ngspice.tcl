@@ -61,6 +61,27 @@ proc ngspice::run {deck log} {
     return [finish [start $deck $log]]
 }
 
+# Run a deck, and once more at the full tolerance if the loose one stops on a time step
+#
+# A run at reltol=1e-3 now and then stops with "timestep too small" where the latch
+# regenerates. The same circuit at reltol=1e-4 goes through, at twice the cost.
+proc ngspice::retry {run} {
+    if {![catch {finish $run} text]} {
+        return $text
+    }
+    lassign $run channel deck log
+    if {![string match -nocase "*timestep too small*" $text]} {
+        error $text
+    }
+    puts "ngspice: [file tail $deck] stopped on a time step, running it again at reltol=1e-4"
+    set handle [open $deck]
+    set body [read $handle]
+    close $handle
+    set again [file rootname $deck]_tight.sp
+    write $again [string map {".option reltol=1e-3" ".option reltol=1e-4"} $body]
+    return [run $again [file rootname $log]_tight.log]
+}
+
 # Return the last value printed as "name = number"
 proc ngspice::value {text name} {
     set found ""
