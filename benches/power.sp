@@ -65,6 +65,9 @@ Cload_code0 code0 0 10f
 Cload_done done 0 10f
 Cload_ready ready 0 10f
 
+* Start the comparator's SR latch on one side, since it holds while the clock is low
+.nodeset v(comp)=0
+
 .control
 save v(done) v(ready) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + i(Vdd) i(Vrefp) i(Vrefn) i(Vcm) v(vdd_source) v(vrefp_source) v(vrefn_source) v(vcm_source)

@@ -45,6 +45,9 @@ Xclock clk clk_comp clk_logic vdd 0 clock_buffer
 Cload comp 0 10f
 Cload_logic clk_logic 0 10f
 
+* Start the comparator's SR latch on one side, since it holds while the clock is low
+.nodeset v(comp)=0
+
 .control
 * bisect the threshold of the second decision, after a rest, a negative and a positive kick
 let level = 0

@@ -98,3 +98,12 @@ Hot threshold measured with the wrong trim word
 
 Engine search too slow for the CI budget
    The search of 140 clocks took 8 minutes, because the trim DAC's 245 transistors dominate the device evaluation and the tolerance forced about 320 time points a clock. The search now runs with ``reltol=1e-3`` and a 2 ns step limit (41 s for 2 us instead of 80 s), and the thresholds of the word it finds are measured at the full tolerance of 1e-4.
+
+Wrong polarity on one mismatch sample
+   Sample 11 at ss_1p14V_0C (raw offset -3.3 mV) calibrated to the zero word and kept 3.3 mV. The top plates floated through reset and sat near 0 V, and the cal switch, sized for leakage alone, had a time constant of about 165 ns on 3.3 pF. The two plates still differed by 12 mV to 4 mV during the polarity votes, so the votes saw the settling and not the offset. The engine now holds ``cal`` high through reset, and the cal switch has wider gates and an equaliser from ``top_p`` to ``top_n``. The same sample now calibrates to 0.02 mV.
+
+Runs stopped with "timestep too small"
+   Whole-circuit runs stopped at rising clock edges, where the latch regenerates from a near-exact balance, in 2 of 23 calibrate runs and in several conversion runs. A shunt of 1 TOhm on every node removed most of them. A run at ``reltol=1e-3`` that still stops is rerun once at ``reltol=1e-4``, which went through in every case tried.
+
+Whole-circuit conversions too slow for the CI budget
+   The 462 clocks of 32 conversions took about 40 minutes at ``reltol=1e-3``. The conversions now run as four parts of two inputs each, side by side, each in its own ngspice process.

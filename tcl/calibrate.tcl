@@ -33,7 +33,8 @@ proc comparator_section {inp} {
         "Xcomparator $inp top_n clk_comp comp [join $::trim_nodes] nbias tcoarse tfine vdd 0 comparator_trim" \
         "Xarray_p top_p vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 cdac_array" \
         "Xarray_n top_n vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 cdac_array" \
-        "Xclock clk clk_comp clk_logic vdd 0 clock_buffer"] \n]
+        "Xclock clk clk_comp clk_logic vdd 0 clock_buffer" \
+        [stimulus::latch_start]] \n]
 }
 
 # Estimate the input-referred noise of the preamplifier
@@ -45,7 +46,7 @@ lappend lines "Vdd vdd 0 $vdd" "Xbias nbias vdd 0 bias" "Xtrim_reference vcm tco
     "Ep top_p vcm difference 0 0.5" "En top_n vcm difference 0 -0.5" \
     "Vclk clk_comp 0 0" \
     "Xcomparator top_p top_n clk_comp comp [join [lrepeat 12 0]] nbias tcoarse tfine vdd 0 comparator_trim" \
-    "Cload comp 0 10f" \
+    "Cload comp 0 10f" [stimulus::latch_start] \
     ".control" "op" "ac dec 20 1k 10g" \
     "let gain_vector = mag(v(xcomparator.pre_p) - v(xcomparator.pre_n))" \
     "meas ac gain find gain_vector at=10k" \

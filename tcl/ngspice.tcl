@@ -61,25 +61,32 @@ proc ngspice::run {deck log} {
     return [finish [start $deck $log]]
 }
 
-# Run a deck, and once more at the full tolerance if the loose one stops on a time step
+# Run a deck, and again with tighter numerics if it stops on a time step
 #
-# A run at reltol=1e-3 now and then stops with "timestep too small" where the latch
-# regenerates. The same circuit at reltol=1e-4 goes through, at twice the cost.
+# A run now and then stops with "timestep too small" where the latch regenerates.
+# The same circuit goes through at reltol=1e-4, or else with the step held to 0.2 ns.
 proc ngspice::retry {run} {
+    lassign $run channel deck log
     if {![catch {finish $run} text]} {
         return $text
     }
-    lassign $run channel deck log
-    if {![string match -nocase "*timestep too small*" $text]} {
-        error $text
-    }
-    puts "ngspice: [file tail $deck] stopped on a time step, running it again at reltol=1e-4"
     set handle [open $deck]
     set body [read $handle]
     close $handle
-    set again [file rootname $deck]_tight.sp
-    write $again [string map {".option reltol=1e-3" ".option reltol=1e-4"} $body]
-    return [run $again [file rootname $log]_tight.log]
+    set tries [list tight [string map {".option reltol=1e-3" ".option reltol=1e-4"} $body] \
+        fine [regsub -all -line {^(tran \S+ \S+)$} [string map {".option reltol=1e-3" ".option reltol=1e-4"} $body] {\1 0 0.2n}]]
+    foreach {name changed} $tries {
+        if {![string match -nocase "*timestep too small*" $text]} {
+            error $text
+        }
+        puts "ngspice: [file tail $deck] stopped on a time step, running it again ($name)"
+        set again [file rootname $deck]_$name.sp
+        write $again $changed
+        if {![catch {run $again [file rootname $log]_$name.log} text]} {
+            return $text
+        }
+    }
+    error $text
 }
 
 # Return the last value printed as "name = number"

@@ -73,5 +73,14 @@ proc stimulus::engine {root vdd} {
 # The analog core between the pins and the engine
 proc stimulus::core {} {
     set nodes [concat vinp vinn vrefp vrefn vcm clk sample cal [bus up 8] [bus dn 8] [bus trim 11] comp clk_logic vdd 0]
-    return "Xcore $nodes asatrim_core"
+    return "Xcore $nodes asatrim_core\n[latch_start]"
+}
+
+# Start the comparator's SR latch on one side
+#
+# With the clock low the latch holds, so the operating point has a metastable
+# solution as well as the two stable ones, and found it when the top plates were
+# equal. The nodeset only picks the side to start from.
+proc stimulus::latch_start {} {
+    return ".nodeset v(comp)=0"
 }
