@@ -44,7 +44,7 @@ First review
      - A synthesised engine held in reset still draws about 200 uW and passes the power row, and a dead bias passes a start-up check judged against its own final value.
      - serious
      - Power is averaged between two rising edges of ``done`` and printed only when ``ready`` is high, ``done`` comes every 14 clocks and the code is right. Start-up is judged against a fixed band around the design current.
-     - ``power`` and ``startup`` benches, and the planted fault ``bias_startup_removed`` aimed at ``bias_startup``.
+     - ``power`` and ``startup`` benches, and the planted fault ``bias_startup_removed`` aimed at ``bias_startup``, which signoff's faults check catches (the bias stays dead without its start-up at ss_1p14V_0C). The power deck's guard was not tried on a copy with the engine held in reset, because that run takes half an hour.
    * - R7
      - The quantization term used 1.6 V / 1024 instead of the converter's own LSB of 2 x span x alpha / 1024.
      - minor
@@ -59,7 +59,7 @@ First review
      - The CI estimate left out the faults, the start-up runs and the build, and a power run holding reset for 10 us would take over an hour.
      - minor
      - Whole-circuit benches start from the operating point and hold reset for 3 clocks. Faults aim at short rows.
-     - The table of bench times in the README and the wall time of the CI run.
+     - The table of bench times in the README. A whole CI run took 50 minutes on 8 cores, against the aim of 30, with the power bench alone at 31 minutes.
    * - R10
      - A controller that drops ``trim_load`` with ``rst_n`` gets a fresh calibration instead of its stored word.
      - minor

@@ -16,7 +16,54 @@ clk --> [clock_buffer] --> comparator clock, engine clock
 engine --> sample, cal, up<8:0>, dn<8:0>, trim<11:0>, code<9:0>, done, ready
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below is from the schematic, since no block is drawn yet. The table is signoff's own summary (`spec/table.md` in its run folder) of the CI run of commit 0d4d0ec (2026-12-19, 8 cores, 77 minutes), copied here as it was printed. The spec check of that run ended OPEN, with every failure on the pending list, and its faults check caught both planted faults. Rows of the real-number model and of the logic flow are not measured, because those parts are not built yet, and they stand in `signoff/pending`.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Comparator offset after calibration, magnitude, nominal devices | at most 1.56 | 0.1367 | mV | ff_1p26V_85C | 0.0195 | 0.1367 | met on the schematic |
+| Share of 20 mismatch samples calibrated to within 1.56 mV, at 1.14 V, slow, 0 C | at least 0.95 | 1 |  | ss_1p14V_0C, mean of 20 samples | 1 | 1 | met on the schematic |
+| Comparator offset before trim, nominal devices, reported only | no limit | -0.0195 | mV | tt_1p20V_27C | -0.0195 | 0.4102 | measured on the schematic (stretch) |
+| Sigma of the offset before trim over 20 mismatch samples, reported only | no limit | 4.6288 | mV | ss_1p14V_0C, sigma of 20 samples | 4.6288 | 4.6288 | measured on the schematic (stretch) |
+| Comparator offset after calibration within 0.5 LSB, nominal devices | at most 0.78 | 0.1367 | mV | ff_1p26V_85C | 0.0195 | 0.1367 | met on the schematic (stretch) |
+| Comparator offset after calibration within 0.5 LSB on every mismatch sample | at most 0.78 | 0.2148 | mV | ss_1p14V_0C sample 17 | 0.0195 | 0.2148 | met on the schematic (stretch) |
+| Comparator input-referred noise, rms, a .noise estimate, reported only | no limit | 161.5 | uV | tt_1p20V_27C | 149.8 | 179.4 | measured on the schematic (stretch) |
+| Clock cycles from reset release to ready | at most 160 | 123.77 | cycles | tt_1p20V_27C | 123.77 | 123.77 | met on the schematic |
+| Worst of 8 DC inputs from the end-point line, calibrated trim word loaded | at most 1 | 0.1786 | LSB | tt_1p20V_27C | 0.1786 | 0.1786 | met on the schematic |
+| Worst of 8 DC inputs from the end-point line, calibrated trim word loaded | at most 2 | 0.1786 | LSB | tt_1p20V_27C | 0.1429 | 0.1786 | met on the schematic |
+| Model against transistors on the 8 DC codes | at most 1 |  | LSB |  |  |  | not measured |
+| Power at 1 MS/s, logic included | at most 400 | 143.61 | uW | tt_1p20V_27C | 143.61 | 143.61 | met on the schematic |
+| Bias settling after the supply ramp, fast and slow ramps | at most 5 | 0.039197 | us | tt_1p20V_27C ramp_us=1 | 0 | 0.039197 | met on the schematic |
+| Histogram DNL, magnitude, model | at most 0.5 |  | LSB |  |  |  | not measured |
+| Missing codes, model | at most 0 |  | codes |  |  |  | not measured |
+| SNDR at 490 kHz and 1 MS/s, sine fit, model | at least 57 |  | dB |  |  |  | not measured |
+| SNDR at 490 kHz and 1 MS/s, sine fit, model | at least 60 |  | dB |  |  |  | not measured (stretch) |
+| Self-checking engine bench around the model | at most 0 |  | failures |  |  |  | not measured |
+| Outputs unknown after reset, Icarus | at most 0 |  | outputs |  |  |  | not measured |
+| Worst setup slack of the routed engine, slow and fast Liberty, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the routed engine, slow and fast Liberty, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Detailed-route violations of the engine | at most 0 |  | violations |  |  |  | not measured |
+| Phase margin of the trim reference loop | at least 60 | 68.115 | deg | ff_1p26V_85C | 68.115 | 71.526 | met on the schematic |
+| Top-plate residue of the 8 DC inputs from a straight line, gate charge of the comparator included | at most 0.25 | 0.075364 | LSB | ff_1p26V_85C | 0.0058464 | 0.075364 | met on the schematic |
+| Input-referred threshold shift at the full trim code, the smaller polarity | at least 30 | 34.336 | mV | ff_1p26V_85C | 34.336 | 37.773 | met on the schematic |
+| Share of 20 samples calibrated at 1.14 V, slow, 0 C that stay within 1.56 mV at 85 C with the same word | at least 0.95 | 1 |  | ss_1p14V_0C, mean of 20 samples | 1 | 1 | met on the schematic |
+| Threshold shift after a full-scale decision with about 15 mV of trim, the worse sign | at most 0.78 | 0.12207 | mV | ss_1p14V_0C | 0.12207 | 0.12207 | met on the schematic |
+
+Other figures of the same run, from the benches' logs (schematic):
+
+| Figure | tt_1p20V_27C | ss_1p14V_0C | ff_1p26V_85C | Bench |
+|---|---|---|---|---|
+| Trim word found by the whole circuit | 1_00000_000000 | 1_00000_000000 | 0_00000_001100 | adc |
+| Offset before trim, nominal devices | -0.02 mV | -0.02 mV | +0.41 mV | calibrate |
+| Offset before trim over 20 samples | | -8.81 to +8.42 mV | | calibrate |
+| Offset after calibration over 20 samples, worst | | 0.215 mV | | calibrate |
+| Same samples and words at 85 C, worst | | 1.43 mV | | calibrate |
+| Preamplifier noise, a .noise estimate | 161.5 uV | 149.8 uV | 179.4 uV | calibrate |
+| Top-plate attenuation alpha | 0.9816 | 0.9830 | 0.9798 | sampling |
+| Bias settling, 1 us ramp | 0.039 us | 0.032 us | 0.011 us | startup |
+
+The thresholds are found by bisection in steps of 39 uV, so an offset of 0.02 mV means less than one step.
 
 ## Getting started
 
@@ -64,7 +111,7 @@ A conversion takes 14 clocks. The comparator decides while `clk` is high, and th
 
 Capture `code` at the rising edge of `done`. The first frame after `ready` gives no `done`, because no code has been loaded yet.
 
-Calibration runs from reset release with `cal` high, so both top plates sit at vcm and the comparator sees zero input. The engine first decides the polarity with the trim at zero, then tries each coarse and each fine bit from the MSB down. Each step takes one settling clock and nine decisions, and is decided by a majority of five. `ready` rises 124 clocks after the release edge.
+Calibration runs from reset release with `cal` high, so both top plates sit at vcm and the comparator sees zero input. The engine first decides the polarity with the trim at zero, then tries each coarse and each fine bit from the MSB down. Each step takes one settling clock and nine decisions, and is decided by a majority of five. `ready` rises at the 124th falling clock edge after `rst_n` rises.
 
 | Phase | Clocks |
 |---|---|
@@ -76,13 +123,21 @@ Calibration runs from reset release with `cal` high, so both top plates sit at v
 
 ## References
 
-The top-plate parasitics attenuate the DAC by alpha = C_array / (C_array + C_parasitic), while the input is sampled unattenuated. The reference span is therefore widened by 1/alpha, as in section II.A of "Design Considerations and Experimental Verification of a 10.5mW 1GS/s Hybrid ADC for Portable Wireless Devices" (Zahrai, Zlochisti, Le Dortz, Onabajo). REFERENCE_TEXT
+The top-plate parasitics attenuate the DAC by alpha = C_array / (C_array + C_parasitic), while the input is sampled unattenuated. The reference span is therefore widened by 1/alpha, as in section II.A of "Design Considerations and Experimental Verification of a 10.5mW 1GS/s Hybrid ADC for Portable Wireless Devices" (Zahrai, Zlochisti, Le Dortz, Onabajo). The sampling bench measures alpha from a charge-division move at each corner. In the CI run above it gave 0.9798 at ff_1p26V_85C (cap bcs) and 0.9830 at ss_1p14V_0C (cap wcs), schematic. The span must let 1.6 Vpp fill at most 98 % of the code range where alpha is lowest (span at least 0.8332 V) and keep the code range 2 x span x alpha below 1.68 V where alpha is highest (span at most 0.8545 V), so that a histogram ramp reaches every code. The references are set at vrefp = 1.1200 V and vrefn = 0.2800 V (span 0.840 V). The LSB is then 2 x 0.840 V x alpha / 1024, 1.610 mV at tt_1p20V_27C.
 
 ## Benches
 
-| Bench | Kind | Figures | Time at one corner |
-|---|---|---|---|
-BENCH_TABLE
+| Bench | Kind | What it simulates | Figures | Wall time of one run |
+|---|---|---|---|---|
+| calibrate | command (`tcl/calibrate.tcl`) | Comparator with its trim, bias, trim reference, cal switch, clock buffer and both capacitor arrays, with the engine in d_cosim. A `.noise` estimate, the engine's search with that noise at the input, then thresholds by bisection | offset_after_mv, offset_before_mv, calibrated, noise_uv, trim_range_mv, and on mismatch samples offset_hot_mv and calibrated_hot | 5.5 to 5.8 min |
+| adc | command (`tcl/adc.tcl`) | Whole circuit with the engine in d_cosim. Run 1 calibrates. Run 2 loads the word and converts 8 inputs over 94 % of full scale, each at offsets of -3/8, -1/8, +1/8 and +3/8 LSB, in four parts side by side | ready_cycles, dc_error_lsb | 20 min (4 cores for the conversions) |
+| sampling | deck | Bootstrap switches, arrays, bottom-plate switches and the comparator's input pair. Residue of the 8 inputs after the ideal code | sampling_error_lsb, alpha | 1.3 min |
+| power | deck | Whole circuit with the engine as its synthesised sg13g2 netlist in transistors, word loaded, averaged over one conversion after a warm-up conversion | power_uw, printed only while converting | 31 min |
+| startup | deck | Bias and trim reference on supply ramps of 1 us and 1 ms, against a forced copy | settle_us | under 1 min |
+| stability | deck | Trim reference loop opened at the OTA output | phase_margin_deg | a few seconds |
+| trim_recovery | deck | Comparator with about 15 mV of trim, threshold after a full-scale decision | trim_recovery_mv | 7.2 min |
+
+The times were read from the run folders of the first whole CI run (eight benches at a time on an 8-core machine), which took 50 minutes. The run in the results table took 77 minutes, because its adc runs calibrate from an exact balance and took longer, and because the conversion parts shared the cores with the power run. Both are over the aim of 30 minutes. The power bench alone takes 31 minutes, because the engine's 297 cells run as transistors at about 7 CPU-minutes per simulated microsecond.
 
 The whole-circuit benches start from the operating point and hold reset for 3 clocks, because the `startup` bench covers the bias. Noise figures are `.noise` estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The calibrate bench turns that estimate into a seeded `trrandom` source at the comparator input during the engine's search.
 
