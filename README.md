@@ -88,7 +88,7 @@ make check
 | Pin | Direction | Description |
 |---|---|---|
 | vinp, vinn | in | Pixel-column signal, 1.6 Vpp differential full scale around 0.7 V, driven through 2 kOhm each |
-| vrefp, vrefn, vcm | in | References, each from a 10 ohm source. vcm = 0.70 V, vrefp = 1.1225 V, vrefn = 0.2775 V |
+| vrefp, vrefn, vcm | in | References, each from a 10 ohm source. vcm = 0.70 V, vrefp = 1.1200 V, vrefn = 0.2800 V |
 | clk | in | 14 MHz, 100 ps edges, from a 50 ohm source |
 | rst_n | in | Active low, asynchronous assert. Hold low for 10 us after the supply is valid |
 | trim_load | in | Read at the second falling clock edge after `rst_n` rises. High loads `trim_in` and skips calibration |
@@ -111,7 +111,7 @@ A conversion takes 14 clocks. The comparator decides while `clk` is high, and th
 
 Capture `code` at the rising edge of `done`. The first frame after `ready` gives no `done`, because no code has been loaded yet.
 
-Calibration runs from reset release with `cal` high, so both top plates sit at vcm and the comparator sees zero input. The engine first decides the polarity with the trim at zero, then tries each coarse and each fine bit from the MSB down. Each step takes one settling clock and nine decisions, and is decided by a majority of five. `ready` rises at the 124th falling clock edge after `rst_n` rises.
+`cal` is high through reset and calibration, so both top plates sit at vcm, tied to each other, and the comparator sees zero input. The engine first decides the polarity with the trim at zero, then tries each coarse and each fine bit from the MSB down. Each step takes one settling clock and nine decisions, and is decided by a majority of five. `ready` rises at the 124th falling clock edge after `rst_n` rises.
 
 | Phase | Clocks |
 |---|---|
@@ -140,6 +140,15 @@ The top-plate parasitics attenuate the DAC by alpha = C_array / (C_array + C_par
 The times were read from the run folders of the first whole CI run (eight benches at a time on an 8-core machine), which took 50 minutes. The run in the results table took 77 minutes, because its adc runs calibrate from an exact balance and took longer, and because the conversion parts shared the cores with the power run. Both are over the aim of 30 minutes. The power bench alone takes 31 minutes, because the engine's 297 cells run as transistors at about 7 CPU-minutes per simulated microsecond.
 
 The whole-circuit benches start from the operating point and hold reset for 3 clocks, because the `startup` bench covers the bias. Noise figures are `.noise` estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The calibrate bench turns that estimate into a seeded `trrandom` source at the comparator input during the engine's search.
+
+## Known limitations
+
+- Every figure is from the schematic. The comparator and trim DAC are not drawn yet, and the wire loads are estimates.
+- The preamplifier gain is 4.99 at ff_1p26V_85C, just under its design target of 5 to 8. No specification row depends on it, and the offset and noise rows are met there.
+- Without its start-up branch the bias stays dead at ss_1p14V_0C on both ramps and at tt_1p20V_27C on the 1 ms ramp, but starts from leakage at ff_1p26V_85C. The planted fault is caught at the slow corner.
+- Devices of the bootstrap switch whose bulk sits on an internal node need isolated p-wells in the layout, whose junctions are not in the schematic.
+- In transistors the synthesised engine drives its 64 flip-flop clocks from one inverter, so the clock is weak until the logic goes through a flow with a clock tree.
+- The real-number model, the engine bench, the reset test, the logic flow and the layouts are not built yet. `signoff/pending` lists them.
 
 ## Planted faults
 
