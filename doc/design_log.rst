@@ -106,4 +106,4 @@ Runs stopped with "timestep too small"
    Whole-circuit runs stopped at rising clock edges, where the latch regenerates from a near-exact balance, in 2 of 23 calibrate runs and in several conversion runs. A shunt of 1 TOhm on every node removed most of them. A run at ``reltol=1e-3`` that still stops is rerun once at ``reltol=1e-4``, which went through in every case tried.
 
 Whole-circuit conversions too slow for the CI budget
-   The 462 clocks of 32 conversions took about 40 minutes at ``reltol=1e-3``. The conversions now run as four parts of two inputs each, side by side, each in its own ngspice process.
+   The 462 clocks of 32 conversions took about 40 minutes at ``reltol=1e-3``, and a single run at ``reltol=1e-4`` had not finished after 60 minutes. The conversions now run as four parts of two inputs each, side by side, each in its own ngspice process, at ``reltol=1e-3``. One part of eight conversions at tt_1p20V_27C was run again at ``reltol=1e-4`` (17 minutes) and gave the same eight codes.

@@ -59,7 +59,7 @@ set lines [list [deck_top "* adc bench, calibration run"] \
 foreach node [stimulus::bus trim_in 11] {
     lappend lines [stimulus::control $node 0]
 }
-# Loosen the tolerance for the search alone; the conversions run at the full tolerance.
+# Loosen the tolerance, which halves the run; a run that stops on a time step is retried tighter.
 lappend lines ".option reltol=1e-3" \
     ".control" "save v(ready) [join [lmap node $trim_bits {string cat v( $node )}]]" \
     "tran 2n $stop" \
@@ -86,8 +86,9 @@ foreach input $inputs {
 }
 set parts [expr {$demo ? 1 : 4}]
 
-# Run the conversions at reltol=1e-3 as well, which halves them; the linearity of the
-# sampling path is held at the full tolerance by the sampling bench.
+# Run the conversions at reltol=1e-3 as well, which halves them. One part of eight
+# conversions at tt_1p20V_27C gave the same codes at reltol=1e-4, and the linearity of
+# the sampling path is held at the full tolerance by the sampling bench.
 set conversion_options ".option reltol=1e-3"
 set per_part [expr {([llength $conversions] + $parts - 1) / $parts}]
 set frame_start [expr {5 * $period}]
