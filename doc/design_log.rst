@@ -105,5 +105,11 @@ Wrong polarity on one mismatch sample
 Runs stopped with "timestep too small"
    Whole-circuit runs stopped at rising clock edges, where the latch regenerates from a near-exact balance, in 2 of 23 calibrate runs and in several conversion runs. A shunt of 1 TOhm on every node removed most of them. A run at ``reltol=1e-3`` that still stops is rerun once at ``reltol=1e-4``, which went through in every case tried.
 
+Operating point failed with the top plates held equal
+   Once ``cal`` held both plates at vcm through reset, the comparator's SR latch, which holds while the clock is low, had a metastable operating point as well as its two stable ones. A rerun at ``reltol=1e-4`` failed at the operating point itself, and signoff noted that the power run's operating point needed the transient fallback. Every deck that holds the comparator now has ``.nodeset v(comp)=0``, which only picks the side the latch starts from. The next CI run had no operating-point failure.
+
+Trim word lost in the trim-recovery deck
+   The first version altered the trim sources before ``reset``, which restores the deck's own values, so the threshold came out near zero instead of about 15 mV. The deck now sets the word with its own sources and alters only the input.
+
 Whole-circuit conversions too slow for the CI budget
    The 462 clocks of 32 conversions took about 40 minutes at ``reltol=1e-3``, and a single run at ``reltol=1e-4`` had not finished after 60 minutes. The conversions now run as four parts of two inputs each, side by side, each in its own ngspice process, at ``reltol=1e-3``. One part of eight conversions at tt_1p20V_27C was run again at ``reltol=1e-4`` (17 minutes) and gave the same eight codes.

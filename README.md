@@ -137,15 +137,15 @@ The top-plate parasitics attenuate the DAC by alpha = C_array / (C_array + C_par
 | stability | deck | Trim reference loop opened at the OTA output | phase_margin_deg | a few seconds |
 | trim_recovery | deck | Comparator with about 15 mV of trim, threshold after a full-scale decision | trim_recovery_mv | 7.2 min |
 
-The times were read from the run folders of the first whole CI run (eight benches at a time on an 8-core machine), which took 50 minutes. The run in the results table took 77 minutes, because its adc runs calibrate from an exact balance and took longer, and because the conversion parts shared the cores with the power run. Both are over the aim of 30 minutes. The power bench alone takes 31 minutes, because the engine's 297 cells run as transistors at about 7 CPU-minutes per simulated microsecond.
+The times were read from the run folders of the first whole CI run (eight benches at a time on an 8-core machine), which took 50 minutes. The run in the results table took 77 minutes, because its adc runs calibrate from an exact balance and took longer, and because the conversion parts shared the cores with the power run. Both are over the aim of 30 minutes. The power bench alone takes 31 minutes, because the engine's 297 cells run as transistors at about 7 CPU-minutes per simulated microsecond (a `signoff sim` of the gates alone at tt_1p20V_27C, 1.25 us, schematic).
 
 The whole-circuit benches start from the operating point and hold reset for 3 clocks, because the `startup` bench covers the bias. Noise figures are `.noise` estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The calibrate bench turns that estimate into a seeded `trrandom` source at the comparator input during the engine's search.
 
 ## Known limitations
 
 - Every figure is from the schematic. The comparator and trim DAC are not drawn yet, and the wire loads are estimates.
-- The preamplifier gain is 4.99 at ff_1p26V_85C, just under its design target of 5 to 8. No specification row depends on it, and the offset and noise rows are met there.
-- Without its start-up branch the bias stays dead at ss_1p14V_0C on both ramps and at tt_1p20V_27C on the 1 ms ramp, but starts from leakage at ff_1p26V_85C. The planted fault is caught at the slow corner.
+- The preamplifier gain is 4.99 at ff_1p26V_85C, just under its design target of 5 to 8 (a `signoff sim` of a scratch `.noise` deck that is not in the repository, schematic). No specification row depends on it, and the offset and noise rows are met there.
+- Without its start-up branch the bias stays dead at ss_1p14V_0C on both ramps and at tt_1p20V_27C on the 1 ms ramp, but starts from leakage at ff_1p26V_85C (`signoff sim` of the start-up bench on a patched copy, schematic). The planted fault is caught at the slow corner, as the faults check of the CI run above shows.
 - Devices of the bootstrap switch whose bulk sits on an internal node need isolated p-wells in the layout, whose junctions are not in the schematic.
 - In transistors the synthesised engine drives its 64 flip-flop clocks from one inverter, so the clock is weak until the logic goes through a flow with a clock tree.
 - The real-number model, the engine bench, the reset test, the logic flow and the layouts are not built yet. `signoff/pending` lists them.
