@@ -4,9 +4,9 @@ SHELL := /bin/bash
 BUILD ?= build
 export TMPDIR ?= /tmp
 
-.PHONY: all tools test demo signoff check clean
+.PHONY: all tools test demo signoff check clean layout crossed
 
-all: tools cosim gates
+all: tools cosim gates layout
 
 # Check the tools and the PDK
 tools:
@@ -17,6 +17,21 @@ tools:
 	@echo "tools and PDK found"
 
 include rtl/engine.mk
+
+# Draw the comparator and the trim DAC with the kit's device generators
+LAYOUT_CELLS := comparator trim_dac
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@command -v magic >/dev/null || { echo "error: magic is not installed; see README.md"; exit 1; }
+	@test -f "$(MAGICRC)" || { echo "error: $(MAGICRC) not found; PDK_ROOT must hold ihp-sg13g2"; exit 1; }
+	@mkdir -p $(BUILD)/layout
+	@echo "drawing $*"
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.log 2>&1 \
+	    || { tail -n 20 $*.log; echo "error: magic stopped while drawing $*; see $(BUILD)/layout/$*.log"; exit 1; }
+	@test -s $@ || { tail -n 20 $(BUILD)/layout/$*.log; echo "error: layout/$*.tcl wrote no $@"; exit 1; }
 
 # Run the measurement-code tests
 test:

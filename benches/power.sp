@@ -8,9 +8,15 @@ ASATRIM power at 1 MS/s, engine in transistors
 .param vcm_level=0.70 vrefp_level=1.1200 vrefn_level=0.2800
 .param input_v=0.0505
 
-* supply, references and clock behind their source impedances
-Vdd vdd_source 0 {vdd}
-Rdd vdd_source vdd 0.1
+* supply groups, references and clock behind their source impedances
+Vdd_pre vdd_pre_source 0 {vdd}
+Rdd_pre vdd_pre_source vdd_pre 0.1
+Vdd_latch vdd_latch_source 0 {vdd}
+Rdd_latch vdd_latch_source vdd_latch 0.1
+Vdd_dac vdd_dac_source 0 {vdd}
+Rdd_dac vdd_dac_source vdd_dac 0.1
+Vdd_engine vdd_engine_source 0 {vdd}
+Rdd_engine vdd_engine_source vdd_engine 0.1
 Vrefp vrefp_source 0 {vrefp_level}
 Rrefp vrefp_source vrefp 10
 Vrefn vrefn_source 0 {vrefn_level}
@@ -31,7 +37,7 @@ Vrst rst_source 0 pwl(0 0 {3.25*period} 0 {3.25*period+100p} {vdd})
 Rrst rst_source rst_n 100
 Vload load_source 0 {vdd}
 Rload load_source trim_load 100
-Rtrim_in11 vdd trim_in11 100
+Rtrim_in11 vdd_engine trim_in11 100
 Rtrim_in10 0 trim_in10 100
 Rtrim_in9 0 trim_in9 100
 Rtrim_in8 0 trim_in8 100
@@ -46,10 +52,10 @@ Rtrim_in0 0 trim_in0 100
 
 * converter and engine
 Xcore vinp vinn vrefp vrefn vcm clk sample cal up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
-+ trim11 trim10 trim9 trim8 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 comp clk_logic vdd 0 asatrim_core
++ trim11 trim10 trim9 trim8 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 comp clk_logic vdd_pre vdd_latch vdd_dac 0 asatrim_core
 Xengine clk_logic rst_n comp trim_load trim_in11 trim_in10 trim_in9 trim_in8 trim_in7 trim_in6 trim_in5 trim_in4 trim_in3 trim_in2 trim_in1 trim_in0
 + sample cal up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 trim11 trim10 trim9 trim8 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
-+ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done ready vdd 0 sar_engine_gates
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done ready vdd_engine 0 sar_engine_gates
 
 * pin loads
 Cload_code9 code9 0 10f
@@ -70,14 +76,22 @@ Cload_ready ready 0 10f
 
 .control
 save v(done) v(ready) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-+ i(Vdd) i(Vrefp) i(Vrefn) i(Vcm) v(vdd_source) v(vrefp_source) v(vrefn_source) v(vcm_source)
++ i(Vdd_pre) i(Vdd_latch) i(Vdd_dac) i(Vdd_engine) i(Vrefp) i(Vrefn) i(Vcm)
++ v(vdd_pre_source) v(vrefp_source) v(vrefn_source) v(vcm_source)
 tran 1n 2.6u
 
 * The first done ends the warm-up conversion, so the frame up to the second one is measured.
 meas tran first_edge when v(done)=0.6 rise=1
 meas tran second_edge when v(done)=0.6 rise=2
-let supply_power = -(v(vdd_source)*i(Vdd) + v(vrefp_source)*i(Vrefp) + v(vrefn_source)*i(Vrefn) + v(vcm_source)*i(Vcm))
-meas tran energy integ supply_power from=$&first_edge to=$&second_edge
+* Every supply group sits at the same source voltage, so one node serves all four.
+let pre_power = -v(vdd_pre_source)*i(Vdd_pre)
+let latch_power = -v(vdd_pre_source)*i(Vdd_latch)
+let dac_power = -(v(vdd_pre_source)*i(Vdd_dac) + v(vrefp_source)*i(Vrefp) + v(vrefn_source)*i(Vrefn) + v(vcm_source)*i(Vcm))
+let engine_power = -v(vdd_pre_source)*i(Vdd_engine)
+meas tran energy_pre integ pre_power from=$&first_edge to=$&second_edge
+meas tran energy_latch integ latch_power from=$&first_edge to=$&second_edge
+meas tran energy_dac integ dac_power from=$&first_edge to=$&second_edge
+meas tran energy_engine integ engine_power from=$&first_edge to=$&second_edge
 meas tran ready_level find v(ready) at=$&first_edge
 let code_value = (v(code9) gt 0.6)*512 + (v(code8) gt 0.6)*256 + (v(code7) gt 0.6)*128 + (v(code6) gt 0.6)*64 + (v(code5) gt 0.6)*32 + (v(code4) gt 0.6)*16 + (v(code3) gt 0.6)*8 + (v(code2) gt 0.6)*4 + (v(code1) gt 0.6)*2 + (v(code0) gt 0.6)
 meas tran code_read find code_value at=$&second_edge
@@ -90,7 +104,16 @@ echo "power_frame_clocks = $&frame_clocks"
 echo "power_code = $&code_read"
 let converting = (ready_level gt 0.6) and (abs(frame_clocks - 14) lt 0.5) and (code_error le 1)
 if converting
-  let power_uw = energy / (second_edge - first_edge) * 1e6
+  let frame = second_edge - first_edge
+  let power_pre_uw = energy_pre / frame * 1e6
+  let power_latch_uw = energy_latch / frame * 1e6
+  let power_dac_uw = energy_dac / frame * 1e6
+  let power_engine_uw = energy_engine / frame * 1e6
+  let power_uw = power_pre_uw + power_latch_uw + power_dac_uw + power_engine_uw
+  echo "power_pre_uw = $&power_pre_uw"
+  echo "power_latch_uw = $&power_latch_uw"
+  echo "power_dac_uw = $&power_dac_uw"
+  echo "power_engine_uw = $&power_engine_uw"
   echo "power_uw = $&power_uw"
 else
   echo "power: not converting, so no figure"

@@ -67,7 +67,7 @@ Xswitchn dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 up8 up7 up6 up5 up4 up3 up2 up1 up0
 
 * comparator on the top plates, latch held in reset
 * The tail mirror is biased from one 2/1 um diode at an eighth of the 55 uA design tail current.
-Xcomp top_p top_n clk comp pre_p pre_n nbias vdd vss comparator
+Xcomp top_p top_n clk comp pre_p pre_n nbias vdd vdd vss comparator
 Ibias vdd nbias 6.9u
 XMbias nbias nbias vss vss sg13_lv_nmos w=2u l=1u
 

@@ -23,7 +23,7 @@ rinp vcm inp 2k
 rinn vcm inn 2k
 ctopp inp 0 3.2p
 ctopn inn 0 3.2p
-Xload inp inn clk comp 0 0 0 0 0 0 0 0 0 0 0 0 nbias tcoarse tfine vdd_comp 0 comparator_trim
+Xload inp inn clk comp 0 0 0 0 0 0 0 0 0 0 0 0 nbias tcoarse tfine vdd_comp vdd_comp 0 comparator_trim
 ccomp comp 0 10f
 
 * Copy on a steady supply whose operating point is pushed into the biased

@@ -38,7 +38,7 @@ Vtrim0 trim0 0 0
 Xbias nbias vdd 0 bias
 Xtrim_reference vcm tcoarse tfine vdd 0 trim_reference
 Xcomparator top_p top_n clk_comp comp trim11 trim10 trim9 trim8 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
-+ nbias tcoarse tfine vdd 0 comparator_trim
++ nbias tcoarse tfine vdd vdd 0 comparator_trim
 Xarray_p top_p vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 cdac_array
 Xarray_n top_n vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 cdac_array
 Xclock clk clk_comp clk_logic vdd 0 clock_buffer

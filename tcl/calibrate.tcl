@@ -30,7 +30,7 @@ proc comparator_section {inp} {
         "* comparator, references and top-plate load" \
         "Xbias nbias vdd 0 bias" \
         "Xtrim_reference vcm tcoarse tfine vdd 0 trim_reference" \
-        "Xcomparator $inp top_n clk_comp comp [join $::trim_nodes] nbias tcoarse tfine vdd 0 comparator_trim" \
+        "Xcomparator $inp top_n clk_comp comp [join $::trim_nodes] nbias tcoarse tfine vdd vdd 0 comparator_trim" \
         "Xarray_p top_p vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 cdac_array" \
         "Xarray_n top_n vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 cdac_array" \
         "Xclock clk clk_comp clk_logic vdd 0 clock_buffer" \
@@ -45,7 +45,7 @@ lappend lines "Vdd vdd 0 $vdd" "Xbias nbias vdd 0 bias" "Xtrim_reference vcm tco
     "Vdiff difference 0 dc 0 ac 1" \
     "Ep top_p vcm difference 0 0.5" "En top_n vcm difference 0 -0.5" \
     "Vclk clk_comp 0 0" \
-    "Xcomparator top_p top_n clk_comp comp [join [lrepeat 12 0]] nbias tcoarse tfine vdd 0 comparator_trim" \
+    "Xcomparator top_p top_n clk_comp comp [join [lrepeat 12 0]] nbias tcoarse tfine vdd vdd 0 comparator_trim" \
     "Cload comp 0 10f" [stimulus::latch_start] \
     ".control" "op" "ac dec 20 1k 10g" \
     "let gain_vector = mag(v(xcomparator.pre_p) - v(xcomparator.pre_n))" \

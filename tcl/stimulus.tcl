@@ -72,7 +72,7 @@ proc stimulus::engine {root vdd} {
 
 # The analog core between the pins and the engine
 proc stimulus::core {} {
-    set nodes [concat vinp vinn vrefp vrefn vcm clk sample cal [bus up 8] [bus dn 8] [bus trim 11] comp clk_logic vdd 0]
+    set nodes [concat vinp vinn vrefp vrefn vcm clk sample cal [bus up 8] [bus dn 8] [bus trim 11] comp clk_logic vdd vdd vdd 0]
     return "Xcore $nodes asatrim_core\n[latch_start]"
 }
 
