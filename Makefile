@@ -51,6 +51,18 @@ signoff: all
 	done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
+# Run each block's shortest benches at the crossed corners, outside CI
+CROSSED_CORNERS := ss_1p14V_0C,ss_1p14V_85C,ff_1p14V_85C,ff_1p26V_0C,sf_1p14V_27C,fs_1p14V_27C,ss_1p14V_0C_bcs,ff_1p26V_85C_wcs
+CROSSED_BENCHES := calibrate trim_recovery sampling startup stability
+
+crossed: all
+	@mkdir -p $(BUILD)
+	signoff sim sweeps/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 \
+	    --out $(BUILD)/crossed | tee $(BUILD)/crossed.log
+	tclsh tcl/corners_table.tcl $(BUILD)/crossed/spec/values.csv \
+	    "make crossed" "$(CROSSED_BENCHES)" "$(CROSSED_CORNERS)" > doc/corners.rst
+	@echo "wrote doc/corners.rst"
+
 # Build, test and sign off, as CI does
 check: test signoff
 

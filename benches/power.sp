@@ -8,15 +8,17 @@ ASATRIM power at 1 MS/s, engine in transistors
 .param vcm_level=0.70 vrefp_level=1.1200 vrefn_level=0.2800
 .param input_v=0.0505
 
-* supply groups, references and clock behind their source impedances
-Vdd_pre vdd_pre_source 0 {vdd}
-Rdd_pre vdd_pre_source vdd_pre 0.1
-Vdd_latch vdd_latch_source 0 {vdd}
-Rdd_latch vdd_latch_source vdd_latch 0.1
-Vdd_dac vdd_dac_source 0 {vdd}
-Rdd_dac vdd_dac_source vdd_dac 0.1
-Vdd_engine vdd_engine_source 0 {vdd}
-Rdd_engine vdd_engine_source vdd_engine 0.1
+* supply, references and clock behind their source impedances
+Vdd vdd_source 0 {vdd}
+Rdd vdd_source vdd 0.1
+
+* Each supply group is fed from the supply through its own ammeter. Separate sources
+* behind 0.1 Ohm each left the preamplifier supply so stiff that the run stopped on a
+* time step.
+Vdd_pre vdd vdd_pre 0
+Vdd_latch vdd vdd_latch 0
+Vdd_dac vdd vdd_dac 0
+Vdd_engine vdd vdd_engine 0
 Vrefp vrefp_source 0 {vrefp_level}
 Rrefp vrefp_source vrefp 10
 Vrefn vrefn_source 0 {vrefn_level}
@@ -77,17 +79,16 @@ Cload_ready ready 0 10f
 .control
 save v(done) v(ready) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + i(Vdd_pre) i(Vdd_latch) i(Vdd_dac) i(Vdd_engine) i(Vrefp) i(Vrefn) i(Vcm)
-+ v(vdd_pre_source) v(vrefp_source) v(vrefn_source) v(vcm_source)
++ v(vdd_source) v(vrefp_source) v(vrefn_source) v(vcm_source)
 tran 1n 2.6u
 
 * The first done ends the warm-up conversion, so the frame up to the second one is measured.
 meas tran first_edge when v(done)=0.6 rise=1
 meas tran second_edge when v(done)=0.6 rise=2
-* Every supply group sits at the same source voltage, so one node serves all four.
-let pre_power = -v(vdd_pre_source)*i(Vdd_pre)
-let latch_power = -v(vdd_pre_source)*i(Vdd_latch)
-let dac_power = -(v(vdd_pre_source)*i(Vdd_dac) + v(vrefp_source)*i(Vrefp) + v(vrefn_source)*i(Vrefn) + v(vcm_source)*i(Vcm))
-let engine_power = -v(vdd_pre_source)*i(Vdd_engine)
+let pre_power = v(vdd_source)*i(Vdd_pre)
+let latch_power = v(vdd_source)*i(Vdd_latch)
+let dac_power = v(vdd_source)*i(Vdd_dac) - (v(vrefp_source)*i(Vrefp) + v(vrefn_source)*i(Vrefn) + v(vcm_source)*i(Vcm))
+let engine_power = v(vdd_source)*i(Vdd_engine)
 meas tran energy_pre integ pre_power from=$&first_edge to=$&second_edge
 meas tran energy_latch integ latch_power from=$&first_edge to=$&second_edge
 meas tran energy_dac integ dac_power from=$&first_edge to=$&second_edge

@@ -113,3 +113,17 @@ Trim word lost in the trim-recovery deck
 
 Whole-circuit conversions too slow for the CI budget
    The 462 clocks of 32 conversions took about 40 minutes at ``reltol=1e-3``, and a single run at ``reltol=1e-4`` had not finished after 60 minutes. The conversions now run as four parts of two inputs each, side by side, each in its own ngspice process, at ``reltol=1e-3``. One part of eight conversions at tt_1p20V_27C was run again at ``reltol=1e-4`` (17 minutes) and gave the same eight codes.
+
+CI budget
+---------
+
+The numerics below were each checked once against the setting they replace, on the run named, with ``ngspice -b`` on a copy of the deck that signoff wrote. The machine ran other simulations at the same time, so the CPU times compare the two settings and are not the times of an idle run.
+
+Calibration search with the step capped at 2 ns
+   ngspice caps the transient step at the print step, so the search took at least 36 steps a clock even while nothing moved. The search now lets the step grow to 5 ns between clock edges. On the search deck at ss_1p14V_0C (nominal devices), the present setting took 597 s of CPU and found 0_00000_000001 with ``ready`` at 9.0727 us. The new one took 396 s and found the same word, with ``ready`` at the same time.
+
+Threshold bisection with the step capped at 50 ps
+   Each bisection step is an operating point and a 10 ns transient. The step may now grow to 200 ps. On the thresholds deck at ss_1p14V_85C, all four thresholds were equal to the last bit at both settings (-0.0586, -0.0195, -34.2383 and +34.2383 mV), and the CPU time fell from 319 s to 255 s. The operating point with gmin stepping takes about half of each step, and nodesets on the bias and trim reference did not shorten it.
+
+Timestep failures with trtol kept at 7
+   ngspice lowers trtol from 7 to 1 for the whole circuit once it holds an XSPICE device, and ``set xtrtol=7`` keeps the usual value. On the calibrate bench's search it cut the CPU time from 597 s to 416 s with the same ``ready`` time, but the adc bench's calibration run at ss_1p14V_0C then stopped on "timestep too small" at 9.75 us (and a 1.2 us copy at 0.32 us), where the latch regenerates. Every deck keeps ngspice's own trtol.

@@ -88,3 +88,31 @@ Second review
      - serious
      - Held for the plan. ``cdac_array`` already draws every unit as its own instance, so mismatch runs of the array give independent units. The model is not built yet. Its description in ``signoff/pending`` requires weights from fixed-seed mismatch runs of ``cdac_array`` at each corner and the worst DNL and missing codes over the seeds.
      - The model and its rows ``model_dnl`` and ``model_missing_codes`` (pending).
+
+Review of the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Outcome
+     - Covered by
+   * - L1
+     - The calibrate bench took its noise from a ``.noise`` run of the preamplifier alone, so the StrongARM's own noise, referred to the input through a preamplifier gain of about 5, was missing from the calibration votes and from the reported comparator noise.
+     - serious
+     - A second ``.noise`` run holds the latch in its integration phase (clock high, both outputs held at the supply, the preamplifier outputs driven from the bench at their operating point) and senses the difference of the output currents. Its bandwidth is 1/(2T), where T is the integration time taken from a transient of the same comparator, from the clock edge until the outputs fall to half the supply. The latch part is referred to the input through the preamplifier gain and added in quadrature. The sum is labelled as an estimate of the whole comparator and sizes the search's noise source.
+     - ``calibrate`` bench at every corner, figures ``noise_uv``, ``noise_preamp_uv``, ``noise_latch_uv`` and ``latch_integration_ps``.
+   * - L2
+     - The power deck's guard (no figure unless converting) was never tried with the engine held in reset.
+     - minor
+     - Not run yet.
+     - A scratch copy of the ``power`` deck with ``rst_n`` held low.
+   * - L3
+     - The conversions ran at ``reltol=1e-3``, which was compared with ``1e-4`` on one part at tt_1p20V_27C only.
+     - minor
+     - Not run yet.
+     - One conversion part of the ``adc`` bench at ss_1p14V_0C at both tolerances.

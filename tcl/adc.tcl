@@ -51,7 +51,6 @@ proc steps {times values} {
 # Calibrate from reset release
 puts "adc: calibrating at [dict get $corner corner]"
 set stop [expr {150 * $period}]
-set trim_bits [stimulus::bus trim 11]
 set lines [list [deck_top "* adc bench, calibration run"] \
     "Vinp vinp_source 0 $stimulus::vcm" "Rinp vinp_source vinp 2k" \
     "Vinn vinn_source 0 $stimulus::vcm" "Rinn vinn_source vinn 2k" \
@@ -59,22 +58,12 @@ set lines [list [deck_top "* adc bench, calibration run"] \
 foreach node [stimulus::bus trim_in 11] {
     lappend lines [stimulus::control $node 0]
 }
-# Loosen the tolerance, which halves the run; a run that stops on a time step is retried tighter.
-lappend lines ".option reltol=1e-3" \
-    ".control" "save v(ready) [join [lmap node $trim_bits {string cat v( $node )}]]" \
-    "tran 2n $stop" \
-    "meas tran ready_at when v(ready)=[expr {$vdd / 2}] rise=1"
-foreach node $trim_bits {
-    lappend lines "meas tran level_$node find v($node) at=[expr {$stop - $period}]"
-}
-lappend lines ".endc" ".end"
+# Whole-circuit runs stop on a time step where the latch regenerates if the step grows
+# beyond 2 ns between clock edges.
+lappend lines {*}[stimulus::calibration_run $stop 2n $vdd]
 ngspice::write [file join $folder calibrate.sp] [join $lines \n]
 set log [ngspice::retry [ngspice::start [file join $folder calibrate.sp] [file join $folder calibrate.log]]]
-set ready_cycles [expr {([ngspice::value $log ready_at] - $reset_release) / $period}]
-set word {}
-foreach node $trim_bits {
-    lappend word [expr {[ngspice::value $log level_$node] > $vdd / 2 ? 1 : 0}]
-}
+lassign [stimulus::calibration_result $log $vdd $reset_release] word ready_cycles
 puts "adc: trim word [join $word {}] (polarity, coarse, fine)"
 
 # Convert with the word loaded, one input a frame, in parts that run side by side
@@ -86,10 +75,9 @@ foreach input $inputs {
 }
 set parts [expr {$demo ? 1 : 4}]
 
-# Run the conversions at reltol=1e-3 as well, which halves them. One part of eight
-# conversions at tt_1p20V_27C gave the same codes at reltol=1e-4, and the linearity of
-# the sampling path is held at the full tolerance by the sampling bench.
-set conversion_options ".option reltol=1e-3"
+# The conversions run at reltol=1e-3 as well. The linearity of the sampling path is
+# held at the full tolerance by the sampling bench.
+set conversion_step 1n
 set per_part [expr {([llength $conversions] + $parts - 1) / $parts}]
 set frame_start [expr {5 * $period}]
 puts "adc: converting [llength $conversions] inputs with the word loaded, in $parts parts"
@@ -116,7 +104,7 @@ proc start_part {part records} {
         lappend lines [stimulus::control $node [expr {$bit * $vdd}]]
     }
     set saved [lmap node [concat done [stimulus::bus code 9]] {string cat v( $node )}]
-    lappend lines $::conversion_options ".control" "save [join $saved]" "tran 1n $stop" \
+    lappend lines {*}[stimulus::transient 1n $stop $::conversion_step $saved] \
         "wrdata [file join $folder codes$part.txt] [join $saved]" ".endc" ".end"
     set deck [file join $folder convert$part.sp]
     ngspice::write $deck [join $lines \n]

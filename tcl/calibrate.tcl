@@ -15,13 +15,44 @@ set reset_release [expr {3.25 * $period}]
 set lsb_mv 1.56
 set trim_nodes [stimulus::bus trim 11]
 
+# Find the blocks that the netlist from signoff leaves out
+#
+# A configuration that draws only the comparator and the trim DAC hands over their
+# extracted netlists alone, so the other blocks come from their schematics here.
+set defined {}
+set handle [open [dict get $corner netlist]]
+foreach line [split [read $handle] \n] {
+    if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
+        lappend defined [string tolower $name]
+    }
+}
+close $handle
+set schematic_blocks {}
+foreach block {comparator trim_dac bias trim_reference cal_switch cdac_array clock_buffer} {
+    if {$block ni $defined} {
+        lappend schematic_blocks $block
+    }
+}
+foreach block {comparator trim_dac} {
+    if {$block in $schematic_blocks} {
+        error "calibrate: the netlist [dict get $corner netlist] defines no $block"
+    }
+}
+if {[llength $schematic_blocks] > 0} {
+    puts "calibrate: schematics of [join $schematic_blocks {, }] taken from cells/"
+}
+
 # Return the deck lines shared by every run
 proc common {title} {
-    global corner root
-    return [list $title \
+    global corner root schematic_blocks
+    set lines [list $title \
         ".include [dict get $corner header]" \
-        ".include [dict get $corner netlist]" \
-        ".include $root/cells/comparator_trim.spice"]
+        ".include [dict get $corner netlist]"]
+    foreach block $schematic_blocks {
+        lappend lines ".include $root/cells/$block.spice"
+    }
+    lappend lines ".include $root/cells/comparator_trim.spice"
+    return $lines
 }
 
 # Return the comparator, its references and the top-plate load
@@ -37,27 +68,79 @@ proc comparator_section {inp} {
         [stimulus::latch_start]] \n]
 }
 
-# Estimate the input-referred noise of the preamplifier
-puts "calibrate: .noise estimate at [dict get $corner corner]"
+# Estimate the input-referred noise of the preamplifier, and the latch's integration time
+puts "calibrate: .noise estimate of the preamplifier at [dict get $corner corner]"
+set half [expr {$vdd / 2}]
 set lines [common "* calibrate bench, preamplifier noise"]
 lappend lines "Vdd vdd 0 $vdd" "Xbias nbias vdd 0 bias" "Xtrim_reference vcm tcoarse tfine vdd 0 trim_reference" \
     "Vcm vcm 0 $stimulus::vcm" \
     "Vdiff difference 0 dc 0 ac 1" \
     "Ep top_p vcm difference 0 0.5" "En top_n vcm difference 0 -0.5" \
-    "Vclk clk_comp 0 0" \
+    "Vclk clk_comp 0 dc 0 pulse(0 $vdd 1n 100p 100p 5n 10n)" \
     "Xcomparator top_p top_n clk_comp comp [join [lrepeat 12 0]] nbias tcoarse tfine vdd vdd 0 comparator_trim" \
     "Cload comp 0 10f" [stimulus::latch_start] \
-    ".control" "op" "ac dec 20 1k 10g" \
+    ".control" "op" \
+    "let preamp_level = v(xcomparator.pre_p)" \
+    "echo \"preamp_output_v = \$&preamp_level\"" \
+    "ac dec 20 1k 10g" \
     "let gain_vector = mag(v(xcomparator.pre_p) - v(xcomparator.pre_n))" \
     "meas ac gain find gain_vector at=10k" \
+    "echo \"preamp_gain = \$&gain\"" \
     "noise v(xcomparator.pre_p,xcomparator.pre_n) vdiff dec 20 1k 10g 1" \
     "setplot noise2" \
     "let noise_uv = onoise_total / ac1.gain * 1e6" \
-    "echo \"noise_estimate_uv = \$&noise_uv\"" \
+    "echo \"preamp_noise_uv = \$&noise_uv\"" \
+    "* integration ends when the lower latch output has fallen to half the supply" \
+    "tran 5p 4n" \
+    "let out_a = v(xcomparator.xcomparator.out_a)" "let out_b = v(xcomparator.xcomparator.out_b)" \
+    "let lower_output = (out_a + out_b) / 2 - abs(out_a - out_b) / 2" \
+    "meas tran clock_edge when v(clk_comp)=$half rise=1" \
+    "meas tran output_edge when lower_output=$half fall=1" \
+    "let integration_ps = (output_edge - clock_edge) * 1e12" \
+    "echo \"integration_ps = \$&integration_ps\"" \
     ".endc" ".end"
 ngspice::write [file join $folder noise.sp] [join $lines \n]
 set log [ngspice::run [file join $folder noise.sp] [file join $folder noise.log]]
-set noise_uv [ngspice::value $log noise_estimate_uv]
+set preamp_uv [ngspice::value $log preamp_noise_uv]
+set preamp_gain [ngspice::value $log preamp_gain]
+set preamp_level [ngspice::value $log preamp_output_v]
+set integration_ps [ngspice::value $log integration_ps]
+if {$integration_ps <= 0} {
+    error "calibrate: latch integration time of $integration_ps ps; see [file join $folder noise.log]"
+}
+
+# Estimate the latch noise over its integration time, referred to the input
+#
+# The preamplifier outputs are driven from the bench at their operating point, so only
+# the latch's own devices add noise. The outputs are held at the supply, as at the start
+# of integration, and the difference of their currents is sensed. An integrator over a
+# time T has a noise bandwidth of 1/(2T).
+set bandwidth [expr {1.0 / (2 * $integration_ps * 1e-12)}]
+puts "calibrate: .noise estimate of the latch over [format %.0f $integration_ps] ps of integration"
+set lines [common "* calibrate bench, latch noise in the integration phase"]
+lappend lines "Vdd vdd 0 $vdd" "Xbias nbias vdd 0 bias" \
+    "Vcm vcm 0 $stimulus::vcm" \
+    "Vclk clk_comp 0 $vdd" \
+    "Vpre preamp_level 0 $preamp_level" \
+    "Vdiff difference 0 dc 0 ac 1" \
+    "Epre_p pre_p preamp_level difference 0 0.5" "Epre_n pre_n preamp_level difference 0 -0.5" \
+    "Xlatch vcm vcm clk_comp comp pre_p pre_n nbias vdd vdd 0 comparator" \
+    "Cload comp 0 10f" \
+    "Vhold_a xlatch.out_a 0 $vdd" "Vhold_b xlatch.out_b 0 $vdd" \
+    "Hsense_a sense_a 0 Vhold_a 1k" "Hsense_b sense_b 0 Vhold_b 1k" \
+    ".control" "op" "ac dec 20 1k 10g" \
+    "let gain_vector = mag(v(sense_a) - v(sense_b))" \
+    "meas ac gain find gain_vector at=10k" \
+    "noise v(sense_a,sense_b) vdiff dec 20 1k [format %.4g $bandwidth] 1" \
+    "setplot noise2" \
+    "let noise_uv = onoise_total / ac1.gain * 1e6" \
+    "echo \"latch_noise_uv = \$&noise_uv\"" \
+    ".endc" ".end"
+ngspice::write [file join $folder latch_noise.sp] [join $lines \n]
+set log [ngspice::run [file join $folder latch_noise.sp] [file join $folder latch_noise.log]]
+set latch_uv [expr {[ngspice::value $log latch_noise_uv] / $preamp_gain}]
+set noise_uv [expr {hypot($preamp_uv, $latch_uv)}]
+puts "calibrate: preamplifier [format %.1f $preamp_uv] uV, latch [format %.1f $latch_uv] uV through a gain of [format %.2f $preamp_gain], comparator [format %.1f $noise_uv] uV rms"
 
 # Search the trim word with the engine, noise at the comparator input
 puts "calibrate: engine search with [format %.0f $noise_uv] uV rms of seeded noise"
@@ -80,23 +163,12 @@ lappend lines [stimulus::engine $root $vdd] \
 foreach node [concat [stimulus::bus up 8] [stimulus::bus dn 8]] {
     lappend lines "Cunused_$node $node 0 10f"
 }
-# Loosen the tolerance for the search alone, because it halves the run and the
-# thresholds of the word it finds are measured afterwards at the full tolerance.
-lappend lines ".option reltol=1e-3" \
-    ".control" "save v(ready) [join [lmap node $trim_nodes {string cat v( $node )}]]" \
-    "tran 2n $stop" \
-    "meas tran ready_at when v(ready)=[expr {$vdd / 2}] rise=1"
-foreach node $trim_nodes {
-    lappend lines "meas tran level_$node find v($node) at=[expr {$stop - $period}]"
-}
-lappend lines ".endc" ".end"
+# The search runs at reltol=1e-3, with steps of up to 5 ns between clock edges, because
+# the thresholds of the word it finds are measured afterwards at the full tolerance.
+lappend lines {*}[stimulus::calibration_run $stop 5n $vdd]
 ngspice::write [file join $folder search.sp] [join $lines \n]
 set log [ngspice::retry [ngspice::start [file join $folder search.sp] [file join $folder search.log]]]
-set word {}
-foreach node $trim_nodes {
-    lappend word [expr {[ngspice::value $log level_$node] > $vdd / 2 ? 1 : 0}]
-}
-set ready_cycles [expr {([ngspice::value $log ready_at] - $reset_release) / $period}]
+lassign [stimulus::calibration_result $log $vdd $reset_release] word ready_cycles
 puts "calibrate: word [join $word {}] after [format %.1f $ready_cycles] clocks"
 
 # Find the input thresholds by bisection, one short decision a step
@@ -137,7 +209,7 @@ proc bisection {name word} {
         "let middle = (low + high) / 2" \
         "let plus = $stimulus::vcm + middle / 2" "let minus = $stimulus::vcm - middle / 2" \
         "alter Vinp dc = \$&plus" "alter Vinn dc = \$&minus" \
-        "tran 50p 10n" \
+        "tran 50p 10n 0 200p" \
         "meas tran decision find v(comp) at=9.5n" \
         "set decided = \"\$&decision\"" \
         "set run_plot = \$curplot" "setplot const" "destroy \$run_plot" \
@@ -173,6 +245,9 @@ puts "offset_after_mv = [format %.4f $after]"
 puts "offset_before_mv = [format %.4f $threshold(zero)]"
 puts "calibrated = [expr {$after <= $lsb_mv ? 1 : 0}]"
 puts "noise_uv = [format %.1f $noise_uv]"
+puts "noise_preamp_uv = [format %.1f $preamp_uv]"
+puts "noise_latch_uv = [format %.1f $latch_uv]"
+puts "latch_integration_ps = [format %.0f $integration_ps]"
 puts "search_cycles = [format %.1f $ready_cycles]"
 if {$sample} {
     set hot [expr {abs($threshold(hot))}]

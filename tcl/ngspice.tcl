@@ -73,8 +73,8 @@ proc ngspice::retry {run} {
     set handle [open $deck]
     set body [read $handle]
     close $handle
-    set tries [list tight [string map {".option reltol=1e-3" ".option reltol=1e-4"} $body] \
-        fine [regsub -all -line {^(tran \S+ \S+)$} [string map {".option reltol=1e-3" ".option reltol=1e-4"} $body] {\1 0 0.2n}]]
+    set tight [string map {".option reltol=1e-3" ".option reltol=1e-4"} $body]
+    set tries [list tight $tight fine [regsub -all -line {^(tran \S+ \S+)( 0 \S+)?$} $tight {\1 0 0.2n}]]
     foreach {name changed} $tries {
         if {![string match -nocase "*timestep too small*" $text]} {
             error $text

@@ -70,6 +70,37 @@ proc stimulus::engine {root vdd} {
     return [join $lines \n]
 }
 
+# Return the options and control block of a transient whose step may grow to a limit
+#
+# ngspice would cap the step at the print step. A run that stops on a time step is
+# retried tighter by ngspice::retry.
+proc stimulus::transient {step stop limit saved} {
+    return [list ".option reltol=1e-3" ".control" "save [join $saved]" "tran $step $stop 0 $limit"]
+}
+
+# Return the deck's end for a calibration run, which reads ready and the trim word
+proc stimulus::calibration_run {stop limit vdd} {
+    variable period
+    set trim [bus trim 11]
+    set lines [transient 2n $stop $limit [concat v(ready) [lmap node $trim {string cat v( $node )}]]]
+    lappend lines "meas tran ready_at when v(ready)=[expr {$vdd / 2}] rise=1"
+    foreach node $trim {
+        lappend lines "meas tran level_$node find v($node) at=[expr {$stop - $period}]"
+    }
+    lappend lines ".endc" ".end"
+    return $lines
+}
+
+# Return the trim word and the clocks from reset release to ready, from a calibration run's log
+proc stimulus::calibration_result {log vdd reset_release} {
+    variable period
+    set word {}
+    foreach node [bus trim 11] {
+        lappend word [expr {[ngspice::value $log level_$node] > $vdd / 2 ? 1 : 0}]
+    }
+    return [list $word [expr {([ngspice::value $log ready_at] - $reset_release) / $period}]]
+}
+
 # The analog core between the pins and the engine
 proc stimulus::core {} {
     set nodes [concat vinp vinn vrefp vrefn vcm clk sample cal [bus up 8] [bus dn 8] [bus trim 11] comp clk_logic vdd vdd vdd 0]

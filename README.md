@@ -97,7 +97,12 @@ make check
 | done | out | One clock high per conversion, never before `ready` |
 | ready | out | Rises when calibration ends or the word is loaded, falls only at reset |
 | trim<11:0> | out | Trim word in use, held until the next reset |
-| vdd, vss | supply | 1.14 to 1.26 V, 0 to 85 C |
+| vdd_pre | supply | Preamplifier loads, bias, trim reference and trim DAC. 1.14 to 1.26 V |
+| vdd_latch | supply | StrongARM latch, SR latch, comparator and engine clock buffers, at the same voltage as vdd_pre |
+| vdd_dac | supply | Bottom-plate switches and their drivers, sampling switches and cal switch, at the same voltage |
+| vss | supply | Ground and substrate |
+
+The engine has its own supply in the benches. The three supply groups of `asatrim_core` can be routed apart, so that the latch's supply does not disturb the preamplifier's, and the power deck feeds each from its own source. The benches tie them together.
 
 ## Operation
 
