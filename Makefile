@@ -4,13 +4,13 @@ SHELL := /bin/bash
 BUILD ?= build
 export TMPDIR ?= /tmp
 
-.PHONY: all tools test demo signoff check clean layout crossed
+.PHONY: all tools test demo signoff check clean layout crossed pictures
 
 all: tools cosim gates layout
 
 # Check the tools and the PDK
 tools:
-	@for tool in ngspice yosys verilator iverilog tclsh signoff; do \
+	@for tool in ngspice yosys verilator iverilog tclsh magic netgen klayout signoff; do \
 	    command -v $$tool >/dev/null || { echo "error: $$tool is not installed; see README.md"; exit 1; }; \
 	done
 	@test -n "$$PDK_ROOT" -a -d "$$PDK_ROOT/ihp-sg13g2" || { echo "error: PDK_ROOT must point at a folder holding ihp-sg13g2"; exit 1; }
@@ -51,17 +51,27 @@ signoff: all
 	done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
+# Draw the layout pictures in doc/ with KLayout's Python module
+LYP = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
+pictures: layout
+	@test -n "$$PYTHON_EXE" || { echo "error: PYTHON_EXE must name a Python with the klayout module"; exit 1; }
+	for cell in $(LAYOUT_CELLS); do \
+	    $$PYTHON_EXE layout/render.py $(BUILD)/layout/$$cell.gds $(LYP) doc/$${cell}_layout.png || exit 1; \
+	done
+
 # Run each block's shortest benches at the crossed corners, outside CI
 CROSSED_CORNERS := ss_1p14V_0C,ss_1p14V_85C,ff_1p14V_85C,ff_1p26V_0C,sf_1p14V_27C,fs_1p14V_27C,ss_1p14V_0C_bcs,ff_1p26V_85C_wcs
 CROSSED_BENCHES := calibrate trim_recovery sampling startup stability
 
 crossed: all
 	@mkdir -p $(BUILD)
+	set -o pipefail; status=0; \
 	signoff sim sweeps/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 \
-	    --out $(BUILD)/crossed | tee $(BUILD)/crossed.log
-	tclsh tcl/corners_table.tcl $(BUILD)/crossed/spec/values.csv \
-	    "make crossed" "$(CROSSED_BENCHES)" "$(CROSSED_CORNERS)" > doc/corners.rst
-	@echo "wrote doc/corners.rst"
+	    --out $(BUILD)/crossed 2>&1 | tee $(BUILD)/crossed.log || status=$$?; \
+	tclsh tcl/corners_table.tcl $(BUILD)/crossed/spec "make crossed" "$(CROSSED_BENCHES)" "$(CROSSED_CORNERS)" \
+	    > $(BUILD)/corners.rst && mv $(BUILD)/corners.rst doc/corners.rst && echo "wrote doc/corners.rst"; \
+	exit $$status
 
 # Build, test and sign off, as CI does
 check: test signoff

@@ -114,6 +114,44 @@ Trim word lost in the trim-recovery deck
 Whole-circuit conversions too slow for the CI budget
    The 462 clocks of 32 conversions took about 40 minutes at ``reltol=1e-3``, and a single run at ``reltol=1e-4`` had not finished after 60 minutes. The conversions now run as four parts of two inputs each, side by side, each in its own ngspice process, at ``reltol=1e-3``. One part of eight conversions at tt_1p20V_27C was run again at ``reltol=1e-4`` (17 minutes) and gave the same eight codes.
 
+Layout
+------
+
+Each entry is a failure met while drawing the comparator and the trim DAC, found by signoff's DRC, LVS or extraction on ``make build/layout/CELL.gds``.
+
+First DRC passed on an empty top cell
+   ``magic::gencell_makecell`` left the edit window on the last generated device, so the top cell held no instances and had nothing to check. Every device cell is now generated before the top cell is loaded, and instances are placed into it by name.
+
+rppd loads not extracted as resistors
+   Magic writes no EXTBlock (111/0) over rppd and reads a resistor back only under it. The comparator script sets ``MASKHINTS_EXTBLOCK`` on the top cell, the resistor poly grown by 0.18 um. The hint is read in microns, and a first try in internal units wrote nothing.
+
+Metal minimum area at stacked vias (M2.d, M3.d)
+   Pads of 0.3 um at the stacked vias to the edge lanes were under the minimum area. Stacks use 0.4 um pads, and the short vcas riser of the trim DAC's cascode PMOS was lengthened.
+
+Gate contacts too close in two-finger short devices (M1.b)
+   Two-finger 0.13 um devices with separate gates put their gate contacts too close. The latch tail is drawn as two mirrored single-finger halves, and the SR pull-up stack is joined on its own track.
+
+Gate via too close to the drain and source vias (M2.b)
+   The generator's 0.5 um wide, 0.13 um long devices place their gate via1 0.12 um from the drain and source vias, even alone. They are drawn with ``viagate 0``, and the gate is lifted 0.4 um on Metal1 to a via of its own, with a bar as wide as the via pad to avoid a 0.145 um notch.
+
+Preamplifier outputs unbalanced after the first extraction
+   pre_p and pre_n came out at 13.9 and 14.7 fF, and out_a and out_b at 10.2 and 9.4 fF, from the order of the tracks. Tail tracks now lie on both sides of the output tracks, a ground shield runs above the input gate tracks, mirrored tracks have equal lengths, and the quad drains face each other. The outputs are now 16.08 and 15.99 fF, and 9.79 and 9.58 fF.
+
+Polarity driver well too close to the cascode (NW.d)
+   The n-well of the trim DAC's polarity drivers was 0.295 um from the polarity cascode's N+ active, against 0.31 um. The drivers moved out to 3.0 um from the centre.
+
+Polarity driver PMOS extracted as a lateral pnp
+   The vcas well was 2.0 um wide. Magic's GDS puts nBuLay under a well with an n-tap, and the kit's reader takes such a well narrower than 2.28 um as a pnpMPA. The driver wells are 2.6 um wide.
+
+MIM landing via too close to the bottom plate (M5.b)
+   The cap_cmim bottom plate reaches beyond its 5 um capacitor area, so the TopVia1 pad sat 0.2 um from it, against 0.21 um. The via moved 0.4 um further out.
+
+Extraction that never finished
+   A sign error left a driver gate line 0.02 um short of the cascode gate contact. Magic computed an infinite coupling capacitance across the gap, and ext2spice looped on it. The gate line now overlaps the contact.
+
+Coarse bits grouped on one side
+   Sorting unit pairs by distance put every t10 unit in one half of each coarse row, because the coarse rows are not centred on the array. The coarse units now follow a ruler sequence along the row, mirrored in the second coarse row, so every bit has its centroid at the centre of the array. This was found by reading the placement, not by signoff.
+
 CI budget
 ---------
 

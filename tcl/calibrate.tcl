@@ -68,6 +68,22 @@ proc comparator_section {inp} {
         [stimulus::latch_start]] \n]
 }
 
+# Return the control lines of a gain and noise run from vdiff to a differential output
+#
+# The noise is integrated from 1 kHz to the stop frequency at the output and referred to
+# the input through the gain at 10 kHz.
+proc noise_run {name plus minus stop} {
+    return [list "ac dec 20 1k 10g" \
+        "let gain_vector = mag(v($plus) - v($minus))" \
+        "meas ac gain find gain_vector at=10k" \
+        "echo \"${name}_gain = \$&gain\"" \
+        "noise v($plus,$minus) vdiff dec 20 1k $stop 1" \
+        "setplot noise2" \
+        "let noise_uv = onoise_total / ac1.gain * 1e6" \
+        "echo \"${name}_noise_uv = \$&noise_uv\"" \
+        "setplot ac1"]
+}
+
 # Estimate the input-referred noise of the preamplifier, and the latch's integration time
 puts "calibrate: .noise estimate of the preamplifier at [dict get $corner corner]"
 set half [expr {$vdd / 2}]
@@ -82,14 +98,7 @@ lappend lines "Vdd vdd 0 $vdd" "Xbias nbias vdd 0 bias" "Xtrim_reference vcm tco
     ".control" "op" \
     "let preamp_level = v(xcomparator.pre_p)" \
     "echo \"preamp_output_v = \$&preamp_level\"" \
-    "ac dec 20 1k 10g" \
-    "let gain_vector = mag(v(xcomparator.pre_p) - v(xcomparator.pre_n))" \
-    "meas ac gain find gain_vector at=10k" \
-    "echo \"preamp_gain = \$&gain\"" \
-    "noise v(xcomparator.pre_p,xcomparator.pre_n) vdiff dec 20 1k 10g 1" \
-    "setplot noise2" \
-    "let noise_uv = onoise_total / ac1.gain * 1e6" \
-    "echo \"preamp_noise_uv = \$&noise_uv\"" \
+    {*}[noise_run preamp xcomparator.pre_p xcomparator.pre_n 10g] \
     "* integration ends when the lower latch output has fallen to half the supply" \
     "tran 5p 4n" \
     "let out_a = v(xcomparator.xcomparator.out_a)" "let out_b = v(xcomparator.xcomparator.out_b)" \
@@ -128,13 +137,7 @@ lappend lines "Vdd vdd 0 $vdd" "Xbias nbias vdd 0 bias" \
     "Cload comp 0 10f" \
     "Vhold_a xlatch.out_a 0 $vdd" "Vhold_b xlatch.out_b 0 $vdd" \
     "Hsense_a sense_a 0 Vhold_a 1k" "Hsense_b sense_b 0 Vhold_b 1k" \
-    ".control" "op" "ac dec 20 1k 10g" \
-    "let gain_vector = mag(v(sense_a) - v(sense_b))" \
-    "meas ac gain find gain_vector at=10k" \
-    "noise v(sense_a,sense_b) vdiff dec 20 1k [format %.4g $bandwidth] 1" \
-    "setplot noise2" \
-    "let noise_uv = onoise_total / ac1.gain * 1e6" \
-    "echo \"latch_noise_uv = \$&noise_uv\"" \
+    ".control" "op" {*}[noise_run latch sense_a sense_b [format %.4g $bandwidth]] \
     ".endc" ".end"
 ngspice::write [file join $folder latch_noise.sp] [join $lines \n]
 set log [ngspice::run [file join $folder latch_noise.sp] [file join $folder latch_noise.log]]

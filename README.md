@@ -130,6 +130,25 @@ Capture `code` at the rising edge of `done`. The first frame after `ready` gives
 
 The top-plate parasitics attenuate the DAC by alpha = C_array / (C_array + C_parasitic), while the input is sampled unattenuated. The reference span is therefore widened by 1/alpha, as in section II.A of "Design Considerations and Experimental Verification of a 10.5mW 1GS/s Hybrid ADC for Portable Wireless Devices" (Zahrai, Zlochisti, Le Dortz, Onabajo). The sampling bench measures alpha from a charge-division move at each corner. In the CI run above it gave 0.9798 at ff_1p26V_85C (cap bcs) and 0.9830 at ss_1p14V_0C (cap wcs), schematic. The span must let 1.6 Vpp fill at most 98 % of the code range where alpha is lowest (span at least 0.8332 V) and keep the code range 2 x span x alpha below 1.68 V where alpha is highest (span at most 0.8545 V), so that a histogram ramp reaches every code. The references are set at vrefp = 1.1200 V and vrefn = 0.2800 V (span 0.840 V). The LSB is then 2 x 0.840 V x alpha / 1024, 1.610 mV at tt_1p20V_27C.
 
+## Layout
+
+The comparator and the trim DAC are drawn in Magic by `layout/comparator.tcl` and `layout/trim_dac.tcl`, which place the kit's device generators and wire them. `make layout` writes both GDS files into `build/layout/`, and `make pictures` redraws the pictures below with KLayout. Signoff's analog configuration `signoff/comparator.toml` checks both cells for DRC and LVS, extracts their capacitance, and runs the calibrate bench on the extracted netlists. `signoff/asatrim.toml` simulates the same extracted netlists in every bench of the converter.
+
+| Cell | Size | Area | Devices | Wiring capacitance |
+|---|---|---|---|---|
+| comparator | 19.2 x 81.9 um | 1571.5 um2 | 40 | 150.9 fF |
+| trim_dac | 124.1 x 65.0 um | 8060.8 um2 | 246, and 82 shorted dummies | 1024 fF |
+
+The comparator is placed symmetrically about one vertical axis. The tail, eight 2/1 um fingers, sits under the input quad. In the quad, each input device is split into two 5/0.2 um halves placed A B B A between two grounded dummies, so both devices share one centroid, and their drains face each other. The two loads lie above the quad in one rppd array of six 30 um segments (dummy A B B A dummy), each load being two segments in series. The neutralisation and bandwidth capacitors sit over the loads, mirrored left and right. The preamplifier outputs rise on two mirrored Metal4 lanes to the StrongARM latch, whose NMOS and PMOS rows are mirror images about the same axis. The output inverters, SR latch, output buffer and its dummy load follow in one PMOS and one NMOS row, with the clock buffer on the axis. Ground and the latch supply run along both edges, and every port is labelled on Metal3 at the left or right edge. The mirrored nodes extract within 0.2 fF of each other (pre_p 16.08 fF and pre_n 15.99 fF).
+
+![Comparator layout](doc/comparator_layout.png)
+
+In the trim DAC, each of the 94 current units is a long source transistor with its own switch beside it, and every unit is a separate device in the extracted netlist, so that it draws its own mismatch. Seven rows hold nine fine units each and two rows hold sixteen coarse units each, in the order fine, fine, coarse, fine, fine, fine, coarse, fine, fine from the bottom, so that the coarse rows lie symmetrically about the centre of the array. The units of each bit are spread along their rows in point-symmetric pairs, so every bit has its centroid at the centre of the array. A dummy unit closes each row at both ends, and a dummy row runs along the bottom and the top, with all their terminals on vss. The twelve control buffers, the two polarity cascodes with their drivers, and the cascode rail with its hold capacitor share a band along the top. The polarity cascodes and their drivers are mirrored about the centre, and pre_p and pre_n leave the top edge on Metal2 with equal wiring loads (1.287 fF each).
+
+![Trim DAC layout](doc/trim_dac_layout.png)
+
+The sizes, areas, device counts and wiring capacitances above come from `signoff run signoff/comparator.toml --only drc,lvs,pex` on the layouts of this tree. The pre_p, pre_n and wiring figures come from the extraction runs made while drawing.
+
 ## Benches
 
 | Bench | Kind | What it simulates | Figures | Wall time of one run |
@@ -148,29 +167,35 @@ The whole-circuit benches start from the operating point and hold reset for 3 cl
 
 ## Known limitations
 
-- Every figure is from the schematic. The comparator and trim DAC are not drawn yet, and the wire loads are estimates.
+- The comparator and the trim DAC are simulated from their extracted layouts (capacitance only, no wire resistance). Every other block is still schematic, with estimated wire loads, and the analog configuration's calibrate bench includes those schematics itself.
+- The comparator's layout script generates each device size once with the kit's generator and places that cell for every device of the size. The trim DAC's script calls the generator once per device.
 - The preamplifier gain is 4.99 at ff_1p26V_85C, just under its design target of 5 to 8 (a `signoff sim` of a scratch `.noise` deck that is not in the repository, schematic). No specification row depends on it, and the offset and noise rows are met there.
-- Without its start-up branch the bias stays dead at ss_1p14V_0C on both ramps and at tt_1p20V_27C on the 1 ms ramp, but starts from leakage at ff_1p26V_85C (`signoff sim` of the start-up bench on a patched copy, schematic). The planted fault is caught at the slow corner, as the faults check of the CI run above shows.
+- Without its start-up branch the bias stays dead at ss_1p14V_0C on both ramps and at tt_1p20V_27C on the 1 ms ramp, but starts from leakage at ff_1p26V_85C (`signoff sim` of the start-up bench on a patched copy, schematic). The planted fault is caught at the slow corner.
 - Devices of the bootstrap switch whose bulk sits on an internal node need isolated p-wells in the layout, whose junctions are not in the schematic.
 - In transistors the synthesised engine drives its 64 flip-flop clocks from one inverter, so the clock is weak until the logic goes through a flow with a clock tree.
-- The real-number model, the engine bench, the reset test, the logic flow and the layouts are not built yet. `signoff/pending` lists them.
+- The real-number model, the engine bench, the reset test, the logic flow and the datasheet are not built yet. `signoff/pending` lists them.
 
 ## Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project. The first lines of each patch say that it is a deliberate test bug.
 
 | Fault | Patch | Must fail |
 |---|---|---|
 | Trim DAC wired to the preamplifier outputs the wrong way round | `tests/faults/trim_polarity_swapped.patch` | `offset_calibrated` |
 | Start-up branch of the bias left out | `tests/faults/bias_startup_removed.patch` | `bias_startup` |
+| One half of the input quad's XMin_p wired to pre_p instead of pre_n in the layout script | `tests/faults/layout_quad_drain.patch` | `lvs` of the comparator, in `signoff/comparator.toml` |
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | One SPICE block a file, and the levels `comparator_trim` and `asatrim_core` |
+| `layout/` | Magic scripts that draw the comparator and the trim DAC, and the picture script |
 | `rtl/` | The engine and its co-simulation wrapper, and their make rules |
 | `benches/` | Plain ngspice decks judged by signoff |
-| `tcl/` | Command benches (`calibrate.tcl`, `adc.tcl`), measurement code, synthesis and netlist conversion |
+| `tcl/` | Command benches (`calibrate.tcl`, `adc.tcl`), deck pieces, measurement code, synthesis, netlist conversion and the crossed-corner report |
 | `tests/` | Tests of the measurement code, their cases, and the planted faults |
-| `signoff/` | The locked limits, the configuration and the open items |
-| `doc/` | Design review and design log |
+| `signoff/` | The locked limits, the two configurations and the open items |
+| `sweeps/` | The crossed-corner configuration behind `make crossed`, which CI does not run |
+| `doc/` | Design review, design log, crossed corners and the layout pictures |
 | `demo/` | The configuration behind `make demo` |
