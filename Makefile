@@ -41,13 +41,25 @@ test:
 demo: all
 	signoff sim demo/demo.toml convert --corner tt_1p20V_27C
 
-# Run every sign-off configuration
+# Run every sign-off configuration, side by side
+#
+# The analog configuration is small, so it runs on two cores beside the converter's, which
+# takes every core, and both logs are printed once both have ended.
+SIGNOFF_CORES_comparator := -j 2
+
 signoff: all
-	@mkdir -p $(BUILD); status=0; for config in signoff/*.toml; do \
+	@mkdir -p $(BUILD); configs=""; \
+	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
-	    echo "signoff run $$config"; \
-	    signoff run $$config | tee $(BUILD)/signoff-$$(basename $$config .toml).log; \
-	    tail -n 1 $(BUILD)/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	    name=$$(basename $$config .toml); configs="$$configs $$name"; \
+	    echo "signoff run $$config, log in $(BUILD)/signoff-$$name.log"; \
+	    case $$name in comparator) cores="$(SIGNOFF_CORES_comparator)" ;; *) cores="" ;; esac; \
+	    signoff run $$config $$cores > $(BUILD)/signoff-$$name.log 2>&1 & \
+	done; \
+	wait; status=0; \
+	for name in $$configs; do \
+	    cat $(BUILD)/signoff-$$name.log; \
+	    tail -n 1 $(BUILD)/signoff-$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 

@@ -67,9 +67,9 @@ The thresholds are found by bisection in steps of 39 uV, so an offset of 0.02 mV
 
 ## Getting started
 
-You need the tools of this machine's image: ngspice 45 with d_cosim and vlnggen, Verilator, Icarus Verilog, Yosys with `read_slang`, tclsh 8.6, the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`. The project's sign-off is `signoff run` on each configuration in `signoff/`, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
+You need the tools of this machine's image: ngspice 45 with d_cosim and vlnggen, Verilator, Icarus Verilog, Yosys with `read_slang`, Magic, Netgen and KLayout, tclsh 8.6, the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`. `make pictures` also needs `$PYTHON_EXE`, a Python with KLayout's module. The project's sign-off is `signoff run` on each configuration in `signoff/`, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
 
-To build everything and convert three DC inputs at the typical corner, printing their codes:
+To build everything (the engine's co-simulation library, its gate netlist and both layouts) and convert three DC inputs at the typical corner, printing their codes:
 
 ```
 make demo
@@ -81,7 +81,13 @@ To run everything that CI runs (build, measurement-code tests, `signoff run` on 
 make check
 ```
 
-`.ci/run` installs the Debian packages it needs, checks the tools and calls `make check`. Each make target stops with a message naming the tool, PDK or file that is missing.
+`.ci/run` installs the Debian packages it needs, checks the tools and calls `make check` under `/usr/bin/time`. Each make target stops with a message naming the tool, PDK or file that is missing. MAKE_TIMES
+
+To run each block's shortest benches at the crossings of process, supply, temperature and passives beyond the locked corners, and rewrite `doc/corners.rst` from the results, failures included:
+
+```
+make crossed
+```
 
 ## Pins
 
