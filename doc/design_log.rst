@@ -171,3 +171,10 @@ Threshold bisection with the step capped at 50 ps
 
 Timestep failures with trtol kept at 7
    ngspice lowers trtol from 7 to 1 for the whole circuit once it holds an XSPICE device, and ``set xtrtol=7`` keeps the usual value. On the calibrate bench's search it cut the CPU time from 597 s to 416 s with the same ``ready`` time, but the adc bench's calibration run at ss_1p14V_0C then stopped on "timestep too small" at 9.75 us (and a 1.2 us copy at 0.32 us), where the latch regenerates. Every deck keeps ngspice's own trtol.
+
+Conversions with the step capped at 1 ns
+   The conversion parts ran with the step capped at 1 ns. Part 0 of the adc bench at ss_1p14V_0C (schematic, word 1_00000_000000 from the bench's own calibration run, eight conversions of -0.752 V and -0.537 V) gave the codes 46 46 47 47 179 179 180 180 with the cap at 1 ns (1383 s of CPU), with the cap at 2 ns (1252 s) and at ``reltol=1e-4`` with the cap at 1 ns (2416 s). The conversions now let the step grow to 2 ns. With the step allowed to grow to 5 ns, the same part stopped on "timestep too small" at 0.89 us, where the latch regenerates.
+
+Power deck numerics
+   The power deck runs the engine as 297 sg13g2 cells in transistors. At ``reltol=1e-3`` it stopped on "timestep too small" at 0.79 us (1.07 us with separate supply sources), and with the step allowed to grow to 5 ns at 0.36 us, so it keeps ``reltol=1e-4`` and a 1 ns step.
+

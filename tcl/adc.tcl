@@ -75,9 +75,9 @@ foreach input $inputs {
 }
 set parts [expr {$demo ? 1 : 4}]
 
-# The conversions run at reltol=1e-3 as well. The linearity of the sampling path is
-# held at the full tolerance by the sampling bench.
-set conversion_step 1n
+# The conversions run at reltol=1e-3 as well, with steps of up to 2 ns. The linearity
+# of the sampling path is held at the full tolerance by the sampling bench.
+set conversion_step 2n
 set per_part [expr {([llength $conversions] + $parts - 1) / $parts}]
 set frame_start [expr {5 * $period}]
 puts "adc: converting [llength $conversions] inputs with the word loaded, in $parts parts"

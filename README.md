@@ -157,19 +157,13 @@ The sizes, areas, device counts and wiring capacitances above come from `signoff
 
 ## Benches
 
-| Bench | Kind | What it simulates | Figures | Wall time of one run |
-|---|---|---|---|---|
-| calibrate | command (`tcl/calibrate.tcl`) | Comparator with its trim, bias, trim reference, cal switch, clock buffer and both capacitor arrays, with the engine in d_cosim. A `.noise` estimate, the engine's search with that noise at the input, then thresholds by bisection | offset_after_mv, offset_before_mv, calibrated, noise_uv, trim_range_mv, and on mismatch samples offset_hot_mv and calibrated_hot | 5.5 to 5.8 min |
-| adc | command (`tcl/adc.tcl`) | Whole circuit with the engine in d_cosim. Run 1 calibrates. Run 2 loads the word and converts 8 inputs over 94 % of full scale, each at offsets of -3/8, -1/8, +1/8 and +3/8 LSB, in four parts side by side | ready_cycles, dc_error_lsb | 20 min (4 cores for the conversions) |
-| sampling | deck | Bootstrap switches, arrays, bottom-plate switches and the comparator's input pair. Residue of the 8 inputs after the ideal code | sampling_error_lsb, alpha | 1.3 min |
-| power | deck | Whole circuit with the engine as its synthesised sg13g2 netlist in transistors, word loaded, averaged over one conversion after a warm-up conversion | power_uw, printed only while converting | 31 min |
-| startup | deck | Bias and trim reference on supply ramps of 1 us and 1 ms, against a forced copy | settle_us | under 1 min |
-| stability | deck | Trim reference loop opened at the OTA output | phase_margin_deg | a few seconds |
-| trim_recovery | deck | Comparator with about 15 mV of trim, threshold after a full-scale decision | trim_recovery_mv | 7.2 min |
+Signoff runs the benches of `signoff/asatrim.toml` at tt_1p20V_27C, ss_1p14V_0C and ff_1p26V_85C, the calibrate bench also on 20 mismatch samples at ss_1p14V_0C, and the calibrate bench of `signoff/comparator.toml` at the same three corners. The wall times below were read from the run folders of the CI run in the results table, where up to ten simulations shared the 8 cores.
 
-The times were read from the run folders of the first whole CI run (eight benches at a time on an 8-core machine), which took 50 minutes. The run in the results table took 77 minutes, because its adc runs calibrate from an exact balance and took longer, and because the conversion parts shared the cores with the power run. Both are over the aim of 30 minutes. The power bench alone takes 31 minutes, because the engine's 297 cells run as transistors at about 7 CPU-minutes per simulated microsecond (a `signoff sim` of the gates alone at tt_1p20V_27C, 1.25 us, schematic).
+BENCH_TABLE
 
-The whole-circuit benches start from the operating point and hold reset for 3 clocks, because the `startup` bench covers the bias. Noise figures are `.noise` estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The calibrate bench turns that estimate into a seeded `trrandom` source at the comparator input during the engine's search.
+The whole-circuit benches start from the operating point and hold reset for 3 clocks, because the `startup` bench covers the bias. Noise figures are `.noise` estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The calibrate bench estimates the preamplifier's noise over its whole band, and the latch's noise over its integration phase, referred to the input through the preamplifier gain. It turns the sum into a seeded `trrandom` source at the comparator input during the engine's search.
+
+The command benches run their long transients at `reltol=1e-3` and let the step grow between clock edges (5 ns in the calibrate bench's search, 2 ns in the adc bench's calibration run, 200 ps in the threshold bisections). A run that stops on a time step is run again at `reltol=1e-4`, and then with the step held to 0.2 ns. The design log records the check of each setting against the one it replaced.
 
 ## Known limitations
 
