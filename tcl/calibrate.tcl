@@ -27,15 +27,15 @@ foreach line [split [read $handle] \n] {
     }
 }
 close $handle
-set schematic_blocks {}
-foreach block {comparator trim_dac bias trim_reference cal_switch cdac_array clock_buffer} {
+foreach block {comparator trim_dac} {
     if {$block ni $defined} {
-        lappend schematic_blocks $block
+        error "calibrate: the netlist [dict get $corner netlist] defines no $block"
     }
 }
-foreach block {comparator trim_dac} {
-    if {$block in $schematic_blocks} {
-        error "calibrate: the netlist [dict get $corner netlist] defines no $block"
+set schematic_blocks {}
+foreach block {bias trim_reference cal_switch cdac_array clock_buffer} {
+    if {$block ni $defined} {
+        lappend schematic_blocks $block
     }
 }
 if {[llength $schematic_blocks] > 0} {
