@@ -81,7 +81,8 @@ crossed: all
 	set -o pipefail; status=0; \
 	signoff sim sweeps/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 \
 	    --out $(BUILD)/crossed 2>&1 | tee $(BUILD)/crossed.log || status=$$?; \
-	tclsh tcl/corners_table.tcl $(BUILD)/crossed/spec "make crossed" "$(CROSSED_BENCHES)" "$(CROSSED_CORNERS)" \
+	tclsh tcl/corners_table.tcl $(CROSSED_CORNERS) $(BUILD)/crossed \
+	    "signoff sim sweeps/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0" \
 	    > $(BUILD)/corners.rst && mv $(BUILD)/corners.rst doc/corners.rst && echo "wrote doc/corners.rst"; \
 	exit $$status
 

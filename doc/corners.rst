@@ -1,0 +1,204 @@
+Crossed corners
+===============
+
+The comparator, trim DAC, sampling path, bias and trim reference were simulated from their schematics at crossings of process, supply, temperature and passives that the specification's ranges allow, beyond the three locked corners. Each block's shortest benches (calibrate, trim_recovery, sampling, startup, stability) ran once at each crossing, with nominal devices. This file is written by ``tcl/corners_table.tcl`` from the output of ``make crossed``, which ran:
+
+::
+
+   signoff sim sweeps/crossed.toml calibrate trim_recovery sampling startup stability --corner ss_1p14V_0C,ss_1p14V_85C,ff_1p14V_85C,ff_1p26V_0C,sf_1p14V_27C,fs_1p14V_27C,ss_1p14V_0C_bcs,ff_1p26V_85C_wcs --samples 0
+
+Summary
+-------
+
+Each row is held to its limit at every crossing. Worst names the crossing of the worst figure, and Status is signoff's verdict over all of them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Least
+     - Greatest
+     - Status
+   * - Comparator offset after calibration, magnitude, nominal devices
+     - at most 1.56
+     - 0.4102
+     - mV
+     - ff_1p26V_85C_wcs
+     - 0.0195
+     - 0.4102
+     - met on the schematic
+   * - Comparator offset before trim, nominal devices, reported only
+     - no limit
+     - 0.8789
+     - mV
+     - ss_1p14V_0C
+     - 0.7227
+     - 1.3086
+     - measured on the schematic (stretch)
+   * - Comparator offset after calibration within 0.5 LSB, nominal devices
+     - at most 0.78
+     - 0.4102
+     - mV
+     - ff_1p26V_85C_wcs
+     - 0.0195
+     - 0.4102
+     - met on the schematic (stretch)
+   * - Comparator input-referred noise, rms, a .noise estimate, reported only
+     - no limit
+     - 140.3
+     - uV
+     - ss_1p14V_0C
+     - 140.3
+     - 193.3
+     - measured on the schematic (stretch)
+   * - Bias settling after the supply ramp, fast and slow ramps
+     - at most 5
+     - 0.17093
+     - us
+     - ss_1p14V_85C ramp_us=1
+     - 0
+     - 0.17093
+     - met on the schematic
+   * - Phase margin of the trim reference loop
+     - at least 60
+     - 65.175
+     - deg
+     - ff_1p26V_0C
+     - 65.175
+     - 73.421
+     - met on the schematic
+   * - Top-plate residue of the 8 DC inputs from a straight line, gate charge of the comparator included
+     - at most 0.25
+     - 0.13423
+     - LSB
+     - ss_1p14V_0C
+     - 0.053997
+     - 0.13423
+     - met on the schematic
+   * - Input-referred threshold shift at the full trim code, the smaller polarity
+     - at least 30
+     - 33.047
+     - mV
+     - ff_1p26V_85C_wcs
+     - 33.047
+     - 42.109
+     - met on the schematic
+   * - Threshold shift after a full-scale decision with about 15 mV of trim, the worse sign
+     - at most 0.78
+     - --
+     - mV
+     - --
+     - --
+     - --
+     - not measured
+
+Figures by corner
+-----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Unit
+     - ss_1p14V_0C
+     - ss_1p14V_85C
+     - ff_1p14V_85C
+     - ff_1p26V_0C
+     - sf_1p14V_27C
+     - fs_1p14V_27C
+     - ss_1p14V_0C_bcs
+     - ff_1p26V_85C_wcs
+   * - ``offset_calibrated``
+     - mV
+     - 0.0195
+     - 0.1758
+     - 0.0195
+     - 0.0977
+     - 0.1758
+     - 0.0586
+     - 0.1367
+     - 0.4102
+   * - ``offset_before_trim``
+     - mV
+     - 0.8789
+     - 0.7227
+     - 1.074
+     - 1.113
+     - 0.8398
+     - 0.957
+     - 0.7227
+     - 1.309
+   * - ``offset_calibrated_stretch``
+     - mV
+     - 0.0195
+     - 0.1758
+     - 0.0195
+     - 0.0977
+     - 0.1758
+     - 0.0586
+     - 0.1367
+     - 0.4102
+   * - ``comparator_noise``
+     - uV
+     - 140.3
+     - 168.7
+     - 193.3
+     - 143.5
+     - 152.1
+     - 153.9
+     - 147.9
+     - 165.2
+   * - ``bias_startup ramp_us=1``
+     - us
+     - 0.03221
+     - 0.1709
+     - 0.01022
+     - 0.01805
+     - 0.02228
+     - 0.17
+     - 0.02241
+     - 0.02013
+   * - ``bias_startup ramp_us=1000``
+     - us
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``trim_reference_stability``
+     - deg
+     - 71.53
+     - 73.42
+     - 68.97
+     - 65.18
+     - 69.43
+     - 69.84
+     - 67.07
+     - 71.88
+   * - ``sampling_error``
+     - LSB
+     - 0.1342
+     - 0.1173
+     - 0.054
+     - 0.08195
+     - 0.1085
+     - 0.08327
+     - 0.08674
+     - 0.1173
+   * - ``trim_range``
+     - mV
+     - 38.32
+     - 34.65
+     - 42.11
+     - 36.45
+     - 36.17
+     - 36.25
+     - 37.19
+     - 33.05
