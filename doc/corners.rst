@@ -1,16 +1,17 @@
 Crossed corners
 ===============
 
-The comparator, trim DAC, sampling path, bias and trim reference were simulated from their schematics at crossings of process, supply, temperature and passives that the specification's ranges allow, beyond the three locked corners. Each block's shortest benches (calibrate, trim_recovery, sampling, startup, stability) ran once at each crossing, with nominal devices. This file is written by ``tcl/corners_table.tcl`` from the output of ``make crossed``, which ran:
+The blocks of the comparator, the sampling path, the bias and the trim reference were simulated at crossings of process, supply, temperature and passives that the specification's ranges allow, beyond the three locked corners, with nominal devices. Each block's shortest benches ran once at each crossing. The runs simulated the extracted layouts of comparator, trim_dac, and the schematics of bias, bootstrap_switch, cal_switch, cdac_array, clock_buffer, dac_switch, trim_reference.
 
-::
+This file is written by ``tcl/corners_table.tcl`` from the run folders of these commands, a later run taking the place of an earlier one for the rows that it measures:
 
-   signoff sim sweeps/crossed.toml calibrate trim_recovery sampling startup stability --corner ss_1p14V_0C,ss_1p14V_85C,ff_1p14V_85C,ff_1p26V_0C,sf_1p14V_27C,fs_1p14V_27C,ss_1p14V_0C_bcs,ff_1p26V_85C_wcs --samples 0
+- ``signoff sim sweeps/crossed.toml calibrate trim_recovery sampling startup stability --corner ss_1p14V_0C,ss_1p14V_85C,ff_1p14V_85C,ff_1p26V_0C,sf_1p14V_27C,fs_1p14V_27C,ss_1p14V_0C_bcs,ff_1p26V_85C_wcs --samples 0``
+- ``signoff sim sweeps/crossed.toml trim_recovery --corner ss_1p14V_0C,ss_1p14V_85C,ff_1p14V_85C,ff_1p26V_0C,sf_1p14V_27C,fs_1p14V_27C,ss_1p14V_0C_bcs,ff_1p26V_85C_wcs --samples 0``
 
 Summary
 -------
 
-Each row is held to its limit at every crossing. Worst names the crossing of the worst figure, and Status is signoff's verdict over all of them.
+Each row is held to its limit at every crossing. Worst names the crossing of the worst figure, and Status is signoff's verdict over all of them, in its own words. A row that is not measured had no run that finished.
 
 .. list-table::
    :header-rows: 1
