@@ -120,6 +120,9 @@ Power deck stopped on a time step after the supply split
 Latch integration time not found on the extracted comparator
    The noise deck took the end of integration from ``out_a`` falling to half the supply. With the extracted comparator the latch resolved the other way at tt_1p20V_27C, ``out_a`` returned high, and the measure failed. It now takes the lower of the two outputs.
 
+Threshold shift after a full-scale decision too large when hot
+   ``make crossed`` on the extracted comparator and trim DAC gave 1.147 mV at ff_1p14V_85C, 0.894 mV at ff_1p26V_85C with wcs passives and 0.869 mV at ss_1p14V_85C, against 0.78 mV, while every cold and typical crossing stayed under 0.23 mV. The trim_recovery deck had been held at ss_1p14V_0C only, where the trim sinks have the least headroom, so the hot case was not seen. It is not mended yet. The two crossings that a locked corner reaches are rows of their own, and all cases stand in ``signoff/pending``.
+
 Layout
 ------
 
@@ -163,8 +166,8 @@ CI budget
 
 The numerics below were each checked once against the setting they replace, on the run named, with ``ngspice -b`` on a copy of the deck that signoff wrote. The machine ran other simulations at the same time, so the CPU times compare the two settings and are not the times of an idle run.
 
-Calibration search with the step capped at 2 ns
-   ngspice caps the transient step at the print step, so the search took at least 36 steps a clock even while nothing moved. The search now lets the step grow to 5 ns between clock edges. On the search deck at ss_1p14V_0C (nominal devices), the present setting took 597 s of CPU and found 0_00000_000001 with ``ready`` at 9.0727 us. The new one took 396 s and found the same word, with ``ready`` at the same time.
+Calibration search with steps of up to 5 ns
+   ngspice caps the transient step at the print step, so the search took at least 36 steps a clock even while nothing moved. Letting the step grow to 5 ns between clock edges was checked on the search deck at ss_1p14V_0C (nominal devices): the present setting took 597 s of CPU and found 0_00000_000001 with ``ready`` at 9.0727 us, and the new one took 396 s and found the same word at the same time. In the first whole CI run after the change, with the comparator and trim DAC extracted, three of the first five mismatch samples then stopped on "timestep too small" (at 0.39, 2.04 and 3.04 us) and were run again at ``reltol=1e-4``. The search keeps its 2 ns step.
 
 Threshold bisection with the step capped at 50 ps
    Each bisection step is an operating point and a 10 ns transient. The step may now grow to 200 ps. On the thresholds deck at ss_1p14V_85C, all four thresholds were equal to the last bit at both settings (-0.0586, -0.0195, -34.2383 and +34.2383 mV), and the CPU time fell from 319 s to 255 s. The operating point with gmin stepping takes about half of each step, and nodesets on the bias and trim reference did not shorten it.
@@ -173,8 +176,8 @@ Timestep failures with trtol kept at 7
    ngspice lowers trtol from 7 to 1 for the whole circuit once it holds an XSPICE device, and ``set xtrtol=7`` keeps the usual value. On the calibrate bench's search it cut the CPU time from 597 s to 416 s with the same ``ready`` time, but the adc bench's calibration run at ss_1p14V_0C then stopped on "timestep too small" at 9.75 us (and a 1.2 us copy at 0.32 us), where the latch regenerates. Every deck keeps ngspice's own trtol.
 
 Conversions with the step capped at 1 ns
-   The conversion parts ran with the step capped at 1 ns. Part 0 of the adc bench at ss_1p14V_0C (schematic, word 1_00000_000000 from the bench's own calibration run, eight conversions of -0.752 V and -0.537 V) gave the codes 46 46 47 47 179 179 180 180 with the cap at 1 ns (1383 s of CPU), with the cap at 2 ns (1252 s) and at ``reltol=1e-4`` with the cap at 1 ns (2416 s). The conversions now let the step grow to 2 ns. With the step allowed to grow to 5 ns, the same part stopped on "timestep too small" at 0.89 us, where the latch regenerates.
+   The conversion parts ran with the step capped at 1 ns. Part 0 of the adc bench at ss_1p14V_0C (schematic, word 1_00000_000000 from the bench's own calibration run, eight conversions of -0.752 V and -0.537 V) gave the codes 46 46 47 47 179 179 180 180 with the cap at 1 ns (1383 s of CPU), with the cap at 2 ns (1252 s) and at ``reltol=1e-4`` with the cap at 1 ns (2416 s). The conversions now let the step grow to 2 ns. With the step allowed to grow to 5 ns and trtol kept at 7, the same part stopped on "timestep too small" at 0.89 us.
 
 Power deck numerics
-   The power deck runs the engine as 297 sg13g2 cells in transistors. At ``reltol=1e-3`` it stopped on "timestep too small" at 0.79 us (1.07 us with separate supply sources), and with the step allowed to grow to 5 ns at 0.36 us, so it keeps ``reltol=1e-4`` and a 1 ns step.
+   The power deck runs the engine as 297 sg13g2 cells in transistors, and takes about half an hour. At ``reltol=1e-3`` it stopped on "timestep too small" at 0.79 us (1.07 us with separate supply sources), at ``reltol=1e-3`` with the step allowed to grow to 5 ns at 0.36 us, and at ``reltol=1e-4`` with the step allowed to grow to 2 ns at 1.36 us, each time just after a falling clock edge. It keeps ``reltol=1e-4`` and a 1 ns step, which passed in the first landing's CI run. Every change tried failed, so the power run stays over a third of its 60-minute time-out.
 

@@ -58,9 +58,7 @@ set lines [list [deck_top "* adc bench, calibration run"] \
 foreach node [stimulus::bus trim_in 11] {
     lappend lines [stimulus::control $node 0]
 }
-# Whole-circuit runs stop on a time step where the latch regenerates if the step grows
-# beyond 2 ns between clock edges.
-lappend lines {*}[stimulus::calibration_run $stop 2n $vdd]
+lappend lines {*}[stimulus::calibration_run $stop $vdd]
 ngspice::write [file join $folder calibrate.sp] [join $lines \n]
 set log [ngspice::retry [ngspice::start [file join $folder calibrate.sp] [file join $folder calibrate.log]]]
 lassign [stimulus::calibration_result $log $vdd $reset_release] word ready_cycles
@@ -75,9 +73,8 @@ foreach input $inputs {
 }
 set parts [expr {$demo ? 1 : 4}]
 
-# The conversions run at reltol=1e-3 as well, with steps of up to 2 ns. The linearity
-# of the sampling path is held at the full tolerance by the sampling bench.
-set conversion_step 2n
+# The conversions run at reltol=1e-3 as well. The linearity of the sampling path is
+# held at the full tolerance by the sampling bench.
 set per_part [expr {([llength $conversions] + $parts - 1) / $parts}]
 set frame_start [expr {5 * $period}]
 puts "adc: converting [llength $conversions] inputs with the word loaded, in $parts parts"
@@ -104,7 +101,7 @@ proc start_part {part records} {
         lappend lines [stimulus::control $node [expr {$bit * $vdd}]]
     }
     set saved [lmap node [concat done [stimulus::bus code 9]] {string cat v( $node )}]
-    lappend lines {*}[stimulus::transient 1n $stop $::conversion_step $saved] \
+    lappend lines {*}[stimulus::transient 1n $stop $saved] \
         "wrdata [file join $folder codes$part.txt] [join $saved]" ".endc" ".end"
     set deck [file join $folder convert$part.sp]
     ngspice::write $deck [join $lines \n]

@@ -166,9 +166,9 @@ lappend lines [stimulus::engine $root $vdd] \
 foreach node [concat [stimulus::bus up 8] [stimulus::bus dn 8]] {
     lappend lines "Cunused_$node $node 0 10f"
 }
-# The search runs at reltol=1e-3, with steps of up to 5 ns between clock edges, because
-# the thresholds of the word it finds are measured afterwards at the full tolerance.
-lappend lines {*}[stimulus::calibration_run $stop 5n $vdd]
+# The search runs at reltol=1e-3, which halves it, because the thresholds of the word it
+# finds are measured afterwards at the full tolerance.
+lappend lines {*}[stimulus::calibration_run $stop $vdd]
 ngspice::write [file join $folder search.sp] [join $lines \n]
 set log [ngspice::retry [ngspice::start [file join $folder search.sp] [file join $folder search.log]]]
 lassign [stimulus::calibration_result $log $vdd $reset_release] word ready_cycles

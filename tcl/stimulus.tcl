@@ -70,19 +70,20 @@ proc stimulus::engine {root vdd} {
     return [join $lines \n]
 }
 
-# Return the options and control block of a transient whose step may grow to a limit
+# Return the options and control block of a whole-circuit transient
 #
-# ngspice would cap the step at the print step. A run that stops on a time step is
-# retried tighter by ngspice::retry.
-proc stimulus::transient {step stop limit saved} {
-    return [list ".option reltol=1e-3" ".control" "save [join $saved]" "tran $step $stop 0 $limit"]
+# The step may grow to 2 ns, where ngspice would cap it at the print step. Runs that let
+# it grow to 5 ns stopped on a time step where the latch regenerates. A run that stops
+# on a time step is retried tighter by ngspice::retry.
+proc stimulus::transient {step stop saved} {
+    return [list ".option reltol=1e-3" ".control" "save [join $saved]" "tran $step $stop 0 2n"]
 }
 
 # Return the deck's end for a calibration run, which reads ready and the trim word
-proc stimulus::calibration_run {stop limit vdd} {
+proc stimulus::calibration_run {stop vdd} {
     variable period
     set trim [bus trim 11]
-    set lines [transient 2n $stop $limit [concat v(ready) [lmap node $trim {string cat v( $node )}]]]
+    set lines [transient 2n $stop [concat v(ready) [lmap node $trim {string cat v( $node )}]]]
     lappend lines "meas tran ready_at when v(ready)=[expr {$vdd / 2}] rise=1"
     foreach node $trim {
         lappend lines "meas tran level_$node find v($node) at=[expr {$stop - $period}]"

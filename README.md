@@ -163,7 +163,7 @@ BENCH_TABLE
 
 The whole-circuit benches start from the operating point and hold reset for 3 clocks, because the `startup` bench covers the bias. Noise figures are `.noise` estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The calibrate bench estimates the preamplifier's noise over its whole band, and the latch's noise over its integration phase, referred to the input through the preamplifier gain. It turns the sum into a seeded `trrandom` source at the comparator input during the engine's search.
 
-The command benches run their long transients at `reltol=1e-3` and let the step grow between clock edges (5 ns in the calibrate bench's search, 2 ns in the adc bench's calibration run, 200 ps in the threshold bisections). A run that stops on a time step is run again at `reltol=1e-4`, and then with the step held to 0.2 ns. The design log records the check of each setting against the one it replaced.
+The command benches run their whole-circuit transients (the calibrate bench's search, the adc bench's calibration run and conversions) at `reltol=1e-3` with steps of up to 2 ns, and a run that stops on a time step is run again at `reltol=1e-4`, and then with the step held to 0.2 ns. The threshold bisections run at the full tolerance with steps of up to 200 ps. The design log records the check of each setting against the one it replaced.
 
 ## Crossed corners
 
