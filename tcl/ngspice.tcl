@@ -32,11 +32,18 @@ proc ngspice::write {path text} {
 }
 
 # Start one deck in batch mode, its output going to a log
+#
+# Command benches run ngspice at a lower priority. The adc bench runs four conversion
+# parts side by side, which oversubscribes the machine, and the decks that signoff starts
+# itself, the half-hour power deck above all, would otherwise lose their cores and run
+# into their time-outs.
 proc ngspice::start {deck log} {
-    if {[auto_execok ngspice] eq ""} {
-        error "ngspice: ngspice is not installed"
+    foreach tool {ngspice nice} {
+        if {[auto_execok $tool] eq ""} {
+            error "ngspice: $tool is not installed"
+        }
     }
-    return [list [open [list | ngspice -b $deck >& $log] w] $deck $log]
+    return [list [open [list | nice -n 10 ngspice -b $deck >& $log] w] $deck $log]
 }
 
 # Wait for a started deck and return its log, failing on any simulator error
