@@ -83,6 +83,7 @@ foreach kick_value 0 -0.8 0.8
   let level = level + 1
   if level eq 1
     let rest = threshold
+    echo "trim_rest_mv = $&rest"
   else
     let shift = abs(threshold - rest)
     if level eq 2

@@ -182,5 +182,5 @@ Power deck numerics
    The power deck runs the engine as 297 sg13g2 cells in transistors, and takes about half an hour. At ``reltol=1e-3`` it stopped on "timestep too small" at 0.79 us (1.07 us with separate supply sources), at ``reltol=1e-3`` with the step allowed to grow to 5 ns at 0.36 us, and at ``reltol=1e-4`` with the step allowed to grow to 2 ns at 1.36 us, each time just after a falling clock edge. It keeps ``reltol=1e-4`` and a 1 ns step, which passed in the first landing's CI run. Every change tried failed, so the power run stays over a third of its 60-minute time-out.
 
 Calibrate runs three times slower with the drawn cells
-   In the first whole CI run with the comparator and trim DAC extracted, the calibrate bench's search took 11 to 13 minutes where the schematic had taken about 4, with eleven simulations on the 8 cores. The extracted trim DAC holds 328 devices, 82 of them shorted dummies that ngspice still evaluates, and 772 wiring capacitors, many of them between signal nets. With the adc bench's conversion parts on top, the power deck would have kept about half a core and run into its 60-minute time-out. The command benches now run ngspice at a lower priority (``nice -n 10``), so that the decks signoff starts itself keep their cores.
+   In the first whole CI run with the comparator and trim DAC extracted, the calibrate bench's search alone took 11 to 13 minutes with eleven simulations on the 8 cores, where a whole calibrate run on the schematic had taken 5.5 to 5.8 minutes in the first landing's CI run. The extracted trim DAC holds 328 devices, 82 of them shorted dummies that ngspice still evaluates, and 772 wiring capacitors, many of them between signal nets. With the adc bench's conversion parts on top, the power deck would have kept about half a core and run into its 60-minute time-out. The command benches now run ngspice at a lower priority (``nice -n 10``), so that the decks signoff starts itself keep their cores.
 

@@ -186,7 +186,7 @@ Each fault is a patch that signoff applies to a copy of the project. The first l
 
 | Fault | Patch | Must fail |
 |---|---|---|
-| Trim DAC wired to the preamplifier outputs the wrong way round | `tests/faults/trim_polarity_swapped.patch` | `offset_calibrated` |
+| Trim DAC wired to the preamplifier outputs the wrong way round | `tests/faults/trim_polarity_swapped.patch` | `trim_direction` |
 | Start-up branch of the bias left out | `tests/faults/bias_startup_removed.patch` | `bias_startup` |
 | One half of the input quad's XMin_p wired to pre_p instead of pre_n in the layout script | `tests/faults/layout_quad_drain.patch` | `lvs` of the comparator, in `signoff/comparator.toml` |
 
