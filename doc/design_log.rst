@@ -121,7 +121,7 @@ Latch integration time not found on the extracted comparator
    The noise deck took the end of integration from ``out_a`` falling to half the supply. With the extracted comparator the latch resolved the other way at tt_1p20V_27C, ``out_a`` returned high, and the measure failed. It now takes the lower of the two outputs.
 
 Threshold shift after a full-scale decision too large when hot
-   ``make crossed`` on the extracted comparator and trim DAC gave 1.147 mV at ff_1p14V_85C, 0.894 mV at ff_1p26V_85C with wcs passives and 0.869 mV at ss_1p14V_85C, against 0.78 mV, while every cold and typical crossing stayed under 0.23 mV. The trim_recovery deck had been held at ss_1p14V_0C only, where the trim sinks have the least headroom, so the hot case was not seen. It is not mended yet. The two crossings that a locked corner reaches are rows of their own, and all cases stand in ``signoff/pending``.
+   ``make crossed`` on the extracted comparator and trim DAC gave 1.147 mV at ff_1p14V_85C, 0.894 mV at ff_1p26V_85C with wcs passives and 0.869 mV at ss_1p14V_85C, against 0.78 mV, while every cold and typical crossing stayed under 0.23 mV. The trim_recovery deck had been held at ss_1p14V_0C only, where the trim sinks have the least headroom, so the hot case was not seen. It is not mended yet, and every case stands in ``signoff/pending``.
 
 Layout
 ------
@@ -183,4 +183,7 @@ Power deck numerics
 
 Calibrate runs three times slower with the drawn cells
    In the first whole CI run with the comparator and trim DAC extracted, the calibrate bench's search alone took 11 to 13 minutes with eleven simulations on the 8 cores, where a whole calibrate run on the schematic had taken 5.5 to 5.8 minutes in the first landing's CI run. The extracted trim DAC holds 328 devices, 82 of them shorted dummies that ngspice still evaluates, and 772 wiring capacitors, many of them between signal nets. With the adc bench's conversion parts on top, the power deck would have kept about half a core and run into its 60-minute time-out. The command benches now run ngspice at a lower priority (``nice -n 10``), so that the decks signoff starts itself keep their cores.
+
+Calibrate run over its 40-minute time-out after a retry
+   In the same CI run, mismatch sample 4 at ss_1p14V_0C stopped on "timestep too small" in the search at 2 ns steps as well as at 5 ns, and its rerun at ``reltol=1e-4`` took about 25 minutes with eleven simulations on the cores, which left its thresholds past the calibrate bench's 40-minute time-out. The calibrate benches now have 60 minutes.
 

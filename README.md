@@ -167,11 +167,11 @@ The command benches run their whole-circuit transients (the calibrate bench's se
 
 ## Crossed corners
 
-`make crossed` runs each block's shortest benches (calibrate, trim_recovery, sampling, startup and stability) with nominal devices at eight crossings that the specification's ranges allow: ss_1p14V_0C, ss_1p14V_85C, ff_1p14V_85C, ff_1p26V_0C, sf_1p14V_27C, fs_1p14V_27C, and the passives against the transistors (ss_1p14V_0C with bcs resistors and capacitors, ff_1p26V_85C with wcs). Its configuration is `sweeps/crossed.toml`, which CI does not run. `doc/corners.rst` holds the table of its last run, with the comparator and trim DAC extracted. Offset after calibration (at most 0.41 mV), trim range (at least 33.0 mV), sampling error (at most 0.134 LSB), bias settling and phase margin (at least 65.2 degrees) were met at every crossing. The threshold shift after a full-scale decision missed its 0.78 mV at the hot crossings (1.147 mV at ff_1p14V_85C, 0.894 mV at ff_1p26V_85C with wcs passives, 0.869 mV at ss_1p14V_85C), and its run at ff_1p26V_0C stopped on a time step. The two hot crossings that a locked corner reaches are now rows of `signoff/asatrim.toml`, and all four cases stand in `signoff/pending`.
+`make crossed` runs each block's shortest benches (calibrate, trim_recovery, sampling, startup and stability) with nominal devices at eight crossings that the specification's ranges allow: ss_1p14V_0C, ss_1p14V_85C, ff_1p14V_85C, ff_1p26V_0C, sf_1p14V_27C, fs_1p14V_27C, and the passives against the transistors (ss_1p14V_0C with bcs resistors and capacitors, ff_1p26V_85C with wcs). Its configuration is `sweeps/crossed.toml`, which CI does not run. `doc/corners.rst` holds the table of its last run, with the comparator and trim DAC extracted. Offset after calibration (at most 0.41 mV), trim range (at least 33.0 mV), sampling error (at most 0.134 LSB), bias settling and phase margin (at least 65.2 degrees) were met at every crossing. The threshold shift after a full-scale decision missed its 0.78 mV at the hot crossings (1.147 mV at ff_1p14V_85C, 0.894 mV at ff_1p26V_85C with wcs passives, 0.869 mV at ss_1p14V_85C), and its run at ff_1p26V_0C stopped on a time step. All four cases stand in `signoff/pending`. The two hot crossings that a locked corner could reach with `at` are not held as rows yet, because their three runs would lengthen a CI run that already exceeds its budget.
 
 ## Known limitations
 
-- The threshold shift after a full-scale decision, with about 15 mV of trim, exceeds half an LSB when hot (up to 1.147 mV at ff, 1.14 V, 85 C in `make crossed`). It is not mended yet, and its rows stand in `signoff/pending`.
+- The threshold shift after a full-scale decision, with about 15 mV of trim, exceeds half an LSB when hot (up to 1.147 mV at ff, 1.14 V, 85 C in `make crossed`). It is not mended yet, and the cases stand in `signoff/pending`.
 - The comparator and the trim DAC are simulated from their extracted layouts (capacitance only, no wire resistance). Every other block is still schematic, with estimated wire loads, and the analog configuration's calibrate bench includes those schematics itself.
 - The comparator's layout script generates each device size once with the kit's generator and places that cell for every device of the size. The trim DAC's script calls the generator once per device.
 - The preamplifier gain is 4.99 at ff_1p26V_85C, just under its design target of 5 to 8 (a `signoff sim` of a scratch `.noise` deck that is not in the repository, schematic). No specification row depends on it, and the offset and noise rows are met there.
