@@ -81,7 +81,7 @@ To run everything that CI runs (build, measurement-code tests, `signoff run` on 
 make check
 ```
 
-`.ci/run` installs the Debian packages it needs, checks the tools and calls `make check` under `/usr/bin/time`. Each make target stops with a message naming the tool, PDK or file that is missing. MAKE_TIMES
+`.ci/run` installs the Debian packages it needs, checks the tools and calls `make check` under `/usr/bin/time`. Each make target stops with a message naming the tool, PDK or file that is missing. A whole `make check` of this tree had not finished when this page was written, so its wall and CPU time are not given here. The first landing's took 77 minutes on 8 cores, and the drawn cells make the calibrate runs about three times slower, so expect well over an hour. The wall time of `make demo` has not been measured for this tree.
 
 To run each block's shortest benches at the crossings of process, supply, temperature and passives beyond the locked corners, and rewrite `doc/corners.rst` from the results, failures included:
 
@@ -157,9 +157,17 @@ The sizes, areas, device counts and wiring capacitances above come from `signoff
 
 ## Benches
 
-Signoff runs the benches of `signoff/asatrim.toml` at tt_1p20V_27C, ss_1p14V_0C and ff_1p26V_85C, the calibrate bench also on 20 mismatch samples at ss_1p14V_0C, and the calibrate bench of `signoff/comparator.toml` at the same three corners. The wall times below were read from the run folders of the CI run in the results table, where up to ten simulations shared the 8 cores.
+Signoff runs the benches of `signoff/asatrim.toml` at tt_1p20V_27C, ss_1p14V_0C and ff_1p26V_85C, the calibrate bench also on 20 mismatch samples at ss_1p14V_0C, and the calibrate bench of `signoff/comparator.toml` at the same three corners. Each wall time below names the run it was read from, and how many simulations shared the 8 cores.
 
-BENCH_TABLE
+| Bench | Kind | What it simulates | Figures | Wall time of one run |
+|---|---|---|---|---|
+| calibrate | command (`tcl/calibrate.tcl`) | Comparator with its trim (both extracted), bias, trim reference, cal switch, clock buffer and both capacitor arrays, with the engine in d_cosim. Two `.noise` estimates (preamplifier, and latch in its integration phase), the engine's search with that noise at the input, then thresholds by bisection | offset_after_mv, offset_before_mv, calibrated, noise_uv, noise_preamp_uv, noise_latch_uv, latch_integration_ps, trim_range_mv, and on mismatch samples offset_hot_mv and calibrated_hot | 16 to 20 min: noise 0.5 to 0.8 min, search 11.5 to 14.3 min, thresholds 3.1 to 5.8 min (CI run of b3aae73). A search that stops on a time step runs again at `reltol=1e-4`, which doubles it |
+| adc | command (`tcl/adc.tcl`) | Whole circuit with the engine in d_cosim. Run 1 calibrates. Run 2 loads the word and converts 8 inputs over 94 % of full scale, each at offsets of -3/8, -1/8, +1/8 and +3/8 LSB, in four parts side by side | ready_cycles, dc_error_lsb | 20 min in the first landing's CI on the schematic, 4 cores for the conversions; not yet measured with the drawn cells |
+| sampling | deck | Bootstrap switches, arrays, bottom-plate switches and the comparator (extracted) with its input pair. Residue of the 8 inputs after the ideal code | sampling_error_lsb, alpha | 4.7 to 5.7 min with 14 simulations on the cores (`make crossed`); 1.3 min in the first landing's CI on the schematic |
+| power | deck | Whole circuit with the engine as its synthesised sg13g2 netlist in transistors, word loaded, averaged over one conversion after a warm-up conversion, each supply group through its own ammeter | power_uw, power_pre_uw, power_latch_uw, power_dac_uw, power_engine_uw, printed only while converting | 31 min in the first landing's CI on the schematic; not yet measured with the drawn cells |
+| startup | deck | Bias and trim reference on supply ramps of 1 us and 1 ms, against a forced copy, with the comparator as load | settle_us | 3.0 to 3.7 min with 14 simulations on the cores (`make crossed`) |
+| stability | deck | Trim reference loop opened at the OTA output | phase_margin_deg | 3 to 4 s (`make crossed`) |
+| trim_recovery | deck | Comparator with about 15 mV of trim, threshold after a rest and after a full-scale decision | trim_recovery_mv, trim_rest_mv | 26 to 27 min with 12 simulations on the cores (`make crossed`, run of trim_recovery alone); 7.2 min in the first landing's CI on the schematic |
 
 The whole-circuit benches start from the operating point and hold reset for 3 clocks, because the `startup` bench covers the bias. Noise figures are `.noise` estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The calibrate bench estimates the preamplifier's noise over its whole band, and the latch's noise over its integration phase, referred to the input through the preamplifier gain. It turns the sum into a seeded `trrandom` source at the comparator input during the engine's search.
 
