@@ -11,7 +11,7 @@ This file is written by ``tcl/corners_table.tcl`` from the run folders of these 
 Summary
 -------
 
-Each row is held to its limit at every crossing. Worst names the crossing of the worst figure, and Status is signoff's verdict over all of them, in its own words. A row that is not measured had no run that finished.
+Each row is held to its limit at every crossing. Worst names the crossing of the worst figure, and Status is signoff's verdict over all of them, in its own words, which name the netlist "schematic" in this kind of configuration even where a cell is extracted. A row that is not measured had no run that finished.
 
 .. list-table::
    :header-rows: 1

@@ -185,5 +185,5 @@ Calibrate runs three times slower with the drawn cells
    In the first whole CI run with the comparator and trim DAC extracted, the calibrate bench's search alone took 11 to 13 minutes with eleven simulations on the 8 cores, where a whole calibrate run on the schematic had taken 5.5 to 5.8 minutes in the first landing's CI run. The extracted trim DAC holds 328 devices, 82 of them shorted dummies that ngspice still evaluates, and 772 wiring capacitors, many of them between signal nets. With the adc bench's conversion parts on top, the power deck would have kept about half a core and run into its 60-minute time-out. The command benches now run ngspice at a lower priority (``nice -n 10``), so that the decks signoff starts itself keep their cores.
 
 Calibrate run over its 40-minute time-out after a retry
-   In the same CI run, mismatch sample 4 at ss_1p14V_0C stopped on "timestep too small" in the search at 2 ns steps as well as at 5 ns, and its rerun at ``reltol=1e-4`` took about 25 minutes with eleven simulations on the cores, which left its thresholds past the calibrate bench's 40-minute time-out. The calibrate benches now have 60 minutes.
+   In the same CI run, mismatch sample 4 at ss_1p14V_0C stopped on "timestep too small" in the search at 2 ns steps as well as at 5 ns, and its rerun at ``reltol=1e-4`` was still running, 29 minutes later with eleven simulations on the cores, when the run reached the calibrate bench's 40-minute time-out. The calibrate benches now have 60 minutes.
 

@@ -29,7 +29,7 @@ First review
      - A slip that leaves the trim DAC on a misspelled net lets calibration run to the full code with no effect, and every whole-circuit row still passes on nominal devices.
      - serious
      - The trim DAC meets the preamplifier outputs in one level only, ``comparator_trim``, which both the core and the calibrate bench include.
-     - ``offset_calibrated_mismatch`` on 20 samples, and the planted fault ``trim_polarity_swapped`` aimed at ``offset_calibrated``.
+     - ``offset_calibrated_mismatch`` on 20 samples, and the planted fault ``trim_polarity_swapped`` aimed at the project row ``trim_direction`` (the threshold with a word worth about +15 mV).
    * - R4
      - With the widened reference span the 8 test inputs miss code centres, so an ideal quantizer scores anywhere up to 0.7 LSB and a small change of alpha decides ``dc_error_typical``.
      - serious
@@ -44,7 +44,7 @@ First review
      - A synthesised engine held in reset still draws about 200 uW and passes the power row, and a dead bias passes a start-up check judged against its own final value.
      - serious
      - Power is averaged between two rising edges of ``done`` and printed only when ``ready`` is high, ``done`` comes every 14 clocks and the code is right. Start-up is judged against a fixed band around the design current.
-     - ``power`` and ``startup`` benches, and the planted fault ``bias_startup_removed`` aimed at ``bias_startup``, which signoff's faults check catches (the bias stays dead without its start-up at ss_1p14V_0C). The power deck's guard was not tried on a copy with the engine held in reset, because that run takes half an hour.
+     - ``power`` and ``startup`` benches, and the planted fault ``bias_startup_removed`` aimed at ``bias_startup``, which signoff's faults check catches (the bias stays dead without its start-up at ss_1p14V_0C). The power deck's guard is covered by case L2 below.
    * - R7
      - The quantization term used 1.6 V / 1024 instead of the converter's own LSB of 2 x span x alpha / 1024.
      - minor
@@ -109,8 +109,8 @@ Review of the first landing
    * - L2
      - The power deck's guard (no figure unless converting) was never tried with the engine held in reset.
      - minor
-     - Not run yet.
-     - A scratch copy of the ``power`` deck with ``rst_n`` held low.
+     - POWER_GUARD_OUTCOME
+     - A scratch copy of the ``power`` deck, as ``signoff sim signoff/asatrim.toml power --corner tt_1p20V_27C`` wrote it, with ``rst_n`` held low and run by ``ngspice -b``.
    * - L3
      - The conversions ran at ``reltol=1e-3``, which was compared with ``1e-4`` on one part at tt_1p20V_27C only.
      - minor

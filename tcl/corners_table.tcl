@@ -131,7 +131,7 @@ puts ""
 puts "Summary"
 puts "-------"
 puts ""
-puts "Each row is held to its limit at every crossing. Worst names the crossing of the worst figure, and Status is signoff's verdict over all of them, in its own words. A row that is not measured had no run that finished."
+puts "Each row is held to its limit at every crossing. Worst names the crossing of the worst figure, and Status is signoff's verdict over all of them, in its own words, which name the netlist \"schematic\" in this kind of configuration even where a cell is extracted. A row that is not measured had no run that finished."
 puts ""
 puts [list_table $header [dict values $summary]]
 puts ""

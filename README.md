@@ -2,7 +2,7 @@
 
 ASATRIM is one column of a column-parallel image-sensor readout: a 10-bit, 1 MS/s differential SAR ADC in IHP SG13G2 with the 1.2 V sg13_lv devices. At reset release it measures and cancels its own comparator offset, so that the column-to-column offset, seen as fixed-pattern noise, stays within one LSB across the array. The same successive-approximation engine then converts.
 
-The sampling switches are bootstrapped and sample on the top plates of a binary-weighted cap_cmim array. The bottom plates move between vcm, vrefp and vrefn so that the comparator common mode stays at 0.7 V. The comparator is a resistively loaded preamplifier followed by a StrongARM latch and an SR latch. A polarity bit, a 5-bit coarse and a 6-bit fine current DAC inject into the preamplifier outputs, and their step is set by a resistor ratio, so a word found cold still holds hot. The engine is one SystemVerilog module, co-simulated in ngspice through d_cosim with Verilator.
+The sampling switches are bootstrapped and sample on the top plates of a binary-weighted cap_cmim array. The bottom plates move between vcm, vrefp and vrefn so that the comparator common mode stays at 0.7 V. The comparator is a resistively loaded preamplifier followed by a StrongARM latch and an SR latch. A polarity bit, a 5-bit coarse and a 6-bit fine current DAC inject into the preamplifier outputs, and their step is set by a resistor ratio, so a word found cold still holds hot. The engine is one SystemVerilog module, co-simulated in ngspice through d_cosim with Verilator. The comparator and the trim DAC are drawn in Magic, and every bench simulates their extracted netlists.
 
 ## Block diagram
 
@@ -18,52 +18,33 @@ engine --> sample, cal, up<8:0>, dn<8:0>, trim<11:0>, code<9:0>, done, ready
 
 ## Results
 
-Every figure below is from the schematic, since no block is drawn yet. The table is signoff's own summary (`spec/table.md` in its run folder) of the CI run of commit 0d4d0ec (2026-12-19, 8 cores, 77 minutes), copied here as it was printed. The spec check of that run ended OPEN, with every failure on the pending list, and its faults check caught both planted faults. Rows of the real-number model and of the logic flow are not measured, because those parts are not built yet, and they stand in `signoff/pending`.
+The comparator and the trim DAC are drawn, and every figure in the first table is simulated with their extracted netlists (capacitance only), the other blocks being schematic. A whole CI run of this tree did not finish within the work that drew them, so no `SIGNOFF` verdict of the converter is quoted here. The figures come from the runs that finished:
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Comparator offset after calibration, magnitude, nominal devices | at most 1.56 | 0.1367 | mV | ff_1p26V_85C | 0.0195 | 0.1367 | met on the schematic |
-| Share of 20 mismatch samples calibrated to within 1.56 mV, at 1.14 V, slow, 0 C | at least 0.95 | 1 |  | ss_1p14V_0C, mean of 20 samples | 1 | 1 | met on the schematic |
-| Comparator offset before trim, nominal devices, reported only | no limit | -0.0195 | mV | tt_1p20V_27C | -0.0195 | 0.4102 | measured on the schematic (stretch) |
-| Sigma of the offset before trim over 20 mismatch samples, reported only | no limit | 4.6288 | mV | ss_1p14V_0C, sigma of 20 samples | 4.6288 | 4.6288 | measured on the schematic (stretch) |
-| Comparator offset after calibration within 0.5 LSB, nominal devices | at most 0.78 | 0.1367 | mV | ff_1p26V_85C | 0.0195 | 0.1367 | met on the schematic (stretch) |
-| Comparator offset after calibration within 0.5 LSB on every mismatch sample | at most 0.78 | 0.2148 | mV | ss_1p14V_0C sample 17 | 0.0195 | 0.2148 | met on the schematic (stretch) |
-| Comparator input-referred noise, rms, a .noise estimate, reported only | no limit | 161.5 | uV | tt_1p20V_27C | 149.8 | 179.4 | measured on the schematic (stretch) |
-| Clock cycles from reset release to ready | at most 160 | 123.77 | cycles | tt_1p20V_27C | 123.77 | 123.77 | met on the schematic |
-| Worst of 8 DC inputs from the end-point line, calibrated trim word loaded | at most 1 | 0.1786 | LSB | tt_1p20V_27C | 0.1786 | 0.1786 | met on the schematic |
-| Worst of 8 DC inputs from the end-point line, calibrated trim word loaded | at most 2 | 0.1786 | LSB | tt_1p20V_27C | 0.1429 | 0.1786 | met on the schematic |
-| Model against transistors on the 8 DC codes | at most 1 |  | LSB |  |  |  | not measured |
-| Power at 1 MS/s, logic included | at most 400 | 143.61 | uW | tt_1p20V_27C | 143.61 | 143.61 | met on the schematic |
-| Bias settling after the supply ramp, fast and slow ramps | at most 5 | 0.039197 | us | tt_1p20V_27C ramp_us=1 | 0 | 0.039197 | met on the schematic |
-| Histogram DNL, magnitude, model | at most 0.5 |  | LSB |  |  |  | not measured |
-| Missing codes, model | at most 0 |  | codes |  |  |  | not measured |
-| SNDR at 490 kHz and 1 MS/s, sine fit, model | at least 57 |  | dB |  |  |  | not measured |
-| SNDR at 490 kHz and 1 MS/s, sine fit, model | at least 60 |  | dB |  |  |  | not measured (stretch) |
-| Self-checking engine bench around the model | at most 0 |  | failures |  |  |  | not measured |
-| Outputs unknown after reset, Icarus | at most 0 |  | outputs |  |  |  | not measured |
-| Worst setup slack of the routed engine, slow and fast Liberty, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed engine, slow and fast Liberty, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Detailed-route violations of the engine | at most 0 |  | violations |  |  |  | not measured |
-| Phase margin of the trim reference loop | at least 60 | 68.115 | deg | ff_1p26V_85C | 68.115 | 71.526 | met on the schematic |
-| Top-plate residue of the 8 DC inputs from a straight line, gate charge of the comparator included | at most 0.25 | 0.075364 | LSB | ff_1p26V_85C | 0.0058464 | 0.075364 | met on the schematic |
-| Input-referred threshold shift at the full trim code, the smaller polarity | at least 30 | 34.336 | mV | ff_1p26V_85C | 34.336 | 37.773 | met on the schematic |
-| Share of 20 samples calibrated at 1.14 V, slow, 0 C that stay within 1.56 mV at 85 C with the same word | at least 0.95 | 1 |  | ss_1p14V_0C, mean of 20 samples | 1 | 1 | met on the schematic |
-| Threshold shift after a full-scale decision with about 15 mV of trim, the worse sign | at most 0.78 | 0.12207 | mV | ss_1p14V_0C | 0.12207 | 0.12207 | met on the schematic |
+- CI run of commit b3aae73 (`.ci/run` on a clean clone, stopped after 46 minutes): the calibrate bench at the three corners in both configurations, and 11 of the 20 mismatch samples (1 to 3 and 5 to 12). Sample 4 reached the calibrate bench's 40-minute time-out of that commit after a search rerun (now 60 minutes), and samples 13 to 20 had not finished.
+- `make crossed` (the schematic of every other block, comparator and trim DAC extracted), whose ss_1p14V_0C column is a locked corner.
+- `signoff sim signoff/asatrim.toml adc` and `power` at tt_1p20V_27C on this tree, as printed below.
 
-Other figures of the same run, from the benches' logs (schematic):
-
-| Figure | tt_1p20V_27C | ss_1p14V_0C | ff_1p26V_85C | Bench |
+| Row | Limit | Figure | Where | Run |
 |---|---|---|---|---|
-| Trim word found by the whole circuit | 1_00000_000000 | 1_00000_000000 | 0_00000_001100 | adc |
-| Offset before trim, nominal devices | -0.02 mV | -0.02 mV | +0.41 mV | calibrate |
-| Offset before trim over 20 samples | | -8.81 to +8.42 mV | | calibrate |
-| Offset after calibration over 20 samples, worst | | 0.215 mV | | calibrate |
-| Same samples and words at 85 C, worst | | 1.43 mV | | calibrate |
-| Preamplifier noise, a .noise estimate | 161.5 uV | 149.8 uV | 179.4 uV | calibrate |
-| Top-plate attenuation alpha | 0.9816 | 0.9830 | 0.9798 | sampling |
-| Bias settling, 1 us ramp | 0.039 us | 0.032 us | 0.011 us | startup |
+| Offset after calibration, nominal devices, converter configuration | at most 1.56 mV | 0.0195 to 0.4492 mV | worst ff_1p26V_85C | CI run b3aae73 |
+| Offset after calibration, nominal devices, analog configuration | at most 1.56 mV | 0.0195 to 0.4492 mV | worst ff_1p26V_85C | CI run b3aae73 |
+| Offset after calibration, mismatch samples | at least 19 of 20 within 1.56 mV | 11 of 11 finished samples within 0.137 mV | ss_1p14V_0C | CI run b3aae73 |
+| Offset before trim, mismatch samples, reported | no limit | -12.25 to +4.86 mV on 11 samples | ss_1p14V_0C | CI run b3aae73 |
+| Offset before trim, nominal devices, reported | no limit | 0.88 to 1.19 mV | all three corners | CI run b3aae73 |
+| Same samples and words at 85 C | at least 19 of 20 within 1.56 mV | 11 of 11 finished samples within 0.996 mV | ss_1p14V_0C | CI run b3aae73 |
+| Comparator noise, a .noise estimate of preamplifier and latch | no limit | 140.3 to 173.4 uV rms (latch part 42.9 to 60.4 uV) | all three corners | CI run b3aae73 |
+| Trim range, the smaller polarity | at least 30 mV | 33.83 mV | ff_1p26V_85C | CI run b3aae73 |
+| Top-plate residue of the 8 DC inputs | at most 0.25 LSB | 0.134 LSB | ss_1p14V_0C | `make crossed` |
+| Bias settling after the supply ramp | at most 5 us | 0.17 us | ss_1p14V_85C, 1 us ramp | `make crossed` |
+| Phase margin of the trim reference loop | at least 60 deg | 65.2 deg | ff_1p26V_0C | `make crossed` |
+| Threshold shift after a full-scale decision | at most 0.78 mV | 0.142 mV | ss_1p14V_0C | `make crossed` |
+| Clock cycles from reset release to ready | at most 160 | ADC_READY | tt_1p20V_27C | ADC_RUN |
+| Worst of 8 DC inputs from the end-point line | at most 1 LSB at tt, 2 LSB elsewhere | ADC_ERROR | tt_1p20V_27C | ADC_RUN |
+| Power at 1 MS/s, logic included | at most 400 uW | POWER_TOTAL | tt_1p20V_27C | POWER_RUN |
 
-The thresholds are found by bisection in steps of 39 uV, so an offset of 0.02 mV means less than one step.
+The extracted comparator carries about 1 mV of offset before trim at nominal devices, from the asymmetry of its wiring, where the schematic had 0.02 mV. The rows of the real-number model and of the logic flow are not measured, because those parts are not built yet, and they stand in `signoff/pending` with the crossed-corner misses.
+
+The last whole CI run that finished is the first landing's (commit 0d4d0ec, 77 minutes, all on the schematic). It ended `SIGNOFF OPEN` with every failure on the pending list, and it met the adc rows at every corner (DC error at most 0.1786 LSB, ready after 123.77 clocks) and the power row (143.61 uW).
 
 ## Getting started
 
