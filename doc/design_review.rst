@@ -109,7 +109,7 @@ Review of the first landing
    * - L2
      - The power deck's guard (no figure unless converting) was never tried with the engine held in reset.
      - minor
-     - POWER_GUARD_OUTCOME
+     - The copy ran the whole 2.6 us (112 CPU-minutes, on a busy machine), found no rising edge of ``done``, printed ``power_frame_clocks`` and ``power_code`` empty and "power: not converting, so no figure", and no ``power_uw``. The guard holds.
      - A scratch copy of the ``power`` deck, as ``signoff sim signoff/asatrim.toml power --corner tt_1p20V_27C`` wrote it, with ``rst_n`` held low and run by ``ngspice -b``.
    * - L3
      - The conversions ran at ``reltol=1e-3``, which was compared with ``1e-4`` on one part at tt_1p20V_27C only.

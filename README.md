@@ -38,9 +38,9 @@ The comparator and the trim DAC are drawn, and every figure in the first table i
 | Bias settling after the supply ramp | at most 5 us | 0.17 us | ss_1p14V_85C, 1 us ramp | `make crossed` |
 | Phase margin of the trim reference loop | at least 60 deg | 65.2 deg | ff_1p26V_0C | `make crossed` |
 | Threshold shift after a full-scale decision | at most 0.78 mV | 0.142 mV | ss_1p14V_0C | `make crossed` |
-| Clock cycles from reset release to ready | at most 160 | ADC_READY | tt_1p20V_27C | ADC_RUN |
-| Worst of 8 DC inputs from the end-point line | at most 1 LSB at tt, 2 LSB elsewhere | ADC_ERROR | tt_1p20V_27C | ADC_RUN |
-| Power at 1 MS/s, logic included | at most 400 uW | POWER_TOTAL | tt_1p20V_27C | POWER_RUN |
+| Clock cycles from reset release to ready | at most 160 | 123.77 | tt_1p20V_27C | `signoff sim signoff/asatrim.toml adc --corner tt_1p20V_27C`, this tree |
+| Worst of 8 DC inputs from the end-point line | at most 1 LSB at tt, 2 LSB elsewhere | 0.1429 LSB | tt_1p20V_27C | `signoff sim signoff/asatrim.toml adc --corner tt_1p20V_27C`, this tree |
+| Power at 1 MS/s, logic included | at most 400 uW | not measured with the drawn cells: the run had not finished when this was written | tt_1p20V_27C | `signoff sim signoff/asatrim.toml power --corner tt_1p20V_27C`, this tree |
 
 The extracted comparator carries about 1 mV of offset before trim at nominal devices, from the asymmetry of its wiring, where the schematic had 0.02 mV. The rows of the real-number model and of the logic flow are not measured, because those parts are not built yet, and they stand in `signoff/pending` with the crossed-corner misses.
 
@@ -143,7 +143,7 @@ Signoff runs the benches of `signoff/asatrim.toml` at tt_1p20V_27C, ss_1p14V_0C 
 | Bench | Kind | What it simulates | Figures | Wall time of one run |
 |---|---|---|---|---|
 | calibrate | command (`tcl/calibrate.tcl`) | Comparator with its trim (both extracted), bias, trim reference, cal switch, clock buffer and both capacitor arrays, with the engine in d_cosim. Two `.noise` estimates (preamplifier, and latch in its integration phase), the engine's search with that noise at the input, then thresholds by bisection | offset_after_mv, offset_before_mv, calibrated, noise_uv, noise_preamp_uv, noise_latch_uv, latch_integration_ps, trim_range_mv, and on mismatch samples offset_hot_mv and calibrated_hot | 16 to 20 min: noise 0.5 to 0.8 min, search 11.5 to 14.3 min, thresholds 3.1 to 5.8 min (CI run of b3aae73). A search that stops on a time step runs again at `reltol=1e-4`, which doubles it |
-| adc | command (`tcl/adc.tcl`) | Whole circuit with the engine in d_cosim. Run 1 calibrates. Run 2 loads the word and converts 8 inputs over 94 % of full scale, each at offsets of -3/8, -1/8, +1/8 and +3/8 LSB, in four parts side by side | ready_cycles, dc_error_lsb | 20 min in the first landing's CI on the schematic, 4 cores for the conversions; not yet measured with the drawn cells |
+| adc | command (`tcl/adc.tcl`) | Whole circuit with the engine in d_cosim. Run 1 calibrates. Run 2 loads the word and converts 8 inputs over 94 % of full scale, each at offsets of -3/8, -1/8, +1/8 and +3/8 LSB, in four parts side by side | ready_cycles, dc_error_lsb | 36 min at tt_1p20V_27C with the drawn cells (calibration run 16 min, conversions 22 min), beside two power runs on the 8 cores; 20 min in the first landing's CI on the schematic |
 | sampling | deck | Bootstrap switches, arrays, bottom-plate switches and the comparator (extracted) with its input pair. Residue of the 8 inputs after the ideal code | sampling_error_lsb, alpha | 4.7 to 5.7 min with 14 simulations on the cores (`make crossed`); 1.3 min in the first landing's CI on the schematic |
 | power | deck | Whole circuit with the engine as its synthesised sg13g2 netlist in transistors, word loaded, averaged over one conversion after a warm-up conversion, each supply group through its own ammeter | power_uw, power_pre_uw, power_latch_uw, power_dac_uw, power_engine_uw, printed only while converting | 31 min in the first landing's CI on the schematic; not yet measured with the drawn cells |
 | startup | deck | Bias and trim reference on supply ramps of 1 us and 1 ms, against a forced copy, with the comparator as load | settle_us | 3.0 to 3.7 min with 14 simulations on the cores (`make crossed`) |
