@@ -12,9 +12,9 @@ ASATRIM power at 1 MS/s, engine in transistors
 Vdd vdd_source 0 {vdd}
 Rdd vdd_source vdd 0.1
 
-* Each supply group is fed from the supply through its own ammeter. Separate sources
-* behind 0.1 Ohm each left the preamplifier supply so stiff that the run stopped on a
-* time step.
+* Each supply group is fed from the supply through its own ammeter, which keeps the
+* single supply of the first landing's deck. With a source behind 0.1 Ohm for each
+* group the run stopped on a time step at node vdd_pre.
 Vdd_pre vdd vdd_pre 0
 Vdd_latch vdd vdd_latch 0
 Vdd_dac vdd vdd_dac 0

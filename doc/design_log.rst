@@ -115,7 +115,7 @@ Whole-circuit conversions too slow for the CI budget
    The 462 clocks of 32 conversions took about 40 minutes at ``reltol=1e-3``, and a single run at ``reltol=1e-4`` had not finished after 60 minutes. The conversions now run as four parts of two inputs each, side by side, each in its own ngspice process, at ``reltol=1e-3``. One part of eight conversions at tt_1p20V_27C was run again at ``reltol=1e-4`` (17 minutes) and gave the same eight codes.
 
 Power deck stopped on a time step after the supply split
-   With each supply group fed from its own source behind 0.1 Ohm, the power deck stopped on "timestep too small" at node vdd_pre after 0.79 us at tt_1p20V_27C, at ``reltol=1e-4`` as well as at ``1e-3``. The preamplifier's supply carries little capacitance, so the node was far stiffer than the shared supply had been. The deck now feeds every group from the one supply behind 0.1 Ohm, each through its own zero-volt ammeter, which keeps the circuit as it was and still splits the power by group.
+   With each supply group fed from its own source behind 0.1 Ohm, the power deck stopped on "timestep too small" at node vdd_pre after 0.79 us at tt_1p20V_27C, at ``reltol=1e-4`` as well as at ``1e-3``. The cause is not established: the deck with one supply and a zero-volt ammeter for each group, which it now uses, also stopped at 0.79 us at ``reltol=1e-3``, and at ``reltol=1e-4`` it was still running past that time when a 60-minute limit stopped it on a busy machine. No run of the power deck with the drawn cells has finished yet.
 
 Latch integration time not found on the extracted comparator
    The noise deck took the end of integration from ``out_a`` falling to half the supply. With the extracted comparator the latch resolved the other way at tt_1p20V_27C, ``out_a`` returned high, and the measure failed. It now takes the lower of the two outputs.
