@@ -49,21 +49,28 @@ Cload_logic clk_logic 0 10f
 .nodeset v(comp)=0
 
 .control
-* bisect the threshold of the second decision, after a rest, a negative and a positive kick
+* Find the threshold of the second decision after a rest, a negative and a positive kick.
+* Each search steps from where the threshold is expected, doubling the step until the
+* decision changes, and bisects that bracket down to one 4.9 uV cell of +-80 mV. The
+* decisions are monotonic in the input, so this gives the cell of a 15-step bisection.
+let cell = 0.16 / 32768
 let level = 0
+let guess = 0.015
+let stride = 256
 foreach kick_value 0 -0.8 0.8
   alterparam kick = $kick_value
   reset
-  let low = -0.08
-  let high = 0.08
-  let count = 0
-  while count lt 15
-    let middle = (low + high) / 2
+  let n_test = floor((guess + 0.08) / cell + 0.5)
+  let n_low = -1
+  let n_high = -1
+  let searching = 1
+  while searching > 0
+    let middle = n_test * cell - 0.08
     let plus = 0.7 + middle / 2
     let minus = 0.7 - middle / 2
     alter Vinp dc = $&plus
     alter Vinn dc = $&minus
-    tran 100p 140n
+    tran 100p 140n 0 500p
     meas tran decision find v(comp) at=139n
     let half = v(vdd)[0] / 2
     set decided = "$&decision"
@@ -72,18 +79,49 @@ foreach kick_value 0 -0.8 0.8
     setplot const
     destroy $run_plot
     if $decided > $half_level
-      let high = middle
+      let n_high = n_test
     else
-      let low = middle
+      let n_low = n_test
     end
-    let count = count + 1
+    if n_high < 0
+      if n_low >= 32767
+        let n_high = 32768
+        let searching = 0
+      else
+        let n_test = n_low + stride
+        let stride = 2 * stride
+        if n_test > 32767
+          let n_test = 32767
+        end
+      end
+    else
+      if n_low < 0
+        if n_high <= 1
+          let n_low = 0
+          let searching = 0
+        else
+          let n_test = n_high - stride
+          let stride = 2 * stride
+          if n_test < 1
+            let n_test = 1
+          end
+        end
+      else
+        if n_high - n_low > 1
+          let n_test = floor((n_low + n_high) / 2)
+        else
+          let searching = 0
+        end
+      end
+    end
   end
-  let threshold = (low + high) / 2 * 1000
+  let threshold = ((n_low + 0.5) * cell - 0.08) * 1000
   echo "threshold_mv = $&threshold"
   let level = level + 1
   if level eq 1
     let rest = threshold
     echo "trim_rest_mv = $&rest"
+    let guess = rest / 1000
   else
     let shift = abs(threshold - rest)
     if level eq 2
@@ -92,6 +130,7 @@ foreach kick_value 0 -0.8 0.8
       let after_positive = shift
     end
   end
+  let stride = 64
 end
 let worst = after_negative
 if after_positive gt after_negative

@@ -182,8 +182,23 @@ Power deck numerics
    The power deck runs the engine as 297 sg13g2 cells in transistors, and takes about half an hour. At ``reltol=1e-3`` it stopped on "timestep too small" at 0.79 us (1.07 us with separate supply sources), at ``reltol=1e-3`` with the step allowed to grow to 5 ns at 0.36 us, and at ``reltol=1e-4`` with the step allowed to grow to 2 ns at 1.36 us, each time just after a falling clock edge. It keeps ``reltol=1e-4`` and a 1 ns step, which passed in the first landing's CI run. Every change tried failed, so the power run stays over a third of its 60-minute time-out.
 
 Calibrate runs three times slower with the drawn cells
-   In the first whole CI run with the comparator and trim DAC extracted, the calibrate bench's search alone took 11 to 13 minutes with eleven simulations on the 8 cores, where a whole calibrate run on the schematic had taken 5.5 to 5.8 minutes in the first landing's CI run. The extracted trim DAC holds 328 devices, 82 of them shorted dummies that ngspice still evaluates, and 772 wiring capacitors, many of them between signal nets. With the adc bench's conversion parts on top, the power deck would have kept about half a core and run into its 60-minute time-out. The command benches now run ngspice at a lower priority (``nice -n 10``), so that the decks signoff starts itself keep their cores.
+   In the first whole CI run with the comparator and trim DAC extracted, the calibrate bench's search alone took 11 to 13 minutes with eleven simulations on the 8 cores, where a whole calibrate run on the schematic had taken 5.5 to 5.8 minutes in the first landing's CI run. With the adc bench's conversion parts on top, the power deck would have kept about half a core and run into its 60-minute time-out. The command benches now run ngspice at a lower priority (``nice -n 10``), so that the decks signoff starts itself keep their cores. The drawn cells were not the main cause. On an idle machine, 30 clocks of the search deck at tt_1p20V_27C took 122 s of CPU with the extracted cells, 103 s with the schematic comparator and trim DAC, 105 s with the extracted cells less their 86 shorted dummies, and 120 s without the wiring capacitors. Device evaluation is 90 % of the transient time, and 90 of the 133 time points a clock fall in the 2.5 ns after the two clock edges. The factor of three came from the load and from the machine.
 
 Calibrate run over its 40-minute time-out after a retry
    In the same CI run, mismatch sample 4 at ss_1p14V_0C stopped on "timestep too small" in the search at 2 ns steps as well as at 5 ns, and its rerun at ``reltol=1e-4`` was still running, 29 minutes later with eleven simulations on the cores, when the run reached the calibrate bench's 40-minute time-out. The calibrate benches now have 60 minutes.
+
+Faster transient settings stopped on a time step
+   Three settings of the whole-circuit transients were tried against the present one (gear, trtol of 1, steps of up to 2 ns, ``reltol=1e-3``). The trapezoidal rule with ``set xtrtol=7`` and 5 ns steps took 281 s of CPU instead of 468 s on the search of mismatch sample 4 at ss_1p14V_0C, which the present setting stops on at 7.108 us, and found 1_00110_010011 with ``ready`` at 9.0728 us. On eight mismatch samples at tt_1p20V_27C three of its searches stopped on "timestep too small", and so did part 0 of the adc conversions at ss_1p14V_0C, at 8.25 us. Of the same samples, gear with ``xtrtol=7`` and 5 ns steps stopped on samples 1 and 2, the trapezoidal rule with trtol of 1 and 5 ns steps on sample 2, and with ``xtrtol=3`` on samples 4 and 5, and the other runs of these three settings were stopped unfinished. A run that stops is run again, so at these rates none of them saves time, and the transients keep the present setting. The failures come 0 to 1 ns after a rising clock edge. An input band of 0.47 to 0.67 V on the bridge into the engine, in place of one threshold at half the supply, left the failure of sample 4 at the same time, and ideal resistors in place of the comparator's rppd loads moved it to the clock edge at 2.036 us, so neither is its cause.
+
+Threshold search from the expected value
+   Each threshold was a bisection of 12 decisions over +-80 mV, each decision an operating point and a 10 ns transient. The search now tests the grid point nearest the expected threshold, steps away with a doubling step until the decision changes, and bisects that bracket, so for decisions that are monotonic in the input it ends in the same 39 uV cell as the bisection, in 6 to 12 decisions. The decision is read 3.5 ns after the clock edge in a 5 ns run instead of a 10 ns one. At tt_1p20V_27C, with the word of the CI run of b3aae73, the four thresholds equal that run's (+1.035, +0.254, -35.723 and +37.363 mV) after 30 decisions instead of 48, in 171 s of CPU. On mismatch samples 1 and 3 at ss_1p14V_0C the zero word and the found word equal that run's (sample 1: -2.676 and +0.020 mV, sample 3: +4.863 and +0.059 mV), and so does the hot threshold of sample 3 (-0.254 mV), each deck in 126 s of CPU. The hot threshold of sample 1 came out at -0.293 mV instead of -0.098 mV. A decision within a few cells of the threshold depends on the path by which ngspice found the operating point before it, because that operating point is only converged to within ``reltol=1e-4`` of the node voltages, about 70 uV, more than one cell: skipping the plain Newton iterations (``.option noopiter``) moved the zero word's threshold at tt_1p20V_27C from +1.035 to +0.918 mV, and a nodeset on both nodes of the SR latch did not fix the result. So a threshold carries a numerical uncertainty of about 0.2 mV with either search. ``noopiter`` (12 % less CPU) was not kept. The search has its own tests in ``tests/test_threshold.tcl``.
+
+Trim recovery bisections with the step capped at 100 ps
+   The trim recovery deck ran three bisections of 15 decisions, each an operating point and a 140 ns transient with the step capped at 100 ps. It now searches from the expected threshold as above, on the same 4.9 uV grid, and lets the step grow to 500 ps. At ss_1p14V_0C the old deck gave thresholds of 15.603, 15.7446 and 15.5591 mV (rest, after the negative and after the positive kick) and a recovery of 0.1416 mV, in 22 minutes with ten simulations on the cores. The new deck gave 15.6079, 15.7446 and 15.564 mV and 0.1367 mV in 348 s of CPU. With the step capped at 200 ps it gave the same recovery (476 s), and at 1 ns 0.1221 mV, so 500 ps is the largest cap that keeps the figure.
+
+Shorter conversion parts
+   Each conversion part ran one frame longer than needed. The done edge of a part's last conversion comes 15 clocks after its frame starts, so the part now stops one clock after it. Up to that time the deck is unchanged, so it gives the same codes, and the part is 14 of 133 clocks shorter. No separate run was made of this change. The calibrate bench's search likewise stops at clock 130 instead of 134, three clocks after ``ready``.
+
+Dummy switches in the trim DAC
+   Every dummy unit of the trim DAC was drawn as its long device and its switch, all terminals on vss. LVS drops them, but the extracted netlist keeps them, and ngspice evaluates them at every time point of every bench that holds the trim DAC. The dummies are now the long devices alone, so the extracted cell holds 245 transistors and 41 dummies instead of 82. Only the long devices need like neighbours. DRC and LVS stay clean, and the wiring capacitance is 1023.5 fF instead of 1024.2 fF (``signoff run signoff/comparator.toml --only drc,lvs,pex``).
 

@@ -139,18 +139,19 @@ for {set row 0} {$row < 11} {incr row} {
         set bit dummy
         if {[dict exists $bits $row,$column]} {set bit [dict get $bits $row,$column]}
         device source_${row}_$column $type $xs $y w $w l $l topc 0 botc 1
+
+        # A dummy is the long device alone, with every terminal on vss so that LVS drops
+        # it. Only the long devices need like neighbours, and a dummy switch would cost a
+        # device evaluation in every simulation of the extracted cell.
+        if {$bit eq "dummy"} {
+            rect metal1 [expr {$xs - $drain - 0.13}] [expr {$y - 1.05}] [expr {$xs + $drain + 0.13}] [expr {$y + $contact}]
+            continue
+        }
         device switch_${row}_$column sg13_lv_nmos $xw [expr {$y + 0.19}] w 0.5 l 0.13 topc 1 botc 0
 
         # Join source and switch, switch source to the substrate tie
         rect metal1 [expr {$xs + $drain - 0.13}] [expr {$y - 0.085}] [expr {$xw - 0.125}] [expr {$y + 0.275}]
         rect metal1 [expr {$xw + 0.125}] [expr {$y - 1.05}] [expr {$xw + 0.385}] [expr {$y + 0.275}]
-
-        if {$bit eq "dummy"} {
-            # Tie every terminal of a dummy to vss, so that LVS drops it
-            rect metal1 [expr {$xs - $drain - 0.13}] [expr {$y - 1.05}] [expr {$xs + $drain + 0.13}] [expr {$y + $contact}]
-            rect metal1 [expr {$xw - 0.385}] [expr {$y - 1.05}] [expr {$xw + 0.385}] [expr {$y + 0.645}]
-            continue
-        }
 
         # Take the gate to the bias track below the row, which ends at the last unit
         set bias_end [expr {$xs + 0.3}]

@@ -92,7 +92,8 @@ proc start_part {part records} {
         lappend vinp [expr {$stimulus::vcm + $value / 2}]
         lappend vinn [expr {$stimulus::vcm - $value / 2}]
     }
-    set stop [expr {$frame_start + (14 * ([llength $records] + 1) + 2) * $period}]
+    # done of the last conversion rises 15 clocks after its frame starts
+    set stop [expr {$frame_start + (14 * [llength $records] + 2) * $period}]
     set lines [list [deck_top "* adc bench, conversion run, part $part"] \
         "Vinp vinp_source 0 [steps $times $vinp]" "Rinp vinp_source vinp 2k" \
         "Vinn vinn_source 0 [steps $times $vinn]" "Rinn vinn_source vinn 2k" \

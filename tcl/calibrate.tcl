@@ -2,7 +2,7 @@
 # Offset calibration of the comparator
 
 set here [file dirname [file normalize [info script]]]
-foreach library {ngspice stimulus} {
+foreach library {ngspice stimulus threshold} {
     source [file join $here $library.tcl]
 }
 
@@ -147,7 +147,8 @@ puts "calibrate: preamplifier [format %.1f $preamp_uv] uV, latch [format %.1f $l
 
 # Search the trim word with the engine, noise at the comparator input
 puts "calibrate: engine search with [format %.0f $noise_uv] uV rms of seeded noise"
-set stop [expr {134 * $period}]
+# ready rises at clock 127, 124 clocks after reset release
+set stop [expr {130 * $period}]
 set noise_v [expr {$noise_uv * 1e-6}]
 set lines [common "* calibrate bench, engine search"]
 lappend lines [stimulus::sources $vdd] \
@@ -174,16 +175,21 @@ set log [ngspice::retry [ngspice::start [file join $folder search.sp] [file join
 lassign [stimulus::calibration_result $log $vdd $reset_release] word ready_cycles
 puts "calibrate: word [join $word {}] after [format %.1f $ready_cycles] clocks"
 
-# Find the input thresholds by bisection, one short decision a step
+# Find the input thresholds, one short decision a run
+#
+# Each search starts where the threshold is expected. The loaded word and the hot run
+# start near zero and near the cold threshold, and the full codes about 36 mV either side
+# of the zero word's threshold, which is measured first.
 set zero [lrepeat 12 0]
 set full_positive [concat 0 [lrepeat 11 1]]
 set full_negative [concat 1 [lrepeat 11 1]]
 set sample [expr {[dict get $corner seed] ne ""}]
+set cases [list zero $zero 0 64 loaded $word 0 16]
 if {$sample} {
-    set cases [list loaded $word zero $zero]
     puts "calibrate: thresholds at [dict get $corner temp] C, and of the found word at 85 C"
 } else {
-    set cases [list loaded $word zero $zero full_positive $full_positive full_negative $full_negative]
+    lappend cases full_positive $full_positive {threshold_zero / 1000 - 0.036} 64 \
+        full_negative $full_negative {threshold_zero / 1000 + 0.036} 64
     puts "calibrate: thresholds at [dict get $corner temp] C, and at the full trim codes"
 }
 set lines [common "* calibrate bench, input thresholds"]
@@ -200,36 +206,18 @@ foreach node $trim_nodes {
     lappend lines "V$node $node 0 0"
 }
 
-# Emit one bisection over +-80 mV in 12 steps (39 uV); comp = 1 means the input is above the threshold
-proc bisection {name word} {
-    global trim_nodes vdd
-    set lines {}
+lappend lines ".control"
+foreach {name tested guess stride} $cases {
+    foreach node $trim_nodes bit $tested {
+        lappend lines "alter V$node dc = [expr {$bit * $vdd}]"
+    }
+    lappend lines {*}[threshold::search $name $guess $stride $stimulus::vcm [expr {$vdd / 2}]]
+}
+if {$sample} {
     foreach node $trim_nodes bit $word {
         lappend lines "alter V$node dc = [expr {$bit * $vdd}]"
     }
-    lappend lines "let low = -0.08" "let high = 0.08" "let count = 0" \
-        "while count < 12" \
-        "let middle = (low + high) / 2" \
-        "let plus = $stimulus::vcm + middle / 2" "let minus = $stimulus::vcm - middle / 2" \
-        "alter Vinp dc = \$&plus" "alter Vinn dc = \$&minus" \
-        "tran 50p 10n 0 200p" \
-        "meas tran decision find v(comp) at=9.5n" \
-        "set decided = \"\$&decision\"" \
-        "set run_plot = \$curplot" "setplot const" "destroy \$run_plot" \
-        "if \$decided > [expr {$vdd / 2}]" "let high = middle" "else" "let low = middle" "end" \
-        "let count = count + 1" \
-        "end" \
-        "let threshold = (low + high) / 2 * 1000" \
-        "echo \"threshold_$name = \$&threshold\""
-    return $lines
-}
-
-lappend lines ".control"
-foreach {name tested} $cases {
-    lappend lines {*}[bisection $name $tested]
-}
-if {$sample} {
-    lappend lines "option temp=85" {*}[bisection hot $word]
+    lappend lines "option temp=85" {*}[threshold::search hot {threshold_loaded / 1000} 16 $stimulus::vcm [expr {$vdd / 2}]]
 }
 lappend lines ".endc" ".end"
 ngspice::write [file join $folder thresholds.sp] [join $lines \n]
@@ -237,7 +225,8 @@ set log [ngspice::run [file join $folder thresholds.sp] [file join $folder thres
 if {$sample && ![regexp {TEMP = 85} $log]} {
     error "calibrate: the hot thresholds did not run at 85 C; see [file join $folder thresholds.log]"
 }
-foreach name [concat [dict keys $cases] [expr {$sample ? "hot" : ""}]] {
+set names [concat [lmap {name tested guess stride} $cases {set name}] [expr {$sample ? "hot" : ""}]]
+foreach name $names {
     set threshold($name) [ngspice::value $log threshold_$name]
     puts "calibrate: threshold of the $name word [format %+.3f $threshold($name)] mV"
 }

@@ -124,13 +124,13 @@ The comparator and the trim DAC are drawn in Magic by `layout/comparator.tcl` an
 | Cell | Size | Area | Devices | Wiring capacitance |
 |---|---|---|---|---|
 | comparator | 19.2 x 81.9 um | 1571.5 um2 | 40 | 150.9 fF |
-| trim_dac | 124.1 x 65.0 um | 8060.8 um2 | 246, and 82 shorted dummies | 1024 fF |
+| trim_dac | 124.1 x 65.0 um | 8060.8 um2 | 246, and 41 shorted dummies | 1023.5 fF |
 
 The comparator is placed symmetrically about one vertical axis. The tail, eight 2/1 um fingers, sits under the input quad. In the quad, each input device is split into two 5/0.2 um halves placed A B B A between two grounded dummies, so both devices share one centroid, and their drains face each other. The two loads lie above the quad in one rppd array of six 30 um segments (dummy A B B A dummy), each load being two segments in series. The neutralisation and bandwidth capacitors sit over the loads, mirrored left and right. The preamplifier outputs rise on two mirrored Metal4 lanes to the StrongARM latch, whose NMOS and PMOS rows are mirror images about the same axis. The output inverters, SR latch, output buffer and its dummy load follow in one PMOS and one NMOS row, with the clock buffer on the axis. Ground and the latch supply run along both edges, and every port is labelled on Metal3 at the left or right edge. The mirrored nodes extract within 0.2 fF of each other (pre_p 16.08 fF and pre_n 15.99 fF).
 
 ![Comparator layout](doc/comparator_layout.png)
 
-In the trim DAC, each of the 94 current units is a long source transistor with its own switch beside it, and every unit is a separate device in the extracted netlist, so that it draws its own mismatch. Seven rows hold nine fine units each and two rows hold sixteen coarse units each, in the order fine, fine, coarse, fine, fine, fine, coarse, fine, fine from the bottom, so that the coarse rows lie symmetrically about the centre of the array. The units of each bit are spread along their rows in point-symmetric pairs, so every bit has its centroid at the centre of the array. A dummy unit closes each row at both ends, and a dummy row runs along the bottom and the top, with all their terminals on vss. The twelve control buffers, the two polarity cascodes with their drivers, and the cascode rail with its hold capacitor share a band along the top. The polarity cascodes and their drivers are mirrored about the centre, and pre_p and pre_n leave the top edge on Metal2 with equal wiring loads (1.287 fF each).
+In the trim DAC, each of the 94 current units is a long source transistor with its own switch beside it, and every unit is a separate device in the extracted netlist, so that it draws its own mismatch. Seven rows hold nine fine units each and two rows hold sixteen coarse units each, in the order fine, fine, coarse, fine, fine, fine, coarse, fine, fine from the bottom, so that the coarse rows lie symmetrically about the centre of the array. The units of each bit are spread along their rows in point-symmetric pairs, so every bit has its centroid at the centre of the array. A dummy long device closes each row at both ends, and a row of dummy long devices runs along the bottom and the top, with all their terminals on vss. The dummies have no switches, because only the long devices need like neighbours, and every device of the extracted cell costs time in every simulation. The twelve control buffers, the two polarity cascodes with their drivers, and the cascode rail with its hold capacitor share a band along the top. The polarity cascodes and their drivers are mirrored about the centre, and pre_p and pre_n leave the top edge on Metal2 with equal wiring loads (1.287 fF each).
 
 ![Trim DAC layout](doc/trim_dac_layout.png)
 
@@ -142,7 +142,7 @@ Signoff runs the benches of `signoff/asatrim.toml` at tt_1p20V_27C, ss_1p14V_0C 
 
 | Bench | Kind | What it simulates | Figures | Wall time of one run |
 |---|---|---|---|---|
-| calibrate | command (`tcl/calibrate.tcl`) | Comparator with its trim (both extracted), bias, trim reference, cal switch, clock buffer and both capacitor arrays, with the engine in d_cosim. Two `.noise` estimates (preamplifier, and latch in its integration phase), the engine's search with that noise at the input, then thresholds by bisection | offset_after_mv, offset_before_mv, calibrated, noise_uv, noise_preamp_uv, noise_latch_uv, latch_integration_ps, trim_range_mv, and on mismatch samples offset_hot_mv and calibrated_hot | 16 to 20 min: noise 0.5 to 0.8 min, search 11.5 to 14.3 min, thresholds 3.1 to 5.8 min (CI run of b3aae73). A search that stops on a time step runs again at `reltol=1e-4`, which doubles it |
+| calibrate | command (`tcl/calibrate.tcl`) | Comparator with its trim (both extracted), bias, trim reference, cal switch, clock buffer and both capacitor arrays, with the engine in d_cosim. Two `.noise` estimates (preamplifier, and latch in its integration phase), the engine's search with that noise at the input, then input thresholds found one decision a run | offset_after_mv, offset_before_mv, calibrated, noise_uv, noise_preamp_uv, noise_latch_uv, latch_integration_ps, trim_range_mv, and on mismatch samples offset_hot_mv and calibrated_hot | 16 to 20 min: noise 0.5 to 0.8 min, search 11.5 to 14.3 min, thresholds 3.1 to 5.8 min (CI run of b3aae73). A search that stops on a time step runs again at `reltol=1e-4`, which doubles it |
 | adc | command (`tcl/adc.tcl`) | Whole circuit with the engine in d_cosim. Run 1 calibrates. Run 2 loads the word and converts 8 inputs over 94 % of full scale, each at offsets of -3/8, -1/8, +1/8 and +3/8 LSB, in four parts side by side | ready_cycles, dc_error_lsb | 36 min at tt_1p20V_27C with the drawn cells (calibration run 16 min, conversions 22 min), beside two power runs on the 8 cores; 20 min in the first landing's CI on the schematic |
 | sampling | deck | Bootstrap switches, arrays, bottom-plate switches and the comparator (extracted) with its input pair. Residue of the 8 inputs after the ideal code | sampling_error_lsb, alpha | 4.7 to 5.7 min with 14 simulations on the cores (`make crossed`); 1.3 min in the first landing's CI on the schematic |
 | power | deck | Whole circuit with the engine as its synthesised sg13g2 netlist in transistors, word loaded, averaged over one conversion after a warm-up conversion, each supply group through its own ammeter | power_uw, power_pre_uw, power_latch_uw, power_dac_uw, power_engine_uw, printed only while converting | 31 min in the first landing's CI on the schematic; not yet measured with the drawn cells |
@@ -152,7 +152,7 @@ Signoff runs the benches of `signoff/asatrim.toml` at tt_1p20V_27C, ss_1p14V_0C 
 
 The whole-circuit benches start from the operating point and hold reset for 3 clocks, because the `startup` bench covers the bias. Noise figures are `.noise` estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The calibrate bench estimates the preamplifier's noise over its whole band, and the latch's noise over its integration phase, referred to the input through the preamplifier gain. It turns the sum into a seeded `trrandom` source at the comparator input during the engine's search.
 
-The command benches run their whole-circuit transients (the calibrate bench's search, the adc bench's calibration run and conversions) at `reltol=1e-3` with steps of up to 2 ns, and a run that stops on a time step is run again at `reltol=1e-4`, and then with the step held to 0.2 ns. The threshold bisections run at the full tolerance with steps of up to 200 ps. The design log records the check of each setting against the one it replaced.
+The command benches run their whole-circuit transients (the calibrate bench's search, the adc bench's calibration run and conversions) at `reltol=1e-3` with steps of up to 2 ns, and a run that stops on a time step is run again at `reltol=1e-4`, and then with the step held to 0.2 ns. The thresholds run at the full tolerance with steps of up to 200 ps. Each threshold search (`tcl/threshold.tcl`, and its copy in the trim recovery deck) tests the grid point nearest the expected threshold, steps away with a doubling step until the decision changes, and bisects that bracket down to one cell of the grid (39 uV in the calibrate bench, 4.9 uV in the trim recovery deck). A threshold carries a numerical uncertainty of about 0.2 mV, because the operating point before each decision is converged only to within about 70 uV. The design log records the check of each setting against the one it replaced.
 
 ## Crossed corners
 
