@@ -76,11 +76,16 @@ Cload_ready ready 0 10f
 * Start the comparator's SR latch on one side, since it holds while the clock is low
 .nodeset v(comp)=0
 
+* The trapezoidal rule took two thirds of the CPU time of gear on this deck. With steps
+* of up to 2 ns it stopped on a time step, so the step stays at 1 ns.
+.option method=trap
+
 .control
 save v(done) v(ready) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + i(Vdd_pre) i(Vdd_latch) i(Vdd_dac) i(Vdd_engine) i(Vrefp) i(Vrefn) i(Vcm)
 + v(vdd_source) v(vrefp_source) v(vrefn_source) v(vcm_source)
-tran 1n 2.6u
+* The second done comes at clock 34, 2.43 us
+tran 1n 2.5u
 
 * The first done ends the warm-up conversion, so the frame up to the second one is measured.
 meas tran first_edge when v(done)=0.6 rise=1

@@ -202,3 +202,6 @@ Shorter conversion parts
 Dummy switches in the trim DAC
    Every dummy unit of the trim DAC was drawn as its long device and its switch, all terminals on vss. LVS drops them, but the extracted netlist keeps them, and ngspice evaluates them at every time point of every bench that holds the trim DAC. The dummies are now the long devices alone, so the extracted cell holds 245 transistors and 41 dummies instead of 82. Only the long devices need like neighbours. DRC and LVS stay clean, and the wiring capacitance is 1023.5 fF instead of 1024.2 fF (``signoff run signoff/comparator.toml --only drc,lvs,pex``).
 
+Power deck over its 60-minute time-out with the drawn cells
+   ``signoff sim`` of the power deck at tt_1p20V_27C with the drawn cells had not finished after its 60-minute time-out, with up to ten simulations on the cores. The deck holds about 4300 transistors, 3426 of them in the engine's 297 cells, and each Newton iteration took about 80 ms. Copies of the deck run to 1.5 us took 2498 s of CPU with the present setting (gear, ``reltol=1e-4``, steps of up to 1 ns) and 1686 s with the trapezoidal rule (20053 iterations instead of 31325). The trapezoidal rule with steps of up to 2 ns stopped on a time step at 1.072 us at node vdd, and at the same time at node vrefn with the supply resistor replaced by a short. Gear at ``reltol=1e-3`` with that short stopped at 0.50 us at node clk. Gear with steps of up to 2 ns and that short had not reached 1.5 us after 25 minutes of CPU. The deck now runs with the trapezoidal rule and 1 ns steps, and stops at 2.5 us instead of 2.6 us, because the second done comes at 2.43 us. The whole deck with this setting was first run in the CI run recorded in the README.
+
