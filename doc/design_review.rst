@@ -114,5 +114,5 @@ Review of the first landing
    * - L3
      - The conversions ran at ``reltol=1e-3``, which was compared with ``1e-4`` on one part at tt_1p20V_27C only.
      - minor
-     - Part 0 of the ``adc`` bench at ss_1p14V_0C (schematic, eight conversions of -0.752 V and -0.537 V with the word 1_00000_000000) gave 46 46 47 47 179 179 180 180 at both ``reltol=1e-3`` and ``1e-4``, and the same codes with the step allowed to grow to 2 ns, which the conversions now use. The tolerance stays at ``1e-3``.
+     - Part 0 of the ``adc`` bench at ss_1p14V_0C (schematic, eight conversions of -0.752 V and -0.537 V with the word 1_00000_000000) gave 46 46 47 47 179 179 180 180 at both ``reltol=1e-3`` and ``1e-4``, and the same codes with the step allowed to grow to 2 ns, which the conversions now use. With the comparator and trim DAC extracted and the word 0_00000_010101, the same part at ``reltol=1e-3`` gave the same eight codes again. The tolerance stays at ``1e-3``.
      - ``ngspice -b`` on copies of that part's deck, written by ``signoff sim signoff/asatrim.toml adc --corner ss_1p14V_0C``.

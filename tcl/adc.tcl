@@ -106,9 +106,11 @@ proc start_part {part records} {
         "wrdata [file join $folder codes$part.txt] [join $saved]" ".endc" ".end"
     set deck [file join $folder convert$part.sp]
     ngspice::write $deck [join $lines \n]
-    return [ngspice::start $deck [file join $folder convert$part.log]]
+    return [open [list | tclsh [file join $::here run_deck.tcl] $deck [file join $folder convert$part.log] 2>@1] r]
 }
 
+# Each part runs in its own process with its own reruns, so that a part that stops
+# early is run again at once rather than after the parts before it
 set runs {}
 for {set part 0} {$part < $parts} {incr part} {
     lappend runs [start_part $part [lrange $conversions [expr {$part * $per_part}] [expr {($part + 1) * $per_part - 1}]]]
@@ -118,7 +120,12 @@ for {set part 0} {$part < $parts} {incr part} {
 set handle [open [file join $folder records.txt] w]
 puts $handle "# input_v dither_lsb code"
 for {set part 0} {$part < $parts} {incr part} {
-    ngspice::retry [lindex $runs $part]
+    set channel [lindex $runs $part]
+    set output [read $channel]
+    if {[catch {close $channel}]} {
+        error "adc: conversion part $part failed: $output"
+    }
+    puts -nonewline $output
     set records [lrange $conversions [expr {$part * $per_part}] [expr {($part + 1) * $per_part - 1}]]
     set found [codes::at_done [codes::read_table [file join $folder codes$part.txt]] [expr {$vdd / 2}]]
     if {[llength $found] < [llength $records]} {

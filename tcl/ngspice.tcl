@@ -68,25 +68,30 @@ proc ngspice::run {deck log} {
     return [finish [start $deck $log]]
 }
 
-# Run a deck, and again with tighter numerics if it stops on a time step
+# Run a deck, and again with other numerics if it stops on a time step
 #
-# A run now and then stops with "timestep too small" where the latch regenerates.
-# The same circuit goes through at reltol=1e-4, or else with the step held to 0.2 ns.
+# A run now and then stops with "timestep too small" where the latch regenerates. It is
+# run again with the step limit moved from 2 to 1.9 ns, which changes the sequence of
+# steps at the same tolerance, then at reltol=1e-4, and then with the step held to
+# 0.2 ns. A retry that fails in another way, as the operating point at reltol=1e-4 did
+# once, goes on to the next.
 proc ngspice::retry {run} {
     lassign $run channel deck log
     if {![catch {finish $run} text]} {
         return $text
     }
+    if {![string match -nocase "*timestep too small*" $text]} {
+        error $text
+    }
     set handle [open $deck]
     set body [read $handle]
     close $handle
+    set shifted [regsub -all -line {^(tran \S+ \S+) 0 2n$} $body {\1 0 1.9n}]
     set tight [string map {".option reltol=1e-3" ".option reltol=1e-4"} $body]
-    set tries [list tight $tight fine [regsub -all -line {^(tran \S+ \S+)( 0 \S+)?$} $tight {\1 0 0.2n}]]
-    foreach {name changed} $tries {
-        if {![string match -nocase "*timestep too small*" $text]} {
-            error $text
-        }
-        puts "ngspice: [file tail $deck] stopped on a time step, running it again ($name)"
+    set fine [regsub -all -line {^(tran \S+ \S+)( 0 \S+)?$} $tight {\1 0 0.2n}]
+    puts "ngspice: [file tail $deck] stopped on a time step"
+    foreach {name changed} [list shifted $shifted tight $tight fine $fine] {
+        puts "ngspice: running [file tail $deck] again ($name)"
         set again [file rootname $deck]_$name.sp
         write $again $changed
         if {![catch {run $again [file rootname $log]_$name.log} text]} {

@@ -74,7 +74,7 @@ proc stimulus::engine {root vdd} {
 #
 # The step may grow to 2 ns, where ngspice would cap it at the print step. Runs that let
 # it grow to 5 ns stopped on a time step where the latch regenerates. A run that stops
-# on a time step is retried tighter by ngspice::retry.
+# on a time step is run again by ngspice::retry.
 proc stimulus::transient {step stop saved} {
     return [list ".option reltol=1e-3" ".control" "save [join $saved]" "tran $step $stop 0 2n"]
 }

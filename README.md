@@ -18,33 +18,33 @@ engine --> sample, cal, up<8:0>, dn<8:0>, trim<11:0>, code<9:0>, done, ready
 
 ## Results
 
-The comparator and the trim DAC are drawn, and every figure in the first table is simulated with their extracted netlists (capacitance only), the other blocks being schematic. A whole CI run of this tree did not finish within the work that drew them, so no `SIGNOFF` verdict of the converter is quoted here. The figures come from the runs that finished:
+The comparator and the trim DAC are drawn, and every figure below is simulated with their extracted netlists (capacitance only), the other blocks being schematic. The figures come from the CI run of commit 0d77a53 (`.ci/run` on a clean clone, 113.7 minutes), unless the table names another run. That run ended `SIGNOFF FAIL` on both configurations, for two reasons that are not on the pending list:
 
-- CI run of commit b3aae73 (`.ci/run` on a clean clone, stopped after 46 minutes): the calibrate bench at the three corners in both configurations, and 11 of the 20 mismatch samples (1 to 3 and 5 to 12). Sample 4 reached the calibrate bench's 40-minute time-out of that commit after a search rerun (now 60 minutes), and samples 13 to 20 had not finished.
-- `make crossed` (the schematic of every other block, comparator and trim DAC extracted), whose ss_1p14V_0C column is a locked corner.
-- `signoff sim signoff/asatrim.toml adc` and `power` at tt_1p20V_27C on this tree, as printed below.
+- At ff_1p26V_85C the calibrate bench's search stopped on "timestep too small" in both configurations, and its rerun at `reltol=1e-4` failed at the operating point, so the bench exited with an error. The rerun now first moves the step limit from 2 to 1.9 ns at the same tolerance. `signoff sim signoff/comparator.toml calibrate --corner ff_1p26V_85C` on the changed tree then went through on that rerun (figures below).
+- The adc bench at ss_1p14V_0C and ff_1p26V_85C reached its 60-minute time-out. At each of those corners one conversion part had stopped on a time step, and its rerun at `reltol=1e-4` could start only after the parts before it had ended. The parts now run in processes of their own, each with its own reruns. No adc run of the changed tree has been made at those corners.
+
+The changed tree has not been through a whole CI run.
 
 | Row | Limit | Figure | Where | Run |
 |---|---|---|---|---|
-| Offset after calibration, nominal devices, converter configuration | at most 1.56 mV | 0.0195 to 0.4492 mV | worst ff_1p26V_85C | CI run b3aae73 |
-| Offset after calibration, nominal devices, analog configuration | at most 1.56 mV | 0.0195 to 0.4492 mV | worst ff_1p26V_85C | CI run b3aae73 |
-| Offset after calibration, mismatch samples | at least 19 of 20 within 1.56 mV | 11 of 11 finished samples within 0.137 mV | ss_1p14V_0C | CI run b3aae73 |
-| Offset before trim, mismatch samples, reported | no limit | -12.25 to +4.86 mV on 11 samples | ss_1p14V_0C | CI run b3aae73 |
-| Offset before trim, nominal devices, reported | no limit | 0.88 to 1.19 mV | all three corners | CI run b3aae73 |
-| Same samples and words at 85 C | at least 19 of 20 within 1.56 mV | 11 of 11 finished samples within 0.996 mV | ss_1p14V_0C | CI run b3aae73 |
-| Comparator noise, a .noise estimate of preamplifier and latch | no limit | 140.3 to 173.4 uV rms (latch part 42.9 to 60.4 uV) | all three corners | CI run b3aae73 |
-| Trim range, the smaller polarity | at least 30 mV | 33.83 mV | ff_1p26V_85C | CI run b3aae73 |
-| Top-plate residue of the 8 DC inputs | at most 0.25 LSB | 0.134 LSB | ss_1p14V_0C | `make crossed` |
-| Bias settling after the supply ramp | at most 5 us | 0.17 us | ss_1p14V_85C, 1 us ramp | `make crossed` |
-| Phase margin of the trim reference loop | at least 60 deg | 65.2 deg | ff_1p26V_0C | `make crossed` |
-| Threshold shift after a full-scale decision | at most 0.78 mV | 0.142 mV | ss_1p14V_0C | `make crossed` |
-| Clock cycles from reset release to ready | at most 160 | 123.77 | tt_1p20V_27C | `signoff sim signoff/asatrim.toml adc --corner tt_1p20V_27C`, this tree |
-| Worst of 8 DC inputs from the end-point line | at most 1 LSB at tt, 2 LSB elsewhere | 0.1429 LSB | tt_1p20V_27C | `signoff sim signoff/asatrim.toml adc --corner tt_1p20V_27C`, this tree |
-| Power at 1 MS/s, logic included | at most 400 uW | not measured with the drawn cells: the run had not finished when this was written | tt_1p20V_27C | `signoff sim signoff/asatrim.toml power --corner tt_1p20V_27C`, this tree |
+| Offset after calibration, nominal devices, both configurations | at most 1.56 mV | 0.2539 mV at tt, 0.0586 mV at ss | tt_1p20V_27C, ss_1p14V_0C | CI run 0d77a53 |
+| Same, fast corner, analog configuration | at most 1.56 mV | 0.4492 mV | ff_1p26V_85C | `signoff sim signoff/comparator.toml calibrate --corner ff_1p26V_85C`, changed tree |
+| Offset after calibration, mismatch samples | at least 19 of 20 within 1.56 mV | 20 of 20, at most 0.137 mV | ss_1p14V_0C | CI run 0d77a53 |
+| Same samples and words at 85 C | at least 19 of 20 within 1.56 mV | 20 of 20, at most 1.387 mV | ss_1p14V_0C | CI run 0d77a53 |
+| Offset before trim, mismatch samples, reported | no limit | -12.25 to +7.44 mV, sigma 4.45 mV | ss_1p14V_0C | CI run 0d77a53 |
+| Offset before trim, nominal devices, reported | no limit | 0.88 to 1.11 mV | all three corners | CI run 0d77a53, ff from the `signoff sim` above |
+| Comparator noise, a .noise estimate of preamplifier and latch | no limit | 140.3 to 173.3 uV rms (latch part 42.9 to 60.4 uV) | all three corners | as above |
+| Trim range, the smaller polarity | at least 30 mV | 33.75 mV | ff_1p26V_85C | `signoff sim` above |
+| Top-plate residue of the 8 DC inputs | at most 0.25 LSB | 0.134 LSB | ss_1p14V_0C | CI run 0d77a53 |
+| Bias settling after the supply ramp | at most 5 us | 0.039 us | tt_1p20V_27C, 1 us ramp | CI run 0d77a53 |
+| Phase margin of the trim reference loop | at least 60 deg | 68.1 deg | ff_1p26V_85C | CI run 0d77a53 |
+| Threshold shift after a full-scale decision | at most 0.78 mV | 0.137 mV | ss_1p14V_0C | CI run 0d77a53 |
+| Threshold with the trim word 1_01101_000000 | at least 10 mV | 15.61 mV | ss_1p14V_0C | CI run 0d77a53 |
+| Clock cycles from reset release to ready | at most 160 | 123.77 | tt_1p20V_27C; not measured at ss and ff (time-out) | CI run 0d77a53 |
+| Worst of 8 DC inputs from the end-point line | at most 1 LSB at tt, 2 LSB elsewhere | 0.1429 LSB | tt_1p20V_27C; not measured at ss and ff (time-out) | CI run 0d77a53 |
+| Power at 1 MS/s, logic included | at most 400 uW | 144.53 uW | tt_1p20V_27C | CI run 0d77a53 |
 
-The extracted comparator carries about 1 mV of offset before trim at nominal devices, from the asymmetry of its wiring, where the schematic had 0.02 mV. The rows of the real-number model and of the logic flow are not measured, because those parts are not built yet, and they stand in `signoff/pending` with the crossed-corner misses.
-
-The last whole CI run that finished is the first landing's (commit 0d4d0ec, 77 minutes, all on the schematic). It ended `SIGNOFF OPEN` with every failure on the pending list, and it met the adc rows at every corner (DC error at most 0.1786 LSB, ready after 123.77 clocks) and the power row (143.61 uW).
+The power splits by supply group into 104.79 uW for the preamplifier loads, bias, trim reference and trim DAC (vdd_pre), 2.89 uW for the latch and clock buffers (vdd_latch), 2.30 uW for the DAC switching with its references (vdd_dac and the reference sources), and 34.54 uW for the engine in transistors. The extracted comparator carries about 1 mV of offset before trim at nominal devices, from the asymmetry of its wiring, where the schematic had 0.02 mV. In the same CI run both planted circuit faults were caught (`trim_direction` and `bias_startup`), and the layout fault by LVS. The rows of the real-number model and of the logic flow are not measured, because those parts are not built yet, and they stand in `signoff/pending` with the crossed-corner misses.
 
 ## Getting started
 
@@ -62,7 +62,7 @@ To run everything that CI runs (build, measurement-code tests, `signoff run` on 
 make check
 ```
 
-`.ci/run` installs the Debian packages it needs, checks the tools and calls `make check` under `/usr/bin/time`. Each make target stops with a message naming the tool, PDK or file that is missing. A whole `make check` of this tree had not finished when this page was written, so its wall and CPU time are not given here. The first landing's took 77 minutes on 8 cores, and the drawn cells make the calibrate runs about three times slower, so expect well over an hour. The wall time of `make demo` has not been measured for this tree.
+`.ci/run` installs the Debian packages it needs, checks the tools and calls `make check` under `/usr/bin/time`. Each make target stops with a message naming the tool, PDK or file that is missing. The CI run of commit 0d77a53 took 113.7 minutes of wall time for `make check` on this 8-core machine, and 710.6 CPU-minutes (42513 s user and 122 s system), against a budget of 50 minutes and 300 CPU-minutes that it misses. Expect about two hours. `make demo` took 24 minutes (1434 s) on the same machine with nothing else running, 16.4 minutes of it the whole-circuit calibration run, and printed the codes 264, 511 and 759.
 
 To run each block's shortest benches at the crossings of process, supply, temperature and passives beyond the locked corners, and rewrite `doc/corners.rst` from the results, failures included:
 
@@ -138,21 +138,21 @@ The sizes, areas, device counts and wiring capacitances above come from `signoff
 
 ## Benches
 
-Signoff runs the benches of `signoff/asatrim.toml` at tt_1p20V_27C, ss_1p14V_0C and ff_1p26V_85C, the calibrate bench also on 20 mismatch samples at ss_1p14V_0C, and the calibrate bench of `signoff/comparator.toml` at the same three corners. Each wall time below names the run it was read from, and how many simulations shared the 8 cores.
+Signoff runs the benches of `signoff/asatrim.toml` at tt_1p20V_27C, ss_1p14V_0C and ff_1p26V_85C, the calibrate bench also on 20 mismatch samples at ss_1p14V_0C, and the calibrate bench of `signoff/comparator.toml` at the same three corners. The wall times below are read from the CI run of commit 0d77a53, in which 10 to 14 simulations shared the 8 cores for most of the run.
 
 | Bench | Kind | What it simulates | Figures | Wall time of one run |
 |---|---|---|---|---|
-| calibrate | command (`tcl/calibrate.tcl`) | Comparator with its trim (both extracted), bias, trim reference, cal switch, clock buffer and both capacitor arrays, with the engine in d_cosim. Two `.noise` estimates (preamplifier, and latch in its integration phase), the engine's search with that noise at the input, then input thresholds found one decision a run | offset_after_mv, offset_before_mv, calibrated, noise_uv, noise_preamp_uv, noise_latch_uv, latch_integration_ps, trim_range_mv, and on mismatch samples offset_hot_mv and calibrated_hot | 16 to 20 min: noise 0.5 to 0.8 min, search 11.5 to 14.3 min, thresholds 3.1 to 5.8 min (CI run of b3aae73). A search that stops on a time step runs again at `reltol=1e-4`, which doubles it |
-| adc | command (`tcl/adc.tcl`) | Whole circuit with the engine in d_cosim. Run 1 calibrates. Run 2 loads the word and converts 8 inputs over 94 % of full scale, each at offsets of -3/8, -1/8, +1/8 and +3/8 LSB, in four parts side by side | ready_cycles, dc_error_lsb | 36 min at tt_1p20V_27C with the drawn cells (calibration run 16 min, conversions 22 min), beside two power runs on the 8 cores; 20 min in the first landing's CI on the schematic |
-| sampling | deck | Bootstrap switches, arrays, bottom-plate switches and the comparator (extracted) with its input pair. Residue of the 8 inputs after the ideal code | sampling_error_lsb, alpha | 4.7 to 5.7 min with 14 simulations on the cores (`make crossed`); 1.3 min in the first landing's CI on the schematic |
-| power | deck | Whole circuit with the engine as its synthesised sg13g2 netlist in transistors, word loaded, averaged over one conversion after a warm-up conversion, each supply group through its own ammeter | power_uw, power_pre_uw, power_latch_uw, power_dac_uw, power_engine_uw, printed only while converting | 31 min in the first landing's CI on the schematic; not yet measured with the drawn cells |
-| startup | deck | Bias and trim reference on supply ramps of 1 us and 1 ms, against a forced copy, with the comparator as load | settle_us | 3.0 to 3.7 min with 14 simulations on the cores (`make crossed`) |
-| stability | deck | Trim reference loop opened at the OTA output | phase_margin_deg | 3 to 4 s (`make crossed`) |
-| trim_recovery | deck | Comparator with about 15 mV of trim, threshold after a rest and after a full-scale decision | trim_recovery_mv, trim_rest_mv | 26 to 27 min with 12 simulations on the cores (`make crossed`, run of trim_recovery alone); 7.2 min in the first landing's CI on the schematic |
+| calibrate | command (`tcl/calibrate.tcl`) | Comparator with its trim (both extracted), bias, trim reference, cal switch, clock buffer and both capacitor arrays, with the engine in d_cosim. Two `.noise` estimates (preamplifier, and latch in its integration phase), the engine's search with that noise at the input, then input thresholds found one decision a run | offset_after_mv, offset_before_mv, calibrated, noise_uv, noise_preamp_uv, noise_latch_uv, latch_integration_ps, trim_range_mv, and on mismatch samples offset_hot_mv and calibrated_hot | 14.5 to 18.3 min: noise 0.4 to 0.9 min, search 11.4 to 14.0 min, thresholds 1.8 to 3.4 min. A search that stopped on a time step and was run again at `reltol=1e-4` took 32 min in all (sample 13). With the 1.9 ns rerun of the changed tree, ff_1p26V_85C took 16.2 min (`signoff sim`, beside the CI run) |
+| adc | command (`tcl/adc.tcl`) | Whole circuit with the engine in d_cosim. Run 1 calibrates. Run 2 loads the word and converts 8 inputs over 94 % of full scale, each at offsets of -3/8, -1/8, +1/8 and +3/8 LSB, in four parts side by side | ready_cycles, dc_error_lsb | 53 min at tt_1p20V_27C (calibration run 21.5 min, conversions 31.5 min). At ss_1p14V_0C and ff_1p26V_85C the 60-minute time-out was reached after a conversion part had stopped on a time step |
+| sampling | deck | Bootstrap switches, arrays, bottom-plate switches and the comparator (extracted) with its input pair. Residue of the 8 inputs after the ideal code | sampling_error_lsb, alpha | 3.3 to 3.6 min |
+| power | deck | Whole circuit with the engine as its synthesised sg13g2 netlist in transistors, word loaded, averaged over one conversion after a warm-up conversion, with the trapezoidal rule and steps of up to 1 ns, each supply group through its own ammeter | power_uw, power_pre_uw, power_latch_uw, power_dac_uw, power_engine_uw, printed only while converting | 44 min |
+| startup | deck | Bias and trim reference on supply ramps of 1 us and 1 ms, against a forced copy, with the comparator as load | settle_us | 2.1 to 2.2 min a ramp |
+| stability | deck | Trim reference loop opened at the OTA output | phase_margin_deg | about 6 s |
+| trim_recovery | deck | Comparator with about 15 mV of trim, threshold after a rest and after a full-scale decision | trim_recovery_mv, trim_rest_mv | 6.0 min |
 
 The whole-circuit benches start from the operating point and hold reset for 3 clocks, because the `startup` bench covers the bias. Noise figures are `.noise` estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The calibrate bench estimates the preamplifier's noise over its whole band, and the latch's noise over its integration phase, referred to the input through the preamplifier gain. It turns the sum into a seeded `trrandom` source at the comparator input during the engine's search.
 
-The command benches run their whole-circuit transients (the calibrate bench's search, the adc bench's calibration run and conversions) at `reltol=1e-3` with steps of up to 2 ns, and a run that stops on a time step is run again at `reltol=1e-4`, and then with the step held to 0.2 ns. The thresholds run at the full tolerance with steps of up to 200 ps. Each threshold search (`tcl/threshold.tcl`, and its copy in the trim recovery deck) tests the grid point nearest the expected threshold, steps away with a doubling step until the decision changes, and bisects that bracket down to one cell of the grid (39 uV in the calibrate bench, 4.9 uV in the trim recovery deck). A threshold carries a numerical uncertainty of about 0.2 mV, because the operating point before each decision is converged only to within about 70 uV. The design log records the check of each setting against the one it replaced.
+The command benches run their whole-circuit transients (the calibrate bench's search, the adc bench's calibration run and conversions) at `reltol=1e-3` with steps of up to 2 ns, and a run that stops on a time step is run again with the step limit at 1.9 ns, which changes the sequence of steps at the same tolerance, then at `reltol=1e-4`, and then with the step held to 0.2 ns. The thresholds run at the full tolerance with steps of up to 200 ps. Each threshold search (`tcl/threshold.tcl`, and its copy in the trim recovery deck) tests the grid point nearest the expected threshold, steps away with a doubling step until the decision changes, and bisects that bracket down to one cell of the grid (39 uV in the calibrate bench, 4.9 uV in the trim recovery deck). A threshold carries a numerical uncertainty of about 0.2 mV, because the operating point before each decision is converged only to within about 70 uV. The design log records the check of each setting against the one it replaced.
 
 ## Crossed corners
 
@@ -160,6 +160,8 @@ The command benches run their whole-circuit transients (the calibrate bench's se
 
 ## Known limitations
 
+- CI is over its budget and over CI's own limit. The last whole run (commit 0d77a53) took 113.7 minutes and 710.6 CPU-minutes against 50 minutes and 300 CPU-minutes, and ended `SIGNOFF FAIL` on the two causes given under Results. The adc bench (about 105 CPU-minutes a corner, most of it the whole-circuit calibration run and four conversion parts of 20 CPU-minutes each), the 26 calibrate runs and the power deck (44 minutes) take the time, and every one of them runs longer than a third of its 60-minute time-out. About one whole-circuit transient in eight stops on "timestep too small" within a nanosecond of a rising clock edge and is run again.
+- A measured threshold carries a numerical uncertainty of about 0.2 mV, because the decision near the threshold depends on the path by which ngspice found the operating point before it (design log, threshold search).
 - The threshold shift after a full-scale decision, with about 15 mV of trim, exceeds half an LSB when hot (up to 1.147 mV at ff, 1.14 V, 85 C in `make crossed`). It is not mended yet, and the cases stand in `signoff/pending`.
 - The comparator and the trim DAC are simulated from their extracted layouts (capacitance only, no wire resistance). Every other block is still schematic, with estimated wire loads, and the analog configuration's calibrate bench includes those schematics itself.
 - The comparator's layout script generates each device size once with the kit's generator and places that cell for every device of the size. The trim DAC's script calls the generator once per device.
