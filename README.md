@@ -20,15 +20,13 @@ engine --> sample, cal, up<8:0>, dn<8:0>, trim<11:0>, code<9:0>, done, ready
 
 The comparator and the trim DAC are drawn, and every figure below is simulated with their extracted netlists (capacitance only), the other blocks being schematic. The figures come from the CI run of commit 0d77a53 (`.ci/run` on a clean clone, 113.7 minutes), unless the table names another run. That run ended `SIGNOFF FAIL` on both configurations, for two reasons that are not on the pending list:
 
-- At ff_1p26V_85C the calibrate bench's search stopped on "timestep too small" in both configurations, and its rerun at `reltol=1e-4` failed at the operating point, so the bench exited with an error. The rerun now first moves the step limit from 2 to 1.9 ns at the same tolerance. `signoff sim signoff/comparator.toml calibrate --corner ff_1p26V_85C` on the changed tree then went through on that rerun (figures below).
-- The adc bench at ss_1p14V_0C and ff_1p26V_85C reached its 60-minute time-out. At each of those corners one conversion part had stopped on a time step, and its rerun at `reltol=1e-4` could start only after the parts before it had ended. The parts now run in processes of their own, each with its own reruns. No adc run of the changed tree has been made at those corners.
-
-The changed tree has not been through a whole CI run.
+- At ff_1p26V_85C the calibrate bench's search stopped on "timestep too small" in both configurations, and its rerun at `reltol=1e-4` failed at the operating point, so the bench exited with an error. The rerun now first moves the step limit from 2 to 1.9 ns at the same tolerance. `signoff sim signoff/comparator.toml calibrate --corner ff_1p26V_85C` on this tree then went through on that rerun (figures below).
+- The adc bench at ss_1p14V_0C and ff_1p26V_85C reached its 60-minute time-out. At each of those corners one conversion part had stopped on a time step, and its rerun at `reltol=1e-4` could start only after the parts before it had ended. The parts now run in processes of their own, each with its own reruns. No adc run of this tree has been made at those corners, and these two changes have not been through a whole CI run.
 
 | Row | Limit | Figure | Where | Run |
 |---|---|---|---|---|
 | Offset after calibration, nominal devices, both configurations | at most 1.56 mV | 0.2539 mV at tt, 0.0586 mV at ss | tt_1p20V_27C, ss_1p14V_0C | CI run 0d77a53 |
-| Same, fast corner, analog configuration | at most 1.56 mV | 0.4492 mV | ff_1p26V_85C | `signoff sim signoff/comparator.toml calibrate --corner ff_1p26V_85C`, changed tree |
+| Same, fast corner, analog configuration | at most 1.56 mV | 0.4492 mV | ff_1p26V_85C | `signoff sim signoff/comparator.toml calibrate --corner ff_1p26V_85C`, this tree |
 | Offset after calibration, mismatch samples | at least 19 of 20 within 1.56 mV | 20 of 20, at most 0.137 mV | ss_1p14V_0C | CI run 0d77a53 |
 | Same samples and words at 85 C | at least 19 of 20 within 1.56 mV | 20 of 20, at most 1.387 mV | ss_1p14V_0C | CI run 0d77a53 |
 | Offset before trim, mismatch samples, reported | no limit | -12.25 to +7.44 mV, sigma 4.45 mV | ss_1p14V_0C | CI run 0d77a53 |
@@ -142,7 +140,7 @@ Signoff runs the benches of `signoff/asatrim.toml` at tt_1p20V_27C, ss_1p14V_0C 
 
 | Bench | Kind | What it simulates | Figures | Wall time of one run |
 |---|---|---|---|---|
-| calibrate | command (`tcl/calibrate.tcl`) | Comparator with its trim (both extracted), bias, trim reference, cal switch, clock buffer and both capacitor arrays, with the engine in d_cosim. Two `.noise` estimates (preamplifier, and latch in its integration phase), the engine's search with that noise at the input, then input thresholds found one decision a run | offset_after_mv, offset_before_mv, calibrated, noise_uv, noise_preamp_uv, noise_latch_uv, latch_integration_ps, trim_range_mv, and on mismatch samples offset_hot_mv and calibrated_hot | 14.5 to 18.3 min: noise 0.4 to 0.9 min, search 11.4 to 14.0 min, thresholds 1.8 to 3.4 min. A search that stopped on a time step and was run again at `reltol=1e-4` took 32 min in all (sample 13). With the 1.9 ns rerun of the changed tree, ff_1p26V_85C took 16.2 min (`signoff sim`, beside the CI run) |
+| calibrate | command (`tcl/calibrate.tcl`) | Comparator with its trim (both extracted), bias, trim reference, cal switch, clock buffer and both capacitor arrays, with the engine in d_cosim. Two `.noise` estimates (preamplifier, and latch in its integration phase), the engine's search with that noise at the input, then input thresholds found one decision a run | offset_after_mv, offset_before_mv, calibrated, noise_uv, noise_preamp_uv, noise_latch_uv, latch_integration_ps, trim_range_mv, and on mismatch samples offset_hot_mv and calibrated_hot | 14.5 to 18.3 min: noise 0.4 to 0.9 min, search 11.4 to 14.0 min, thresholds 1.8 to 3.4 min. A search that stopped on a time step and was run again at `reltol=1e-4` took 32 min in all (sample 13). With the 1.9 ns rerun of this tree, ff_1p26V_85C took 16.2 min (`signoff sim`, beside the CI run) |
 | adc | command (`tcl/adc.tcl`) | Whole circuit with the engine in d_cosim. Run 1 calibrates. Run 2 loads the word and converts 8 inputs over 94 % of full scale, each at offsets of -3/8, -1/8, +1/8 and +3/8 LSB, in four parts side by side | ready_cycles, dc_error_lsb | 53 min at tt_1p20V_27C (calibration run 21.5 min, conversions 31.5 min). At ss_1p14V_0C and ff_1p26V_85C the 60-minute time-out was reached after a conversion part had stopped on a time step |
 | sampling | deck | Bootstrap switches, arrays, bottom-plate switches and the comparator (extracted) with its input pair. Residue of the 8 inputs after the ideal code | sampling_error_lsb, alpha | 3.3 to 3.6 min |
 | power | deck | Whole circuit with the engine as its synthesised sg13g2 netlist in transistors, word loaded, averaged over one conversion after a warm-up conversion, with the trapezoidal rule and steps of up to 1 ns, each supply group through its own ammeter | power_uw, power_pre_uw, power_latch_uw, power_dac_uw, power_engine_uw, printed only while converting | 44 min |
