@@ -206,7 +206,7 @@ Power deck over its 60-minute time-out with the drawn cells
    ``signoff sim`` of the power deck at tt_1p20V_27C with the drawn cells had not finished after its 60-minute time-out, with up to ten simulations on the cores. The deck holds about 4300 transistors, 3426 of them in the engine's 297 cells, and each Newton iteration took about 80 ms. Copies of the deck run to 1.5 us took 2498 s of CPU with the present setting (gear, ``reltol=1e-4``, steps of up to 1 ns) and 1686 s with the trapezoidal rule (20053 iterations instead of 31325). The trapezoidal rule with steps of up to 2 ns stopped on a time step at 1.072 us at node vdd, and at the same time at node vrefn with the supply resistor replaced by a short. Gear at ``reltol=1e-3`` with that short stopped at 0.50 us at node clk. Gear with steps of up to 2 ns and that short had not reached 1.5 us after 25 minutes of CPU. The deck now runs with the trapezoidal rule and 1 ns steps, and stops at 2.5 us instead of 2.6 us, because the second done comes at 2.43 us. The whole deck with this setting was first run in the CI run recorded in the README.
 
 Rerun at reltol=1e-4 failed at its operating point
-   In the CI run of 0d77a53 the search at ff_1p26V_85C stopped on "timestep too small" at 4.18 us in both configurations, with the trim DAC's dummy switches gone, where the CI run of b3aae73 had gone through. Its rerun at ``reltol=1e-4`` then failed at the operating point with "Too many analog/event-driven solution alternations", and the retry gave up, because it only went on after a time-step failure, so the calibrate bench failed at that corner. The first rerun now keeps the tolerance and moves the step limit from 2 to 1.9 ns, which changes the sequence of steps and costs one run instead of two, and every rerun goes on to the next when it fails in any way.
+   In the CI run of 0d77a53 the search at ff_1p26V_85C stopped on "timestep too small" at 4.18 us in both configurations, with the trim DAC's dummy switches gone, where the CI run of b3aae73 had gone through. Its rerun at ``reltol=1e-4`` then failed at the operating point with "Too many analog/event-driven solution alternations", and the retry gave up, because it only went on after a time-step failure, so the calibrate bench failed at that corner. The first rerun now keeps the tolerance and moves the step limit from 2 to 1.9 ns, which changes the sequence of steps and costs one run instead of two, and every rerun goes on to the next when it fails in any way. On the search at ff_1p26V_85C (``signoff sim signoff/comparator.toml calibrate``) the 1.9 ns rerun went through, with the word 0_00001_000001 and an offset after calibration of 0.4492 mV. On part 1 of the adc conversions at ff_1p26V_85C, which stopped at 0.89 us, the 1.9 ns rerun stopped as well, at 8.04 us after 14 minutes, and its rerun at ``reltol=1e-4`` had not finished when this was written. So the 1.9 ns rerun does not mend every case.
 
 Conversion parts rerun one after another
    In the same CI run, part 1 of the adc conversions at ff_1p26V_85C stopped on a time step at 0.89 us, but its rerun could start only after part 0 had ended, about half an hour later, because the bench waited for the parts in order. Each part now runs in its own process (``tcl/run_deck.tcl``) with its own reruns, so a part that stops is run again at once.

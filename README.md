@@ -21,7 +21,7 @@ engine --> sample, cal, up<8:0>, dn<8:0>, trim<11:0>, code<9:0>, done, ready
 The comparator and the trim DAC are drawn, and every figure below is simulated with their extracted netlists (capacitance only), the other blocks being schematic. The figures come from the CI run of commit 0d77a53 (`.ci/run` on a clean clone, 113.7 minutes), unless the table names another run. That run ended `SIGNOFF FAIL` on both configurations, for two reasons that are not on the pending list:
 
 - At ff_1p26V_85C the calibrate bench's search stopped on "timestep too small" in both configurations, and its rerun at `reltol=1e-4` failed at the operating point, so the bench exited with an error. The rerun now first moves the step limit from 2 to 1.9 ns at the same tolerance. `signoff sim signoff/comparator.toml calibrate --corner ff_1p26V_85C` on this tree then went through on that rerun (figures below).
-- The adc bench at ss_1p14V_0C and ff_1p26V_85C reached its 60-minute time-out. At each of those corners one conversion part had stopped on a time step, and its rerun at `reltol=1e-4` could start only after the parts before it had ended. The parts now run in processes of their own, each with its own reruns. No adc run of this tree has been made at those corners, and these two changes have not been through a whole CI run.
+- The adc bench at ss_1p14V_0C and ff_1p26V_85C reached its 60-minute time-out. At each of those corners one conversion part had stopped on a time step, and its rerun at `reltol=1e-4` could start only after the parts before it had ended. The parts now run in processes of their own, each with its own reruns. No adc run of this tree has been made at those corners, and these two changes have not been through a whole CI run. Part 1 at ff_1p26V_85C, run alone by `tcl/run_deck.tcl` on the deck of that CI run, stopped again on its 1.9 ns rerun at 8.04 us, so its rerun at `reltol=1e-4` was still running when this was written, and the adc bench at that corner is likely to reach its time-out again.
 
 | Row | Limit | Figure | Where | Run |
 |---|---|---|---|---|
