@@ -188,7 +188,7 @@ Calibrate run over its 40-minute time-out after a retry
    In the same CI run, mismatch sample 4 at ss_1p14V_0C stopped on "timestep too small" in the search at 2 ns steps as well as at 5 ns, and its rerun at ``reltol=1e-4`` was still running, 29 minutes later with eleven simulations on the cores, when the run reached the calibrate bench's 40-minute time-out. The calibrate benches now have 60 minutes.
 
 Faster transient settings stopped on a time step
-   Three settings of the whole-circuit transients were tried against the present one (gear, trtol of 1, steps of up to 2 ns, ``reltol=1e-3``). The trapezoidal rule with ``set xtrtol=7`` and 5 ns steps took 281 s of CPU instead of 468 s on the search of mismatch sample 4 at ss_1p14V_0C, which the present setting stops on at 7.108 us, and found 1_00110_010011 with ``ready`` at 9.0728 us. On eight mismatch samples at tt_1p20V_27C three of its searches stopped on "timestep too small", and so did part 0 of the adc conversions at ss_1p14V_0C, at 8.25 us. Of the same samples, gear with ``xtrtol=7`` and 5 ns steps stopped on samples 1 and 2, the trapezoidal rule with trtol of 1 and 5 ns steps on sample 2, and with ``xtrtol=3`` on samples 4 and 5, and the other runs of these three settings were stopped unfinished. A run that stops is run again, so at these rates none of them saves time, and the transients keep the present setting. The failures come 0 to 1 ns after a rising clock edge. An input band of 0.47 to 0.67 V on the bridge into the engine, in place of one threshold at half the supply, left the failure of sample 4 at the same time, and ideal resistors in place of the comparator's rppd loads moved it to the clock edge at 2.036 us, so neither is its cause.
+   Three settings of the whole-circuit transients were tried against the present one (gear, trtol of 1, steps of up to 2 ns, ``reltol=1e-3``). The trapezoidal rule with ``set xtrtol=7`` and 5 ns steps took 281 s of CPU instead of 468 s on the search of mismatch sample 4 at ss_1p14V_0C, which the present setting stops on at 7.108 us, and found 1_00110_010011 with ``ready`` at 9.0728 us. On eight mismatch samples at tt_1p20V_27C three of its searches stopped on "timestep too small", and so did part 0 of the adc conversions at ss_1p14V_0C, at 8.25 us. Of the same samples, gear with ``xtrtol=7`` and 5 ns steps stopped on samples 1 and 2, the trapezoidal rule with trtol of 1 and 5 ns steps on sample 2, and with ``xtrtol=3`` on samples 4 and 5, and the other runs of these three settings were stopped unfinished. A run that stops is run again, so at these rates none of them saves time, and the transients keep the present setting. The failures come 0 to 1 ns after a rising clock edge. An input band of 0.47 to 0.67 V on the bridge into the engine, in place of one threshold at half the supply, left the failure of sample 4 at the same time, and ideal resistors in place of the comparator's rppd loads moved it to the clock edge at 2.036 us, so neither is its cause. A likelier cause is the sub-picosecond time constants of the bench's small source resistors (1 Ohm supply, 50 Ohm clock, 100 Ohm controls) against gate loads, on which the trapezoidal rule rings: the copy of mismatch sample 4 at tt_1p20V_27C that stopped at 2.322 us with the trapezoidal rule, ``xtrtol=7`` and 5 ns steps went through to 2.5 us with those resistors replaced by shorts. The specification wants real source impedances, so the shorts were not kept, and a realistic load on those nodes has not been tried.
 
 Threshold search from the expected value
    Each threshold was a bisection of 12 decisions over +-80 mV, each decision an operating point and a 10 ns transient. The search now tests the grid point nearest the expected threshold, steps away with a doubling step until the decision changes, and bisects that bracket, so for decisions that are monotonic in the input it ends in the same 39 uV cell as the bisection, in 6 to 12 decisions. The decision is read 3.5 ns after the clock edge in a 5 ns run instead of a 10 ns one. At tt_1p20V_27C, with the word of the CI run of b3aae73, the four thresholds equal that run's (+1.035, +0.254, -35.723 and +37.363 mV) after 30 decisions instead of 48, in 171 s of CPU. On mismatch samples 1 and 3 at ss_1p14V_0C the zero word and the found word equal that run's (sample 1: -2.676 and +0.020 mV, sample 3: +4.863 and +0.059 mV), and so does the hot threshold of sample 3 (-0.254 mV), each deck in 126 s of CPU. The hot threshold of sample 1 came out at -0.293 mV instead of -0.098 mV. A decision within a few cells of the threshold depends on the path by which ngspice found the operating point before it, because that operating point is only converged to within ``reltol=1e-4`` of the node voltages, about 70 uV, more than one cell: skipping the plain Newton iterations (``.option noopiter``) moved the zero word's threshold at tt_1p20V_27C from +1.035 to +0.918 mV, and a nodeset on both nodes of the SR latch did not fix the result. So a threshold carries a numerical uncertainty of about 0.2 mV with either search. ``noopiter`` (12 % less CPU) was not kept. The search has its own tests in ``tests/test_threshold.tcl``.

@@ -206,18 +206,20 @@ foreach node $trim_nodes {
     lappend lines "V$node $node 0 0"
 }
 
+# Return the lines that set the trim sources to a word
+proc load_word {word} {
+    global trim_nodes vdd
+    return [lmap node $trim_nodes bit $word {string cat "alter V$node dc = " [expr {$bit * $vdd}]}]
+}
+
 lappend lines ".control"
 foreach {name tested guess stride} $cases {
-    foreach node $trim_nodes bit $tested {
-        lappend lines "alter V$node dc = [expr {$bit * $vdd}]"
-    }
-    lappend lines {*}[threshold::search $name $guess $stride $stimulus::vcm [expr {$vdd / 2}]]
+    lappend lines {*}[load_word $tested] \
+        {*}[threshold::search $name $guess $stride $stimulus::vcm [expr {$vdd / 2}]]
 }
 if {$sample} {
-    foreach node $trim_nodes bit $word {
-        lappend lines "alter V$node dc = [expr {$bit * $vdd}]"
-    }
-    lappend lines "option temp=85" {*}[threshold::search hot {threshold_loaded / 1000} 16 $stimulus::vcm [expr {$vdd / 2}]]
+    lappend lines {*}[load_word $word] "option temp=85" \
+        {*}[threshold::search hot {threshold_loaded / 1000} 16 $stimulus::vcm [expr {$vdd / 2}]]
 }
 lappend lines ".endc" ".end"
 ngspice::write [file join $folder thresholds.sp] [join $lines \n]
