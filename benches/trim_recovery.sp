@@ -48,6 +48,10 @@ Cload_logic clk_logic 0 10f
 * Start the comparator's SR latch on one side, since it holds while the clock is low
 .nodeset v(comp)=0
 
+* The current tolerance is 100 pA, as in the whole-circuit transients, under which the
+* deck also runs at ff, 1.26 V, 0 C, where at 1 pA it stopped on "timestep too small".
+.option abstol=1e-10
+
 .control
 * Find the threshold of the second decision after a rest, a negative and a positive kick.
 * Each search steps from where the threshold is expected, doubling the step until the

@@ -211,3 +211,11 @@ Rerun at reltol=1e-4 failed at its operating point
 Conversion parts rerun one after another
    In the same CI run, part 1 of the adc conversions at ff_1p26V_85C stopped on a time step at 0.89 us, but its rerun could start only after part 0 had ended, about half an hour later, because the bench waited for the parts in order. Each part now runs in its own process (``tcl/run_deck.tcl``) with its own reruns, so a part that stops is run again at once.
 
+
+Current tolerance raised to 100 pA
+   About one whole-circuit transient in eight stops with "timestep too small ... cause unrecorded" at a rising clock edge or up to 1.2 ns after it, with the step cut to 2.5e-21 s. Part 1 of the adc conversions at ff_1p26V_85C, from the CI run of 0d77a53, stops so at 0.893 us, where the clock's rising edge starts and every node is at rest, so a copy of it run to 1.2 us (97 s) served as the test case. No Newton iteration converged there at any step from 10 ps down to 2e-20 s. "Cause unrecorded" means that every node voltage and branch current passed its test and a device's own convergence test failed. The run stopped at the same time with 100 iterations a step instead of 10, with gmin at 1e-15, with the trapezoidal rule, with ``minbreak`` at 1 or 10 ps, with an input band of 0.53 to 0.73 V on the bridges into the engine, with 100 pF on the supply node, and with ``abstol`` at 10 pA or 1 nA instead of 1 pA. It went through with ``abstol`` at 100 pA, with the clock moved by 1 ps, with 20 fF on the clock node, and with ``chgtol=1e-16`` (three times the CPU time). At 100 pA the searches of mismatch sample 13 at ss_1p14V_0C (stopped at 2.036 us) and of ff_1p26V_85C (4.179 us) from the same CI run went through as well, but a copy of the search at tt_1p20V_27C with its noise draws moved onto the falling clock edge stopped at 6.537 us, and at 1 nA the ff search stopped at 7.536 us. So no setting tried removes the failures. They depend on the sequence of steps, and the reruns stay. The cause was not found.
+
+   The whole-circuit transients of the command benches, and the trim recovery deck, now run with ``abstol=1e-10`` because it is faster: the two searches above covered 1.44 and 1.21 times as much simulated time per CPU second as at 1 pA, run side by side. The change was checked against the present setting on copies of the CI run's decks: the whole search of sample 13 found that run's word 1_00011_010001 with ``ready`` at 9.0727 us (448 s of CPU, where the CI run had needed a rerun at ``reltol=1e-4``), the search at ff_1p26V_85C found the word 0_00001_000001 of its earlier 1.9 ns rerun (400 s), part 0 of the conversions at tt_1p20V_27C gave the CI run's codes 45 45 46 46 178 178 179 179 (1001 s), and part 1 at ff_1p26V_85C went through to 8.5 us (939 s, codes 311 311 311 312 444 445 445 445). ``signoff sim signoff/comparator.toml calibrate --corner tt_1p20V_27C`` gave an offset after calibration of 0.2539 mV, and ``signoff sim signoff/asatrim.toml adc --corner tt_1p20V_27C`` gave ``ready`` after 123.77 clocks and a DC error of 0.1429 LSB, each as in the CI run. The trim recovery deck gave 15.603 mV at rest and a recovery of 0.1367 mV at ss_1p14V_0C, as before, and at ff_1p26V_0C, where it had stopped on a time step in ``make crossed``, it now gives 0.156 mV (``signoff sim sweeps/crossed.toml trim_recovery --corner ff_1p26V_0C``). The power deck keeps 1 pA: with 100 pA and the trapezoidal rule it stopped at node vdd, at 2.07 us with 1 ns steps, at 1.64 us with 2 ns steps, and at 0.93 us with ``reltol=1e-3``.
+
+Faster settings tried again with the new tolerance
+   With ``abstol=1e-10`` the trapezoidal rule with 2 ns steps still stopped on both searches above (sample 13 at 2.25 us, ff_1p26V_85C at 6.32 us), and gear with 5 ns steps stopped on the search at ff_1p26V_85C at 6.89 us. The trapezoidal rule with 5 ns steps went through both in 356 and 340 s of CPU, against 448 and 400 s, but found 0_00001_000100 at ff_1p26V_85C instead of 0_00001_000001. None of them was kept.

@@ -71,7 +71,8 @@ foreach input $inputs {
         lappend conversions [list $input $dither]
     }
 }
-set parts [expr {$demo ? 1 : 4}]
+# One input a part, 63 clocks each
+set parts [expr {$demo ? 1 : [llength $inputs]}]
 
 # The conversions run at reltol=1e-3 as well. The linearity of the sampling path is
 # held at the full tolerance by the sampling bench.

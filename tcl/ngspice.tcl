@@ -33,10 +33,10 @@ proc ngspice::write {path text} {
 
 # Start one deck in batch mode, its output going to a log
 #
-# Command benches run ngspice at a lower priority. The adc bench runs four conversion
+# Command benches run ngspice at a lower priority. The adc bench runs eight conversion
 # parts side by side, which oversubscribes the machine, and the decks that signoff starts
-# itself, the half-hour power deck above all, would otherwise lose their cores and run
-# into their time-outs.
+# itself, the power deck above all, would otherwise lose their cores and run into their
+# time-outs.
 proc ngspice::start {deck log} {
     foreach tool {ngspice nice} {
         if {[auto_execok $tool] eq ""} {

@@ -73,10 +73,14 @@ proc stimulus::engine {root vdd} {
 # Return the options and control block of a whole-circuit transient
 #
 # The step may grow to 2 ns, where ngspice would cap it at the print step. Runs that let
-# it grow to 5 ns stopped on a time step where the latch regenerates. A run that stops
-# on a time step is run again by ngspice::retry.
+# it grow to 5 ns stopped on a time step where the latch regenerates.
+#
+# The current tolerance is 100 pA instead of 1 pA, which gives the same words and codes
+# in about three quarters of the CPU time. About one run in eight or ten still stops
+# with "timestep too small" at or just after a rising clock edge, at either tolerance,
+# and is run again by ngspice::retry.
 proc stimulus::transient {step stop saved} {
-    return [list ".option reltol=1e-3" ".control" "save [join $saved]" "tran $step $stop 0 2n"]
+    return [list ".option reltol=1e-3 abstol=1e-10" ".control" "save [join $saved]" "tran $step $stop 0 2n"]
 }
 
 # Return the deck's end for a calibration run, which reads ready and the trim word

@@ -141,7 +141,7 @@ Signoff runs the benches of `signoff/asatrim.toml` at tt_1p20V_27C, ss_1p14V_0C 
 | Bench | Kind | What it simulates | Figures | Wall time of one run |
 |---|---|---|---|---|
 | calibrate | command (`tcl/calibrate.tcl`) | Comparator with its trim (both extracted), bias, trim reference, cal switch, clock buffer and both capacitor arrays, with the engine in d_cosim. Two `.noise` estimates (preamplifier, and latch in its integration phase), the engine's search with that noise at the input, then input thresholds found one decision a run | offset_after_mv, offset_before_mv, calibrated, noise_uv, noise_preamp_uv, noise_latch_uv, latch_integration_ps, trim_range_mv, and on mismatch samples offset_hot_mv and calibrated_hot | 14.5 to 18.3 min: noise 0.4 to 0.9 min, search 11.4 to 14.0 min, thresholds 1.8 to 3.4 min. A search that stopped on a time step and was run again at `reltol=1e-4` took 32 min in all (sample 13). With the 1.9 ns rerun of this tree, ff_1p26V_85C took 16.2 min (`signoff sim`, beside the CI run) |
-| adc | command (`tcl/adc.tcl`) | Whole circuit with the engine in d_cosim. Run 1 calibrates. Run 2 loads the word and converts 8 inputs over 94 % of full scale, each at offsets of -3/8, -1/8, +1/8 and +3/8 LSB, in four parts side by side | ready_cycles, dc_error_lsb | 53 min at tt_1p20V_27C (calibration run 21.5 min, conversions 31.5 min). At ss_1p14V_0C and ff_1p26V_85C the 60-minute time-out was reached after a conversion part had stopped on a time step |
+| adc | command (`tcl/adc.tcl`) | Whole circuit with the engine in d_cosim. Run 1 calibrates. Run 2 loads the word and converts 8 inputs over 94 % of full scale, each at offsets of -3/8, -1/8, +1/8 and +3/8 LSB, in eight parts side by side, one input a part | ready_cycles, dc_error_lsb | 53 min at tt_1p20V_27C (calibration run 21.5 min, conversions 31.5 min). At ss_1p14V_0C and ff_1p26V_85C the 60-minute time-out was reached after a conversion part had stopped on a time step |
 | sampling | deck | Bootstrap switches, arrays, bottom-plate switches and the comparator (extracted) with its input pair. Residue of the 8 inputs after the ideal code | sampling_error_lsb, alpha | 3.3 to 3.6 min |
 | power | deck | Whole circuit with the engine as its synthesised sg13g2 netlist in transistors, word loaded, averaged over one conversion after a warm-up conversion, with the trapezoidal rule and steps of up to 1 ns, each supply group through its own ammeter | power_uw, power_pre_uw, power_latch_uw, power_dac_uw, power_engine_uw, printed only while converting | 44 min |
 | startup | deck | Bias and trim reference on supply ramps of 1 us and 1 ms, against a forced copy, with the comparator as load | settle_us | 2.1 to 2.2 min a ramp |
@@ -150,17 +150,17 @@ Signoff runs the benches of `signoff/asatrim.toml` at tt_1p20V_27C, ss_1p14V_0C 
 
 The whole-circuit benches start from the operating point and hold reset for 3 clocks, because the `startup` bench covers the bias. Noise figures are `.noise` estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The calibrate bench estimates the preamplifier's noise over its whole band, and the latch's noise over its integration phase, referred to the input through the preamplifier gain. It turns the sum into a seeded `trrandom` source at the comparator input during the engine's search.
 
-The command benches run their whole-circuit transients (the calibrate bench's search, the adc bench's calibration run and conversions) at `reltol=1e-3` with steps of up to 2 ns, and a run that stops on a time step is run again with the step limit at 1.9 ns, which changes the sequence of steps at the same tolerance, then at `reltol=1e-4`, and then with the step held to 0.2 ns. The thresholds run at the full tolerance with steps of up to 200 ps. Each threshold search (`tcl/threshold.tcl`, and its copy in the trim recovery deck) tests the grid point nearest the expected threshold, steps away with a doubling step until the decision changes, and bisects that bracket down to one cell of the grid (39 uV in the calibrate bench, 4.9 uV in the trim recovery deck). A threshold carries a numerical uncertainty of about 0.2 mV, because the operating point before each decision is converged only to within about 70 uV. The design log records the check of each setting against the one it replaced.
+The command benches run their whole-circuit transients (the calibrate bench's search, the adc bench's calibration run and conversions) at `reltol=1e-3` and `abstol=1e-10` with steps of up to 2 ns, and a run that stops on a time step is run again with the step limit at 1.9 ns, which changes the sequence of steps at the same tolerance, then at `reltol=1e-4`, and then with the step held to 0.2 ns. The thresholds run at the full tolerance with steps of up to 200 ps. Each threshold search (`tcl/threshold.tcl`, and its copy in the trim recovery deck) tests the grid point nearest the expected threshold, steps away with a doubling step until the decision changes, and bisects that bracket down to one cell of the grid (39 uV in the calibrate bench, 4.9 uV in the trim recovery deck). A threshold carries a numerical uncertainty of about 0.2 mV, because the operating point before each decision is converged only to within about 70 uV. The design log records the check of each setting against the one it replaced.
 
 ## Crossed corners
 
-`make crossed` runs each block's shortest benches (calibrate, trim_recovery, sampling, startup and stability) with nominal devices at eight crossings that the specification's ranges allow: ss_1p14V_0C, ss_1p14V_85C, ff_1p14V_85C, ff_1p26V_0C, sf_1p14V_27C, fs_1p14V_27C, and the passives against the transistors (ss_1p14V_0C with bcs resistors and capacitors, ff_1p26V_85C with wcs). Its configuration is `sweeps/crossed.toml`, which CI does not run. `doc/corners.rst` holds the table of its last run, with the comparator and trim DAC extracted. Offset after calibration (at most 0.41 mV), trim range (at least 33.0 mV), sampling error (at most 0.134 LSB), bias settling and phase margin (at least 65.2 degrees) were met at every crossing. The threshold shift after a full-scale decision missed its 0.78 mV at the hot crossings (1.147 mV at ff_1p14V_85C, 0.894 mV at ff_1p26V_85C with wcs passives, 0.869 mV at ss_1p14V_85C), and its run at ff_1p26V_0C stopped on a time step. All four cases stand in `signoff/pending`. The two hot crossings that a locked corner could reach with `at` are not held as rows yet, because their three runs would lengthen a CI run that already exceeds its budget.
+`make crossed` runs each block's shortest benches (calibrate, trim_recovery, sampling, startup and stability) with nominal devices at eight crossings that the specification's ranges allow: ss_1p14V_0C, ss_1p14V_85C, ff_1p14V_85C, ff_1p26V_0C, sf_1p14V_27C, fs_1p14V_27C, and the passives against the transistors (ss_1p14V_0C with bcs resistors and capacitors, ff_1p26V_85C with wcs). Its configuration is `sweeps/crossed.toml`, which CI does not run. `doc/corners.rst` holds the table of its last run, with the comparator and trim DAC extracted. Offset after calibration (at most 0.41 mV), trim range (at least 33.0 mV), sampling error (at most 0.134 LSB), bias settling and phase margin (at least 65.2 degrees) were met at every crossing. The threshold shift after a full-scale decision missed its 0.78 mV at the hot crossings (1.147 mV at ff_1p14V_85C, 0.894 mV at ff_1p26V_85C with wcs passives, 0.869 mV at ss_1p14V_85C), and its run at ff_1p26V_0C stopped on a time step. Since that run the trim recovery deck has run with a current tolerance of 100 pA, and `signoff sim sweeps/crossed.toml trim_recovery --corner ss_1p14V_85C,ff_1p14V_85C,ff_1p26V_85C_wcs` then gave 1.094 mV at ff_1p14V_85C, 0.879 mV at ff_1p26V_85C with wcs passives and 0.850 mV at ss_1p14V_85C, and the same command at ff_1p26V_0C gave 0.156 mV, within the limit. `doc/corners.rst` still holds the table of the run before the change. The three hot cases stand in `signoff/pending`. The two hot crossings that a locked corner could reach with `at` are not held as rows yet, because their three runs would lengthen a CI run that already exceeds its budget.
 
 ## Known limitations
 
 - CI is over its budget and over CI's own limit. The last whole run (commit 0d77a53) took 113.7 minutes and 710.6 CPU-minutes against 50 minutes and 300 CPU-minutes, and ended `SIGNOFF FAIL` on the two causes given under Results. The adc bench (about 105 CPU-minutes a corner, most of it the whole-circuit calibration run and four conversion parts of 20 CPU-minutes each), the 26 calibrate runs and the power deck (44 minutes) take the time, and every one of them runs longer than a third of its 60-minute time-out. About one whole-circuit transient in eight stops on "timestep too small" within a nanosecond of a rising clock edge and is run again.
 - A measured threshold carries a numerical uncertainty of about 0.2 mV, because the decision near the threshold depends on the path by which ngspice found the operating point before it (design log, threshold search).
-- The threshold shift after a full-scale decision, with about 15 mV of trim, exceeds half an LSB when hot (up to 1.147 mV at ff, 1.14 V, 85 C in `make crossed`). It is not mended yet, and the cases stand in `signoff/pending`.
+- The threshold shift after a full-scale decision, with about 15 mV of trim, exceeds half an LSB when hot (up to 1.094 mV at ff, 1.14 V, 85 C, `signoff sim` named under Crossed corners). It is not mended yet, and the cases stand in `signoff/pending`.
 - The comparator and the trim DAC are simulated from their extracted layouts (capacitance only, no wire resistance). Every other block is still schematic, with estimated wire loads, and the analog configuration's calibrate bench includes those schematics itself.
 - The comparator's layout script generates each device size once with the kit's generator and places that cell for every device of the size. The trim DAC's script calls the generator once per device.
 - The preamplifier gain is 4.99 at ff_1p26V_85C, just under its design target of 5 to 8 (a `signoff sim` of a scratch `.noise` deck that is not in the repository, schematic). No specification row depends on it, and the offset and noise rows are met there.
