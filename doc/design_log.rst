@@ -219,3 +219,6 @@ Current tolerance raised to 100 pA
 
 Faster settings tried again with the new tolerance
    With ``abstol=1e-10`` the trapezoidal rule with 2 ns steps still stopped on both searches above (sample 13 at 2.25 us, ff_1p26V_85C at 6.32 us), and gear with 5 ns steps stopped on the search at ff_1p26V_85C at 6.89 us. The trapezoidal rule with 5 ns steps went through both in 356 and 340 s of CPU, against 448 and 400 s, but found 0_00001_000100 at ff_1p26V_85C instead of 0_00001_000001. None of them was kept.
+
+Conversion parts of one input each
+   With four parts of two inputs, each part ran 119 clocks after the 150-clock calibration run, so the adc bench took 53 minutes at tt_1p20V_27C in the CI run of 0d77a53 and reached its time-out at ss_1p14V_0C and ff_1p26V_85C, where a part had stopped on a time step. It now runs eight parts of one input each, 63 clocks long, side by side. Each part starts again from reset with the word loaded, so the bench spends 28 clocks more a corner. ``signoff sim signoff/asatrim.toml adc --corner tt_1p20V_27C`` gave ``ready`` after 123.77 clocks and a DC error of 0.1429 LSB, as in that CI run, in 30.7 minutes and 91.6 CPU-minutes with up to 16 simulations on the cores. In the CI run of bcbb261 the bench took 32.3, 43.8 and 39.0 minutes at tt, ss and ff, none of its runs was run again, and the whole CI run took 85.3 minutes and 629.2 CPU-minutes, against 113.7 minutes and 710.6 CPU-minutes before.

@@ -18,29 +18,25 @@ engine --> sample, cal, up<8:0>, dn<8:0>, trim<11:0>, code<9:0>, done, ready
 
 ## Results
 
-The comparator and the trim DAC are drawn, and every figure below is simulated with their extracted netlists (capacitance only), the other blocks being schematic. The figures come from the CI run of commit 0d77a53 (`.ci/run` on a clean clone, 113.7 minutes), unless the table names another run. That run ended `SIGNOFF FAIL` on both configurations, for two reasons that are not on the pending list:
-
-- At ff_1p26V_85C the calibrate bench's search stopped on "timestep too small" in both configurations, and its rerun at `reltol=1e-4` failed at the operating point, so the bench exited with an error. The rerun now first moves the step limit from 2 to 1.9 ns at the same tolerance. `signoff sim signoff/comparator.toml calibrate --corner ff_1p26V_85C` on this tree then went through on that rerun (figures below).
-- The adc bench at ss_1p14V_0C and ff_1p26V_85C reached its 60-minute time-out. At each of those corners one conversion part had stopped on a time step, and its rerun at `reltol=1e-4` could start only after the parts before it had ended. The parts now run in processes of their own, each with its own reruns. No adc run of this tree has been made at those corners, and these two changes have not been through a whole CI run. Part 1 at ff_1p26V_85C, run alone by `tcl/run_deck.tcl` on the deck of that CI run, stopped again on its 1.9 ns rerun at 8.04 us, so its rerun at `reltol=1e-4` was still running when this was written, and the adc bench at that corner is likely to reach its time-out again.
+The comparator and the trim DAC are drawn, and every figure below is simulated with their extracted netlists (capacitance only), the other blocks being schematic. The figures come from the CI run of commit bcbb261 (`.ci/run` on a clean clone with an empty HOME, 85.3 minutes), which ended `SIGNOFF OPEN` on the converter's configuration, every failure being on the pending list, and `SIGNOFF PASS` on the analog configuration. No run in it stopped on a time step.
 
 | Row | Limit | Figure | Where | Run |
 |---|---|---|---|---|
-| Offset after calibration, nominal devices, both configurations | at most 1.56 mV | 0.2539 mV at tt, 0.0586 mV at ss | tt_1p20V_27C, ss_1p14V_0C | CI run 0d77a53 |
-| Same, fast corner, analog configuration | at most 1.56 mV | 0.4492 mV | ff_1p26V_85C | `signoff sim signoff/comparator.toml calibrate --corner ff_1p26V_85C`, this tree |
-| Offset after calibration, mismatch samples | at least 19 of 20 within 1.56 mV | 20 of 20, at most 0.137 mV | ss_1p14V_0C | CI run 0d77a53 |
-| Same samples and words at 85 C | at least 19 of 20 within 1.56 mV | 20 of 20, at most 1.387 mV | ss_1p14V_0C | CI run 0d77a53 |
-| Offset before trim, mismatch samples, reported | no limit | -12.25 to +7.44 mV, sigma 4.45 mV | ss_1p14V_0C | CI run 0d77a53 |
-| Offset before trim, nominal devices, reported | no limit | 0.88 to 1.11 mV | all three corners | CI run 0d77a53, ff from the `signoff sim` above |
-| Comparator noise, a .noise estimate of preamplifier and latch | no limit | 140.3 to 173.3 uV rms (latch part 42.9 to 60.4 uV) | all three corners | as above |
-| Trim range, the smaller polarity | at least 30 mV | 33.75 mV | ff_1p26V_85C | `signoff sim` above |
-| Top-plate residue of the 8 DC inputs | at most 0.25 LSB | 0.134 LSB | ss_1p14V_0C | CI run 0d77a53 |
-| Bias settling after the supply ramp | at most 5 us | 0.039 us | tt_1p20V_27C, 1 us ramp | CI run 0d77a53 |
-| Phase margin of the trim reference loop | at least 60 deg | 68.1 deg | ff_1p26V_85C | CI run 0d77a53 |
-| Threshold shift after a full-scale decision | at most 0.78 mV | 0.137 mV | ss_1p14V_0C | CI run 0d77a53 |
-| Threshold with the trim word 1_01101_000000 | at least 10 mV | 15.61 mV | ss_1p14V_0C | CI run 0d77a53 |
-| Clock cycles from reset release to ready | at most 160 | 123.77 | tt_1p20V_27C; not measured at ss and ff (time-out) | CI run 0d77a53 |
-| Worst of 8 DC inputs from the end-point line | at most 1 LSB at tt, 2 LSB elsewhere | 0.1429 LSB | tt_1p20V_27C; not measured at ss and ff (time-out) | CI run 0d77a53 |
-| Power at 1 MS/s, logic included | at most 400 uW | 144.53 uW | tt_1p20V_27C | CI run 0d77a53 |
+| Offset after calibration, nominal devices, both configurations | at most 1.56 mV | 0.0586 to 0.4492 mV | worst at ff_1p26V_85C | CI run bcbb261 |
+| Offset after calibration, mismatch samples | at least 19 of 20 within 1.56 mV | 20 of 20, at most 0.137 mV | ss_1p14V_0C | CI run bcbb261 |
+| Same samples and words at 85 C | at least 19 of 20 within 1.56 mV | 20 of 20, at most 1.387 mV | ss_1p14V_0C | CI run bcbb261 |
+| Offset before trim, mismatch samples, reported | no limit | -12.25 to +7.44 mV, sigma 4.45 mV | ss_1p14V_0C | CI run bcbb261 |
+| Offset before trim, nominal devices, reported | no limit | 0.88 to 1.11 mV | all three corners | CI run bcbb261 |
+| Comparator noise, a .noise estimate of preamplifier and latch | no limit | 140.3 to 173.3 uV rms (latch part 42.9 to 60.4 uV) | all three corners | CI run bcbb261 |
+| Trim range, the smaller polarity | at least 30 mV | 33.75 mV | ff_1p26V_85C | CI run bcbb261 |
+| Top-plate residue of the 8 DC inputs | at most 0.25 LSB | 0.134 LSB | ss_1p14V_0C | CI run bcbb261 |
+| Bias settling after the supply ramp | at most 5 us | 0.039 us | tt_1p20V_27C, 1 us ramp | CI run bcbb261 |
+| Phase margin of the trim reference loop | at least 60 deg | 68.1 deg | ff_1p26V_85C | CI run bcbb261 |
+| Threshold shift after a full-scale decision | at most 0.78 mV | 0.137 mV | ss_1p14V_0C | CI run bcbb261 |
+| Threshold with the trim word 1_01101_000000 | at least 10 mV | 15.60 mV | ss_1p14V_0C | CI run bcbb261 |
+| Clock cycles from reset release to ready | at most 160 | 123.77 | all three corners | CI run bcbb261 |
+| Worst of 8 DC inputs from the end-point line | at most 1 LSB at tt, 2 LSB elsewhere | 0.1429 LSB at tt, 0.1786 LSB at ss, 0.1071 LSB at ff | all three corners | CI run bcbb261 |
+| Power at 1 MS/s, logic included | at most 400 uW | 144.53 uW | tt_1p20V_27C | CI run bcbb261 |
 
 The power splits by supply group into 104.79 uW for the preamplifier loads, bias, trim reference and trim DAC (vdd_pre), 2.89 uW for the latch and clock buffers (vdd_latch), 2.30 uW for the DAC switching with its references (vdd_dac and the reference sources), and 34.54 uW for the engine in transistors. The extracted comparator carries about 1 mV of offset before trim at nominal devices, from the asymmetry of its wiring, where the schematic had 0.02 mV. In the same CI run both planted circuit faults were caught (`trim_direction` and `bias_startup`), and the layout fault by LVS. The rows of the real-number model and of the logic flow are not measured, because those parts are not built yet, and they stand in `signoff/pending` with the crossed-corner misses.
 
@@ -60,7 +56,7 @@ To run everything that CI runs (build, measurement-code tests, `signoff run` on 
 make check
 ```
 
-`.ci/run` installs the Debian packages it needs, checks the tools and calls `make check` under `/usr/bin/time`. Each make target stops with a message naming the tool, PDK or file that is missing. The CI run of commit 0d77a53 took 113.7 minutes of wall time for `make check` on this 8-core machine, and 710.6 CPU-minutes (42513 s user and 122 s system), against a budget of 50 minutes and 300 CPU-minutes that it misses. Expect about two hours. `make demo` took 24 minutes (1434 s) on the same machine with nothing else running, 16.4 minutes of it the whole-circuit calibration run, and printed the codes 264, 511 and 759.
+`.ci/run` installs the Debian packages it needs, checks the tools and calls `make check` under `/usr/bin/time`. Each make target stops with a message naming the tool, PDK or file that is missing. The CI run of commit bcbb261 took 85.3 minutes of wall time for `make check` on this 8-core machine, and 629.2 CPU-minutes (37645 s user and 104 s system), against a budget of 50 minutes and 300 CPU-minutes that it misses. Expect about an hour and a half. `make demo` took 18.6 minutes (1117 s) on the same machine with nothing else running, 13.3 minutes of it the whole-circuit calibration run, and printed the codes 264, 511 and 759 with `ready` after 123.77 clocks.
 
 To run each block's shortest benches at the crossings of process, supply, temperature and passives beyond the locked corners, and rewrite `doc/corners.rst` from the results, failures included:
 
@@ -113,7 +109,7 @@ Capture `code` at the rising edge of `done`. The first frame after `ready` gives
 
 ## References
 
-The top-plate parasitics attenuate the DAC by alpha = C_array / (C_array + C_parasitic), while the input is sampled unattenuated. The reference span is therefore widened by 1/alpha, as in section II.A of "Design Considerations and Experimental Verification of a 10.5mW 1GS/s Hybrid ADC for Portable Wireless Devices" (Zahrai, Zlochisti, Le Dortz, Onabajo). The sampling bench measures alpha from a charge-division move at each corner. In the CI run above it gave 0.9798 at ff_1p26V_85C (cap bcs) and 0.9830 at ss_1p14V_0C (cap wcs), schematic. The span must let 1.6 Vpp fill at most 98 % of the code range where alpha is lowest (span at least 0.8332 V) and keep the code range 2 x span x alpha below 1.68 V where alpha is highest (span at most 0.8545 V), so that a histogram ramp reaches every code. The references are set at vrefp = 1.1200 V and vrefn = 0.2800 V (span 0.840 V). The LSB is then 2 x 0.840 V x alpha / 1024, 1.610 mV at tt_1p20V_27C.
+The top-plate parasitics attenuate the DAC by alpha = C_array / (C_array + C_parasitic), while the input is sampled unattenuated. The reference span is therefore widened by 1/alpha, as in section II.A of "Design Considerations and Experimental Verification of a 10.5mW 1GS/s Hybrid ADC for Portable Wireless Devices" (Zahrai, Zlochisti, Le Dortz, Onabajo). The sampling bench measures alpha from a charge-division move at each corner. In the CI run of bcbb261 it gave 0.9795 at ff_1p26V_85C (cap bcs) and 0.9827 at ss_1p14V_0C (cap wcs), with the comparator extracted. The span must let 1.6 Vpp fill at most 98 % of the code range where alpha is lowest (span at least 0.8334 V) and keep the code range 2 x span x alpha below 1.68 V where alpha is highest (span at most 0.8547 V), so that a histogram ramp reaches every code. The references are set at vrefp = 1.1200 V and vrefn = 0.2800 V (span 0.840 V). The LSB is then 2 x 0.840 V x alpha / 1024, 1.610 mV at tt_1p20V_27C.
 
 ## Layout
 
@@ -136,17 +132,17 @@ The sizes, areas, device counts and wiring capacitances above come from `signoff
 
 ## Benches
 
-Signoff runs the benches of `signoff/asatrim.toml` at tt_1p20V_27C, ss_1p14V_0C and ff_1p26V_85C, the calibrate bench also on 20 mismatch samples at ss_1p14V_0C, and the calibrate bench of `signoff/comparator.toml` at the same three corners. The wall times below are read from the CI run of commit 0d77a53, in which 10 to 14 simulations shared the 8 cores for most of the run.
+Signoff runs the benches of `signoff/asatrim.toml` at tt_1p20V_27C, ss_1p14V_0C and ff_1p26V_85C, the calibrate bench also on 20 mismatch samples at ss_1p14V_0C, and the calibrate bench of `signoff/comparator.toml` at the same three corners. The wall times below are read from the CI run of commit bcbb261, in which 8 to 17 simulations shared the 8 cores for most of the run, so they are longer than on an idle machine. An idle estimate adds up the CPU times of a run's decks that run one after another.
 
 | Bench | Kind | What it simulates | Figures | Wall time of one run |
 |---|---|---|---|---|
-| calibrate | command (`tcl/calibrate.tcl`) | Comparator with its trim (both extracted), bias, trim reference, cal switch, clock buffer and both capacitor arrays, with the engine in d_cosim. Two `.noise` estimates (preamplifier, and latch in its integration phase), the engine's search with that noise at the input, then input thresholds found one decision a run | offset_after_mv, offset_before_mv, calibrated, noise_uv, noise_preamp_uv, noise_latch_uv, latch_integration_ps, trim_range_mv, and on mismatch samples offset_hot_mv and calibrated_hot | 14.5 to 18.3 min: noise 0.4 to 0.9 min, search 11.4 to 14.0 min, thresholds 1.8 to 3.4 min. A search that stopped on a time step and was run again at `reltol=1e-4` took 32 min in all (sample 13). With the 1.9 ns rerun of this tree, ff_1p26V_85C took 16.2 min (`signoff sim`, beside the CI run) |
-| adc | command (`tcl/adc.tcl`) | Whole circuit with the engine in d_cosim. Run 1 calibrates. Run 2 loads the word and converts 8 inputs over 94 % of full scale, each at offsets of -3/8, -1/8, +1/8 and +3/8 LSB, in eight parts side by side, one input a part | ready_cycles, dc_error_lsb | 53 min at tt_1p20V_27C (calibration run 21.5 min, conversions 31.5 min). At ss_1p14V_0C and ff_1p26V_85C the 60-minute time-out was reached after a conversion part had stopped on a time step |
-| sampling | deck | Bootstrap switches, arrays, bottom-plate switches and the comparator (extracted) with its input pair. Residue of the 8 inputs after the ideal code | sampling_error_lsb, alpha | 3.3 to 3.6 min |
-| power | deck | Whole circuit with the engine as its synthesised sg13g2 netlist in transistors, word loaded, averaged over one conversion after a warm-up conversion, with the trapezoidal rule and steps of up to 1 ns, each supply group through its own ammeter | power_uw, power_pre_uw, power_latch_uw, power_dac_uw, power_engine_uw, printed only while converting | 44 min |
-| startup | deck | Bias and trim reference on supply ramps of 1 us and 1 ms, against a forced copy, with the comparator as load | settle_us | 2.1 to 2.2 min a ramp |
+| calibrate | command (`tcl/calibrate.tcl`) | Comparator with its trim (both extracted), bias, trim reference, cal switch, clock buffer and both capacitor arrays, with the engine in d_cosim. Two `.noise` estimates (preamplifier, and latch in its integration phase), the engine's search with that noise at the input, then input thresholds found one decision a run | offset_after_mv, offset_before_mv, calibrated, noise_uv, noise_preamp_uv, noise_latch_uv, latch_integration_ps, trim_range_mv, and on mismatch samples offset_hot_mv and calibrated_hot | 9.8 to 15.3 min: noise 0.4 to 0.7 min, search 7.3 to 10.4 min, thresholds 1.8 to 3.8 min, none run again. About 10 min on an idle machine (search 386 to 448 s of CPU, thresholds 126 to 171 s, on copies of its decks) |
+| adc | command (`tcl/adc.tcl`) | Whole circuit with the engine in d_cosim. Run 1 calibrates. Run 2 loads the word and converts 8 inputs over 94 % of full scale, each at offsets of -3/8, -1/8, +1/8 and +3/8 LSB, in eight parts side by side, one input a part | ready_cycles, dc_error_lsb | 32.3 min at tt_1p20V_27C (calibration run 17.4 min, conversions 15 min), 39.0 min at ff_1p26V_85C (20.6 and 18.8 min) and 43.8 min at ss_1p14V_0C (25.1 and 18.7 min), none run again. About 23 min on an idle machine: the calibration run took 13.3 min alone in `make demo`, and the 91.6 CPU-minutes of the bench at tt (`signoff sim`) leave about 10 for each part |
+| sampling | deck | Bootstrap switches, arrays, bottom-plate switches and the comparator (extracted) with its input pair. Residue of the 8 inputs after the ideal code | sampling_error_lsb, alpha | 3.1 to 3.2 min |
+| power | deck | Whole circuit with the engine as its synthesised sg13g2 netlist in transistors, word loaded, averaged over one conversion after a warm-up conversion, with the trapezoidal rule and steps of up to 1 ns, each supply group through its own ammeter | power_uw, power_pre_uw, power_latch_uw, power_dac_uw, power_engine_uw, printed only while converting | 42.3 min |
+| startup | deck | Bias and trim reference on supply ramps of 1 us and 1 ms, against a forced copy, with the comparator as load | settle_us | 2.0 to 2.3 min a ramp |
 | stability | deck | Trim reference loop opened at the OTA output | phase_margin_deg | about 6 s |
-| trim_recovery | deck | Comparator with about 15 mV of trim, threshold after a rest and after a full-scale decision | trim_recovery_mv, trim_rest_mv | 6.0 min |
+| trim_recovery | deck | Comparator with about 15 mV of trim, threshold after a rest and after a full-scale decision | trim_recovery_mv, trim_rest_mv | 5.5 min |
 
 The whole-circuit benches start from the operating point and hold reset for 3 clocks, because the `startup` bench covers the bias. Noise figures are `.noise` estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The calibrate bench estimates the preamplifier's noise over its whole band, and the latch's noise over its integration phase, referred to the input through the preamplifier gain. It turns the sum into a seeded `trrandom` source at the comparator input during the engine's search.
 
@@ -158,7 +154,7 @@ The command benches run their whole-circuit transients (the calibrate bench's se
 
 ## Known limitations
 
-- CI is over its budget and over CI's own limit. The last whole run (commit 0d77a53) took 113.7 minutes and 710.6 CPU-minutes against 50 minutes and 300 CPU-minutes, and ended `SIGNOFF FAIL` on the two causes given under Results. The adc bench (about 105 CPU-minutes a corner, most of it the whole-circuit calibration run and four conversion parts of 20 CPU-minutes each), the 26 calibrate runs and the power deck (44 minutes) take the time, and every one of them runs longer than a third of its 60-minute time-out. About one whole-circuit transient in eight stops on "timestep too small" within a nanosecond of a rising clock edge and is run again.
+- CI is over its budget. The last whole run (commit bcbb261) took 85.3 minutes and 629.2 CPU-minutes against 50 minutes and 300 CPU-minutes. The 26 calibrate runs (about 10 CPU-minutes each), the adc bench (about 92 CPU-minutes a corner, most of it eight conversion parts of about 10 CPU-minutes each) and the power deck (about 42 CPU-minutes) take the time. The adc bench (about 23 minutes on an idle machine) and the power deck run longer than a third of their 60-minute time-out. About one whole-circuit transient in eight or ten stops on "timestep too small" at or just after a rising clock edge and is run again, for a cause not found (design log, current tolerance); none did in that run.
 - A measured threshold carries a numerical uncertainty of about 0.2 mV, because the decision near the threshold depends on the path by which ngspice found the operating point before it (design log, threshold search).
 - The threshold shift after a full-scale decision, with about 15 mV of trim, exceeds half an LSB when hot (up to 1.094 mV at ff, 1.14 V, 85 C, `signoff sim` named under Crossed corners). It is not mended yet, and the cases stand in `signoff/pending`.
 - The comparator and the trim DAC are simulated from their extracted layouts (capacitance only, no wire resistance). Every other block is still schematic, with estimated wire loads, and the analog configuration's calibrate bench includes those schematics itself.
