@@ -6,7 +6,6 @@ The blocks of the comparator, the sampling path, the bias and the trim reference
 This file is written by ``tcl/corners_table.tcl`` from the run folders of these commands, a later run taking the place of an earlier one for the rows that it measures:
 
 - ``signoff sim sweeps/crossed.toml calibrate trim_recovery sampling startup stability --corner ss_1p14V_0C,ss_1p14V_85C,ff_1p14V_85C,ff_1p26V_0C,sf_1p14V_27C,fs_1p14V_27C,ss_1p14V_0C_bcs,ff_1p26V_85C_wcs --samples 0``
-- ``signoff sim sweeps/crossed.toml trim_recovery --corner ss_1p14V_0C,ss_1p14V_85C,ff_1p14V_85C,ff_1p26V_0C,sf_1p14V_27C,fs_1p14V_27C,ss_1p14V_0C_bcs,ff_1p26V_85C_wcs --samples 0``
 
 Summary
 -------
@@ -37,7 +36,7 @@ Each row is held to its limit at every crossing. Worst names the crossing of the
      - 0.8789
      - mV
      - ss_1p14V_0C
-     - 0.7227
+     - 0.5664
      - 1.3086
      - measured on the schematic (stretch)
    * - Comparator offset after calibration within 0.5 LSB, nominal devices
@@ -82,20 +81,28 @@ Each row is held to its limit at every crossing. Worst names the crossing of the
      - met on the schematic
    * - Input-referred threshold shift at the full trim code, the smaller polarity
      - at least 30
-     - 33.047
+     - 28.398
      - mV
-     - ff_1p26V_85C_wcs
-     - 33.047
-     - 42.109
-     - met on the schematic
+     - ss_1p14V_85C
+     - 28.398
+     - 38.32
+     - missed on the schematic
    * - Threshold shift after a full-scale decision with about 15 mV of trim, the worse sign
      - at most 0.78
-     - --
+     - 1.0938
      - mV
-     - --
-     - --
-     - --
-     - not measured
+     - ff_1p14V_85C
+     - 0.13672
+     - 1.0938
+     - missed on the schematic
+   * - Input threshold with the trim word 1_01101_000000 (about +15 mV) after a rest, so the trim moves the threshold the way the engine expects
+     - at least 10
+     - 13.367
+     - mV
+     - ff_1p26V_85C_wcs
+     - 13.367
+     - 15.603
+     - met on the schematic
 
 Figures by corner
 -----------------
@@ -115,32 +122,32 @@ Figures by corner
      - ff_1p26V_85C_wcs
    * - ``offset_calibrated``
      - mV
-     - 0.0195
-     - 0.1758
-     - 0.0195
-     - 0.0977
-     - 0.1758
      - 0.0586
+     - 0.1758
+     - 0.0195
+     - 0.1367
+     - 0.2148
+     - 0.0195
      - 0.1367
      - 0.4102
    * - ``offset_before_trim``
      - mV
      - 0.8789
-     - 0.7227
-     - 1.074
-     - 1.113
-     - 0.8398
+     - 0.5664
+     - 1.152
+     - 1.27
+     - 0.8789
      - 0.957
-     - 0.7227
+     - 0.8008
      - 1.309
    * - ``offset_calibrated_stretch``
      - mV
-     - 0.0195
-     - 0.1758
-     - 0.0195
-     - 0.0977
-     - 0.1758
      - 0.0586
+     - 0.1758
+     - 0.0195
+     - 0.1367
+     - 0.2148
+     - 0.0195
      - 0.1367
      - 0.4102
    * - ``comparator_noise``
@@ -196,10 +203,30 @@ Figures by corner
    * - ``trim_range``
      - mV
      - 38.32
-     - 34.65
-     - 42.11
-     - 36.45
-     - 36.17
-     - 36.25
-     - 37.19
+     - 28.4
+     - 33.79
+     - 36.29
+     - 36.13
+     - 36.29
+     - 37.15
      - 33.05
+   * - ``trim_recovery``
+     - mV
+     - 0.1367
+     - 0.8496
+     - 1.094
+     - 0.1562
+     - 0.2295
+     - 0.2197
+     - 0.1367
+     - 0.8789
+   * - ``trim_direction``
+     - mV
+     - 15.6
+     - 14.12
+     - 14.36
+     - 15.3
+     - 14.79
+     - 15.02
+     - 15.32
+     - 13.37

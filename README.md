@@ -150,13 +150,14 @@ The command benches run their whole-circuit transients (the calibrate bench's se
 
 ## Crossed corners
 
-`make crossed` runs each block's shortest benches (calibrate, trim_recovery, sampling, startup and stability) with nominal devices at eight crossings that the specification's ranges allow: ss_1p14V_0C, ss_1p14V_85C, ff_1p14V_85C, ff_1p26V_0C, sf_1p14V_27C, fs_1p14V_27C, and the passives against the transistors (ss_1p14V_0C with bcs resistors and capacitors, ff_1p26V_85C with wcs). Its configuration is `sweeps/crossed.toml`, which CI does not run. `doc/corners.rst` holds the table of its last run, with the comparator and trim DAC extracted. Offset after calibration (at most 0.41 mV), trim range (at least 33.0 mV), sampling error (at most 0.134 LSB), bias settling and phase margin (at least 65.2 degrees) were met at every crossing. The threshold shift after a full-scale decision missed its 0.78 mV at the hot crossings (1.147 mV at ff_1p14V_85C, 0.894 mV at ff_1p26V_85C with wcs passives, 0.869 mV at ss_1p14V_85C), and its run at ff_1p26V_0C stopped on a time step. Since that run the trim recovery deck has run with a current tolerance of 100 pA, and `signoff sim sweeps/crossed.toml trim_recovery --corner ss_1p14V_85C,ff_1p14V_85C,ff_1p26V_85C_wcs` then gave 1.094 mV at ff_1p14V_85C, 0.879 mV at ff_1p26V_85C with wcs passives and 0.850 mV at ss_1p14V_85C, and the same command at ff_1p26V_0C gave 0.156 mV, within the limit. `doc/corners.rst` still holds the table of the run before the change. The three hot cases stand in `signoff/pending`. The two hot crossings that a locked corner could reach with `at` are not held as rows yet, because their three runs would lengthen a CI run that already exceeds its budget.
+`make crossed` runs each block's shortest benches (calibrate, trim_recovery, sampling, startup and stability) with nominal devices at eight crossings that the specification's ranges allow: ss_1p14V_0C, ss_1p14V_85C, ff_1p14V_85C, ff_1p26V_0C, sf_1p14V_27C, fs_1p14V_27C, and the passives against the transistors (ss_1p14V_0C with bcs resistors and capacitors, ff_1p26V_85C with wcs). Its configuration is `sweeps/crossed.toml`, which CI does not run. `doc/corners.rst` holds the table of its last run, on the tree of commit a843cb1 with the comparator and trim DAC extracted (23.6 minutes on the idle machine). Offset after calibration (at most 0.41 mV), sampling error (at most 0.134 LSB), bias settling and phase margin (at least 65.2 degrees) were met at every crossing. The threshold shift after a full-scale decision missed its 0.78 mV at the hot crossings (1.094 mV at ff_1p14V_85C, 0.879 mV at ff_1p26V_85C with wcs passives, 0.850 mV at ss_1p14V_85C), and met it at ff_1p26V_0C (0.156 mV), where the run before the current tolerance of 100 pA had stopped on a time step. The trim range came out at 28.4 mV at ss_1p14V_85C, under its 30 mV, where the run before the shorter threshold search had given 34.65 mV. At the full positive code the latch there had not resolved when the decision was read, 3.5 ns after the clock edge (`comp` between 0.47 and 0.88 V on six of its twelve decisions, against a supply of 1.14 V), so the search found a wrong cell. The engine reads `comp` 35.7 ns after the edge, so this is a fault of the bench's read time, not yet mended. All four cases stand in `signoff/pending`.
 
 ## Known limitations
 
 - CI is over its budget. The last whole run (commit bcbb261) took 85.3 minutes and 629.2 CPU-minutes against 50 minutes and 300 CPU-minutes. The 26 calibrate runs (about 10 CPU-minutes each), the adc bench (about 92 CPU-minutes a corner, most of it eight conversion parts of about 10 CPU-minutes each) and the power deck (about 42 CPU-minutes) take the time. The adc bench (about 23 minutes on an idle machine) and the power deck run longer than a third of their 60-minute time-out. About one whole-circuit transient in eight or ten stops on "timestep too small" at or just after a rising clock edge and is run again, for a cause not found (design log, current tolerance); none did in that run.
 - A measured threshold carries a numerical uncertainty of about 0.2 mV, because the decision near the threshold depends on the path by which ngspice found the operating point before it (design log, threshold search).
-- The threshold shift after a full-scale decision, with about 15 mV of trim, exceeds half an LSB when hot (up to 1.094 mV at ff, 1.14 V, 85 C, `signoff sim` named under Crossed corners). It is not mended yet, and the cases stand in `signoff/pending`.
+- The threshold shift after a full-scale decision, with about 15 mV of trim, exceeds half an LSB when hot (up to 1.094 mV at ff, 1.14 V, 85 C in `make crossed`). It is not mended yet, and the cases stand in `signoff/pending`.
+- The threshold search reads each decision 3.5 ns after the clock edge. At the full trim code at ss, 1.14 V, 85 C the latch had not resolved by then, and the trim range came out at 28.4 mV where a 10 ns window had given 34.65 mV. The read time is not mended yet, and the case stands in `signoff/pending`.
 - The comparator and the trim DAC are simulated from their extracted layouts (capacitance only, no wire resistance). Every other block is still schematic, with estimated wire loads, and the analog configuration's calibrate bench includes those schematics itself.
 - The comparator's layout script generates each device size once with the kit's generator and places that cell for every device of the size. The trim DAC's script calls the generator once per device.
 - The preamplifier gain is 4.99 at ff_1p26V_85C, just under its design target of 5 to 8 (a `signoff sim` of a scratch `.noise` deck that is not in the repository, schematic). No specification row depends on it, and the offset and noise rows are met there.
