@@ -224,4 +224,4 @@ Conversion parts of one input each
    With four parts of two inputs, each part ran 119 clocks after the 150-clock calibration run, so the adc bench took 53 minutes at tt_1p20V_27C in the CI run of 0d77a53 and reached its time-out at ss_1p14V_0C and ff_1p26V_85C, where a part had stopped on a time step. It now runs eight parts of one input each, 63 clocks long, side by side. Each part starts again from reset with the word loaded, so the bench spends 28 clocks more a corner. ``signoff sim signoff/asatrim.toml adc --corner tt_1p20V_27C`` gave ``ready`` after 123.77 clocks and a DC error of 0.1429 LSB, as in that CI run, in 30.7 minutes and 91.6 CPU-minutes with up to 16 simulations on the cores. In the CI run of bcbb261 the bench took 32.3, 43.8 and 39.0 minutes at tt, ss and ff, none of its runs was run again, and the whole CI run took 85.3 minutes and 629.2 CPU-minutes, against 113.7 minutes and 710.6 CPU-minutes before.
 
 Trim range read before the latch resolved, hot
-   ``make crossed`` on the tree of a843cb1 gave a trim range of 28.4 mV at ss_1p14V_85C, under its 30 mV, where the crossed run before the threshold search from the expected value had given 34.65 mV. The threshold of the full positive code came out at -27.832 mV after 12 decisions, and on six of them ``comp`` stood between 0.47 and 0.88 V, against a supply of 1.14 V, when it was read 3.5 ns after the clock edge. With the full trim current the latch resolves slowly at that crossing, so the decision read at that time is not the latch's final one, and the search found the wrong cell. At the three locked corners the trim range is unchanged (36.25, 38.32 and 33.75 mV). The engine reads ``comp`` 35.7 ns after the edge, so the bench's read time is at fault, not the circuit. It is not mended yet. A fix must read a decision only once the latch has resolved, and must be checked at this crossing and in a whole CI run.
+   ``make crossed`` on the tree of a843cb1 gave a trim range of 28.4 mV at ss_1p14V_85C, under its 30 mV, where the crossed run before the threshold search from the expected value had given 34.65 mV. The threshold of the full positive code came out at -27.832 mV after 12 decisions, and on six of them ``comp`` stood between 0.47 and 0.88 V, against a supply of 1.14 V, when it was read 3.5 ns after the clock edge. With the full trim current the latch resolves slowly at that crossing, so the decision read at that time is not the latch's final one, and the search found the wrong cell. At the three locked corners the trim range is unchanged (36.25, 38.32 and 33.75 mV). The engine reads ``comp`` 35.7 ns after the edge, so the bench's read time is at fault, not the circuit. A copy of that run's thresholds deck with a 20 ns run a decision, read at 19.5 ns (after the 10 ns high phase of its clock, from the SR latch), gave the same zero and loaded thresholds (+0.566 and +0.176 mV), every decision at a rail, and -34.160 and +35.371 mV at the full codes, a trim range of 34.73 mV, in 157 s of CPU. The bench is not changed yet, because the change must also be checked at the locked corners and in a whole CI run.

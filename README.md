@@ -150,7 +150,7 @@ The command benches run their whole-circuit transients (the calibrate bench's se
 
 ## Crossed corners
 
-`make crossed` runs each block's shortest benches (calibrate, trim_recovery, sampling, startup and stability) with nominal devices at eight crossings that the specification's ranges allow: ss_1p14V_0C, ss_1p14V_85C, ff_1p14V_85C, ff_1p26V_0C, sf_1p14V_27C, fs_1p14V_27C, and the passives against the transistors (ss_1p14V_0C with bcs resistors and capacitors, ff_1p26V_85C with wcs). Its configuration is `sweeps/crossed.toml`, which CI does not run. `doc/corners.rst` holds the table of its last run, on the tree of commit a843cb1 with the comparator and trim DAC extracted (23.6 minutes on the idle machine). Offset after calibration (at most 0.41 mV), sampling error (at most 0.134 LSB), bias settling and phase margin (at least 65.2 degrees) were met at every crossing. The threshold shift after a full-scale decision missed its 0.78 mV at the hot crossings (1.094 mV at ff_1p14V_85C, 0.879 mV at ff_1p26V_85C with wcs passives, 0.850 mV at ss_1p14V_85C), and met it at ff_1p26V_0C (0.156 mV), where the run before the current tolerance of 100 pA had stopped on a time step. The trim range came out at 28.4 mV at ss_1p14V_85C, under its 30 mV, where the run before the shorter threshold search had given 34.65 mV. At the full positive code the latch there had not resolved when the decision was read, 3.5 ns after the clock edge (`comp` between 0.47 and 0.88 V on six of its twelve decisions, against a supply of 1.14 V), so the search found a wrong cell. The engine reads `comp` 35.7 ns after the edge, so this is a fault of the bench's read time, not yet mended. All four cases stand in `signoff/pending`.
+`make crossed` runs each block's shortest benches (calibrate, trim_recovery, sampling, startup and stability) with nominal devices at eight crossings that the specification's ranges allow: ss_1p14V_0C, ss_1p14V_85C, ff_1p14V_85C, ff_1p26V_0C, sf_1p14V_27C, fs_1p14V_27C, and the passives against the transistors (ss_1p14V_0C with bcs resistors and capacitors, ff_1p26V_85C with wcs). Its configuration is `sweeps/crossed.toml`, which CI does not run. `doc/corners.rst` holds the table of its last run, on the tree of commit a843cb1 with the comparator and trim DAC extracted (23.6 minutes on the idle machine). Offset after calibration (at most 0.41 mV), sampling error (at most 0.134 LSB), bias settling and phase margin (at least 65.2 degrees) were met at every crossing. The threshold shift after a full-scale decision missed its 0.78 mV at the hot crossings (1.094 mV at ff_1p14V_85C, 0.879 mV at ff_1p26V_85C with wcs passives, 0.850 mV at ss_1p14V_85C), and met it at ff_1p26V_0C (0.156 mV), where the run before the current tolerance of 100 pA had stopped on a time step. The trim range came out at 28.4 mV at ss_1p14V_85C, under its 30 mV, where the run before the shorter threshold search had given 34.65 mV. At the full positive code the latch there had not resolved when the decision was read, 3.5 ns after the clock edge (`comp` between 0.47 and 0.88 V on six of its twelve decisions, against a supply of 1.14 V), so the search found a wrong cell. The engine reads `comp` 35.7 ns after the edge, so this is a fault of the bench's read time, not yet mended. A copy of the thresholds deck that reads each decision at 19.5 ns gave 34.73 mV (design log). All four cases stand in `signoff/pending`.
 
 ## Known limitations
 
