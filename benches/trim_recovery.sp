@@ -48,8 +48,9 @@ Cload_logic clk_logic 0 10f
 * Start the comparator's SR latch on one side, since it holds while the clock is low
 .nodeset v(comp)=0
 
-* The current tolerance is 100 pA, as in the whole-circuit transients, under which the
-* deck also runs at ff, 1.26 V, 0 C, where at 1 pA it stopped on "timestep too small".
+* The current tolerance is 100 pA, as in the whole-circuit transients. At 1 pA the deck
+* stopped on "timestep too small" at ff, 1.26 V, 0 C, and at 100 pA it ran through there,
+* but such stops follow the sequence of steps, so this is no cure for them.
 .option abstol=1e-10
 
 .control

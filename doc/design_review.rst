@@ -54,7 +54,7 @@ First review
      - The trim range falls to about 27 mV at ss_1p14V_0C.
      - minor
      - Coarse step sized for at least 30 mV at ss_1p14V_0C.
-     - Project row ``trim_range`` on the ``calibrate`` bench at every corner.
+     - Project row ``trim_range`` on the ``calibrate`` bench at every corner (33.75 to 38.32 mV in the CI run of bcbb261). ``make crossed`` on the tree of a843cb1 gave 28.4 mV at ss_1p14V_85C, from decisions read before the latch had resolved; a copy of that deck reading later gave 34.73 mV. The case stands in ``signoff/pending``.
    * - R9
      - The CI estimate left out the faults, the start-up runs and the build, and a power run holding reset for 10 us would take over an hour.
      - minor
@@ -82,7 +82,7 @@ Second review
      - The adc bench converts with a nearly empty trim word, because nominal devices have almost no offset. A column that needs 15 mV of trim could see its trim sinks leave saturation while the preamplifier is fully steered, and a slow recovery of their gate line would move the next threshold by about 1.5 mV.
      - serious, if it held
      - Simulated on the comparator with its trim at a word worth about 15 mV: a full-scale decision moves the next threshold by 0.12 mV at ss_1p14V_0C (``signoff sim`` of ``trim_recovery``, schematic) and by 0.30 mV at tt_1p20V_27C in a first scratch run of the same deck, against about 1.5 mV in the estimate. The mechanism is real but small, so the design is unchanged.
-     - ``trim_recovery`` bench and project row ``trim_recovery`` (at most 0.78 mV, half an LSB, at ss_1p14V_0C).
+     - ``trim_recovery`` bench and project row ``trim_recovery`` (at most 0.78 mV, half an LSB, at ss_1p14V_0C). ``make crossed`` on the tree of a843cb1 (extracted comparator and trim DAC) found the shift above that limit at the hot crossings, 1.094 mV at ff_1p14V_85C, 0.879 mV at ff_1p26V_85C with wcs passives and 0.850 mV at ss_1p14V_85C, so the case holds when hot. These stand unmended in ``signoff/pending``.
    * - S2
      - The model would take nominal capacitor weights, which are exactly binary at every corner, so its DNL row could not see unit mismatch. The code next to mid-scale has a DNL sigma of about 16 times the unit mismatch.
      - serious
@@ -114,5 +114,5 @@ Review of the first landing
    * - L3
      - The conversions ran at ``reltol=1e-3``, which was compared with ``1e-4`` on one part at tt_1p20V_27C only.
      - minor
-     - Part 0 of the ``adc`` bench at ss_1p14V_0C (schematic, eight conversions of -0.752 V and -0.537 V with the word 1_00000_000000) gave 46 46 47 47 179 179 180 180 at both ``reltol=1e-3`` and ``1e-4``, and the same codes with the step allowed to grow to 2 ns, which the conversions now use. With the comparator and trim DAC extracted and the word 0_00000_010101, the same part at ``reltol=1e-3`` gave the same eight codes again. The tolerance stays at ``1e-3``.
+     - Part 0 of the ``adc`` bench at ss_1p14V_0C (schematic, eight conversions of -0.752 V and -0.537 V with the word 1_00000_000000) gave 46 46 47 47 179 179 180 180 at both ``reltol=1e-3`` and ``1e-4``, and the same codes with the step allowed to grow to 2 ns, which the conversions now use. With the comparator and trim DAC extracted and the word 0_00000_010101, the same part at ``reltol=1e-3`` gave the same eight codes again. The tolerance stays at ``1e-3``. With the current tolerance raised to 100 pA, part 0 at tt_1p20V_27C gave the codes of the CI run of 0d77a53 (45 45 46 46 178 178 179 179).
      - ``ngspice -b`` on copies of that part's deck, written by ``signoff sim signoff/asatrim.toml adc --corner ss_1p14V_0C``.
