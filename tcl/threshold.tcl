@@ -4,9 +4,12 @@ namespace eval threshold {
     # Input range of +-80 mV in 4096 cells of 39 uV
     variable span 0.16
     variable cells 4096
-    # One decision a run, read 3.5 ns after the clock edge at 1 ns
-    variable window {tran 50p 5n 0 200p}
-    variable read_at 4.5n
+    # One decision a run, read 8.5 ns after the clock edge at 1 ns and just before the
+    # clock falls. At ss, 1.14 V, 85 C with the full trim code the latch took up to 7 ns
+    # to leave its start state for inputs within 8 mV of the threshold, so a read 3.5 ns
+    # after the edge took unresolved decisions for final ones.
+    variable window {tran 50p 10n 0 200p}
+    variable read_at 9.5n
 }
 
 # Return ngspice control lines that find one input threshold

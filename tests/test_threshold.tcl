@@ -63,6 +63,11 @@ test inverted {a comparator that decides the other way round is not found near i
     format %.4f [lindex [ideal inverted 0.00027 0 16 "Bcomp comp 0 V = (v(top_p) - v(top_n) > 0.00027) ? 0 : 1.2"] 0]
 } -result -79.9805
 
+test slow-latch {a latch that leaves its start state 6 ns after the clock edge is read once resolved} -body {
+    format %.4f [lindex [ideal slow_latch 0.00027 0 16 \
+        "Bcomp comp 0 V = (time < 7n) ? 0 : ((v(top_p) - v(top_n) > 0.00027) ? 1.2 : 0)"] 0]
+} -result [cell_centre 0.00027]
+
 test missing-output {a deck without the comparator output fails} -body {
     ideal missing 0.00027 0 16 "Rcomp other 0 1k"
 } -returnCodes error -match glob -result "ngspice:*"
