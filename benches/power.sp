@@ -77,8 +77,10 @@ Cload_ready ready 0 10f
 .nodeset v(comp)=0
 
 * The trapezoidal rule took two thirds of the CPU time of gear on this deck. With steps
-* of up to 2 ns it stopped on a time step, so the step stays at 1 ns.
-.option method=trap
+* of up to 2 ns it stopped on a time step, so the step stays at 1 ns. The plain rule
+* (xmu=0.5) stopped on a time step at node vdd at 2.07 us once the trim gate lines had
+* their 3.7 pF; xmu=0.49 went through and gave the same power within 0.1 %.
+.option method=trap xmu=0.49
 
 .control
 save v(done) v(ready) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)

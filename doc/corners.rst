@@ -57,19 +57,19 @@ Each row is held to its limit at every crossing. Worst names the crossing of the
      - measured on the schematic (stretch)
    * - Bias settling after the supply ramp, fast and slow ramps
      - at most 5
-     - 0.17093
+     - 0.16887
      - us
      - ss_1p14V_85C ramp_us=1
      - 0
-     - 0.17093
+     - 0.16887
      - met on the schematic
    * - Phase margin of the trim reference loop
      - at least 60
-     - 65.175
+     - 65.216
      - deg
      - ff_1p26V_0C
-     - 65.175
-     - 73.421
+     - 65.216
+     - 73.459
      - met on the schematic
    * - Top-plate residue of the 8 DC inputs from a straight line, gate charge of the comparator included
      - at most 0.25
@@ -81,26 +81,26 @@ Each row is held to its limit at every crossing. Worst names the crossing of the
      - met on the schematic
    * - Input-referred threshold shift at the full trim code, the smaller polarity
      - at least 30
-     - 28.398
-     - mV
-     - ss_1p14V_85C
-     - 28.398
-     - 38.32
-     - missed on the schematic
-   * - Threshold shift after a full-scale decision with about 15 mV of trim, the worse sign
-     - at most 0.78
-     - 1.0938
-     - mV
-     - ff_1p14V_85C
-     - 0.13672
-     - 1.0938
-     - missed on the schematic
-   * - Input threshold with the trim word 1_01101_000000 (about +15 mV) after a rest, so the trim moves the threshold the way the engine expects
-     - at least 10
-     - 13.367
+     - 33.047
      - mV
      - ff_1p26V_85C_wcs
-     - 13.367
+     - 33.047
+     - 42.148
+     - met on the schematic
+   * - Threshold shift after a full-scale decision with about 15 mV of trim, the worse sign
+     - at most 0.78
+     - 0.3125
+     - mV
+     - ff_1p26V_85C_wcs
+     - 0.053711
+     - 0.3125
+     - met on the schematic
+   * - Input threshold with the trim word 1_01101_000000 (about +15 mV) after a rest, so the trim moves the threshold the way the engine expects
+     - at least 10
+     - 13.362
+     - mV
+     - ff_1p26V_85C_wcs
+     - 13.362
      - 15.603
      - met on the schematic
 
@@ -163,12 +163,12 @@ Figures by corner
    * - ``bias_startup ramp_us=1``
      - us
      - 0.03221
-     - 0.1709
+     - 0.1689
      - 0.01022
      - 0.01805
      - 0.02228
-     - 0.17
-     - 0.02241
+     - 0.1676
+     - 0.0224
      - 0.02013
    * - ``bias_startup ramp_us=1000``
      - us
@@ -182,14 +182,14 @@ Figures by corner
      - 0
    * - ``trim_reference_stability``
      - deg
-     - 71.53
-     - 73.42
-     - 68.97
-     - 65.18
-     - 69.43
-     - 69.84
-     - 67.07
-     - 71.88
+     - 71.57
+     - 73.46
+     - 69.01
+     - 65.22
+     - 69.47
+     - 69.88
+     - 67.11
+     - 71.92
    * - ``sampling_error``
      - LSB
      - 0.1342
@@ -203,30 +203,30 @@ Figures by corner
    * - ``trim_range``
      - mV
      - 38.32
-     - 28.4
-     - 33.79
+     - 34.73
+     - 42.15
      - 36.29
      - 36.13
      - 36.29
-     - 37.15
+     - 37.11
      - 33.05
    * - ``trim_recovery``
      - mV
-     - 0.1367
-     - 0.8496
-     - 1.094
-     - 0.1562
-     - 0.2295
-     - 0.2197
-     - 0.1367
-     - 0.8789
+     - 0.05371
+     - 0.1709
+     - 0.2783
+     - 0.07324
+     - 0.05371
+     - 0.05859
+     - 0.05371
+     - 0.3125
    * - ``trim_direction``
      - mV
      - 15.6
-     - 14.12
+     - 14.09
      - 14.36
      - 15.3
      - 14.79
      - 15.02
      - 15.32
-     - 13.37
+     - 13.36

@@ -139,25 +139,25 @@ Signoff runs the benches of `signoff/asatrim.toml` at tt_1p20V_27C, ss_1p14V_0C 
 | calibrate | command (`tcl/calibrate.tcl`) | Comparator with its trim (both extracted), bias, trim reference, cal switch, clock buffer and both capacitor arrays, with the engine in d_cosim. Two `.noise` estimates (preamplifier, and latch in its integration phase), the engine's search with that noise at the input, then input thresholds found one decision a run | offset_after_mv, offset_before_mv, calibrated, noise_uv, noise_preamp_uv, noise_latch_uv, latch_integration_ps, trim_range_mv, and on mismatch samples offset_hot_mv and calibrated_hot | 9.8 to 15.3 min: noise 0.4 to 0.7 min, search 7.3 to 10.4 min, thresholds 1.8 to 3.8 min, none run again. About 10 min on an idle machine (search 386 to 448 s of CPU, thresholds 126 to 171 s, on copies of its decks) |
 | adc | command (`tcl/adc.tcl`) | Whole circuit with the engine in d_cosim. Run 1 calibrates. Run 2 loads the word and converts 8 inputs over 94 % of full scale, each at offsets of -3/8, -1/8, +1/8 and +3/8 LSB, in eight parts side by side, one input a part | ready_cycles, dc_error_lsb | 32.3 min at tt_1p20V_27C (calibration run 17.4 min, conversions 15 min), 39.0 min at ff_1p26V_85C (20.6 and 18.8 min) and 43.8 min at ss_1p14V_0C (25.1 and 18.7 min), none run again. About 23 min on an idle machine: the calibration run took 13.3 min alone in `make demo`, and the 91.6 CPU-minutes of the bench at tt (`signoff sim`) leave about 10 for each part |
 | sampling | deck | Bootstrap switches, arrays, bottom-plate switches and the comparator (extracted) with its input pair. Residue of the 8 inputs after the ideal code | sampling_error_lsb, alpha | 3.1 to 3.2 min |
-| power | deck | Whole circuit with the engine as its synthesised sg13g2 netlist in transistors, word loaded, averaged over one conversion after a warm-up conversion, with the trapezoidal rule and steps of up to 1 ns, each supply group through its own ammeter | power_uw, power_pre_uw, power_latch_uw, power_dac_uw, power_engine_uw, printed only while converting | 42.3 min |
+| power | deck | Whole circuit with the engine as its synthesised sg13g2 netlist in transistors, word loaded, averaged over one conversion after a warm-up conversion, with the trapezoidal rule (xmu=0.49) and steps of up to 1 ns, each supply group through its own ammeter | power_uw, power_pre_uw, power_latch_uw, power_dac_uw, power_engine_uw, printed only while converting | 42.3 min |
 | startup | deck | Bias and trim reference on supply ramps of 1 us and 1 ms, against a forced copy, with the comparator as load | settle_us | 2.0 to 2.3 min a ramp |
 | stability | deck | Trim reference loop opened at the OTA output | phase_margin_deg | about 6 s |
 | trim_recovery | deck | Comparator with about 15 mV of trim, threshold after a rest and after a full-scale decision | trim_recovery_mv, trim_rest_mv | 5.5 min |
 
 The whole-circuit benches start from the operating point and hold reset for 3 clocks, because the `startup` bench covers the bias. Noise figures are `.noise` estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The calibrate bench estimates the preamplifier's noise over its whole band, and the latch's noise over its integration phase, referred to the input through the preamplifier gain. It turns the sum into a seeded `trrandom` source at the comparator input during the engine's search.
 
-The command benches run their whole-circuit transients (the calibrate bench's search, the adc bench's calibration run and conversions) at `reltol=1e-3` and `abstol=1e-10` with steps of up to 2 ns, and a run that stops on a time step is run again with the step limit at 1.9 ns, which changes the sequence of steps at the same tolerance, then at `reltol=1e-4`, and then with the step held to 0.2 ns. The thresholds run at the full tolerance with steps of up to 200 ps. Each threshold search (`tcl/threshold.tcl`, and its copy in the trim recovery deck) tests the grid point nearest the expected threshold, steps away with a doubling step until the decision changes, and bisects that bracket down to one cell of the grid (39 uV in the calibrate bench, 4.9 uV in the trim recovery deck). A threshold carries a numerical uncertainty of about 0.2 mV, because the operating point before each decision is converged only to within about 70 uV. The design log records the check of each setting against the one it replaced.
+The command benches run their whole-circuit transients (the calibrate bench's search, the adc bench's calibration run and conversions) at `reltol=1e-3` and `abstol=1e-10` with steps of up to 2 ns, and a run that stops on a time step is run again with the step limit at 1.9 ns, which changes the sequence of steps at the same tolerance, then at `reltol=1e-4`, and then with the step held to 0.2 ns. The thresholds run at the full tolerance with steps of up to 200 ps. Each threshold search (`tcl/threshold.tcl`, and its copy in the trim recovery deck) tests the grid point nearest the expected threshold, steps away with a doubling step until the decision changes, and bisects that bracket down to one cell of the grid (39 uV in the calibrate bench, 4.9 uV in the trim recovery deck). The calibrate bench reads each decision 8.5 ns after the clock edge, in a 10 ns run, because at the full trim code the latch can take 7 ns to resolve when hot; the trim recovery deck reads 32 ns after it. A threshold carries a numerical uncertainty of about 0.2 mV, because the operating point before each decision is converged only to within about 70 uV. The design log records the check of each setting against the one it replaced.
 
 ## Crossed corners
 
-`make crossed` runs each block's shortest benches (calibrate, trim_recovery, sampling, startup and stability) with nominal devices at eight crossings that the specification's ranges allow: ss_1p14V_0C, ss_1p14V_85C, ff_1p14V_85C, ff_1p26V_0C, sf_1p14V_27C, fs_1p14V_27C, and the passives against the transistors (ss_1p14V_0C with bcs resistors and capacitors, ff_1p26V_85C with wcs). Its configuration is `sweeps/crossed.toml`, which CI does not run. `doc/corners.rst` holds the table of its last run, on the tree of commit a843cb1 with the comparator and trim DAC extracted (23.6 minutes on the idle machine). Offset after calibration (at most 0.41 mV), sampling error (at most 0.134 LSB), bias settling and phase margin (at least 65.2 degrees) were met at every crossing. The threshold shift after a full-scale decision missed its 0.78 mV at the hot crossings (1.094 mV at ff_1p14V_85C, 0.879 mV at ff_1p26V_85C with wcs passives, 0.850 mV at ss_1p14V_85C), and met it at ff_1p26V_0C (0.156 mV), where the run before the current tolerance of 100 pA had stopped on a time step. The trim range came out at 28.4 mV at ss_1p14V_85C, under its 30 mV, where the run before the shorter threshold search had given 34.65 mV. At the full positive code the latch there had not resolved when the decision was read, 3.5 ns after the clock edge (`comp` between 0.47 and 0.88 V on six of its twelve decisions, against a supply of 1.14 V), so the search found a wrong cell. The engine reads `comp` 35.7 ns after the edge, so this is a fault of the bench's read time, not yet mended. A copy of the thresholds deck that reads each decision at 19.5 ns gave 34.73 mV (design log). All four cases stand in `signoff/pending`.
+`make crossed` runs each block's shortest benches (calibrate, trim_recovery, sampling, startup and stability) with nominal devices at eight crossings that the specification's ranges allow: ss_1p14V_0C, ss_1p14V_85C, ff_1p14V_85C, ff_1p26V_0C, sf_1p14V_27C, fs_1p14V_27C, and the passives against the transistors (ss_1p14V_0C with bcs resistors and capacitors, ff_1p26V_85C with wcs). Its configuration is `sweeps/crossed.toml`, which CI does not run; it includes the converter's configuration less the rows that hold a locked corner at 85 C and 1.14 V, which make writes to `build/crossed-converter.toml`, since those points are crossings of the list already. `doc/corners.rst` holds the table of its last run, on the tree of commit e2b1756 with the comparator and trim DAC extracted (12.9 minutes on 8 cores, beside one other simulation). Every row was met at every crossing: offset after calibration at most 0.41 mV, sampling error at most 0.134 LSB, bias settling at most 0.169 us, phase margin at least 65.2 degrees, trim range at least 33.05 mV, threshold shift after a full-scale decision at most 0.3125 mV (ff_1p26V_85C with wcs passives), and threshold with the trim word 1_01101_000000 at least 13.36 mV. Two cases had failed before and were mended (design log). The threshold shift after a full-scale decision was 1.094 mV at ff_1p14V_85C, 0.879 mV at ff_1p26V_85C with wcs passives and 0.850 mV at ss_1p14V_85C on the tree of a843cb1: a full-scale decision coupled charge into the trim DAC's gate lines, and each line now has 3.76 pF of cap_cmim in the trim reference in place of 38 fF. The trim range was 28.4 mV at ss_1p14V_85C, because the threshold search read each decision 3.5 ns after the clock edge, before the latch had resolved at the full trim code; it now reads at 8.5 ns. The rows `trim_recovery_hot` (slow and fast at 85 C and 1.14 V) and `trim_range_hot` (slow at 85 C and 1.14 V) in `signoff/asatrim.toml` now hold those crossings in CI. The fast corner with wcs passives is no locked corner, so only `make crossed` holds it, and `signoff/pending` says so.
 
 ## Known limitations
 
 - CI is over its budget. The last whole run (commit bcbb261) took 85.3 minutes and 629.2 CPU-minutes against 50 minutes and 300 CPU-minutes. The 26 calibrate runs (about 10 CPU-minutes each), the adc bench (about 92 CPU-minutes a corner, most of it eight conversion parts of about 10 CPU-minutes each) and the power deck (about 42 CPU-minutes) take the time. The adc bench (about 23 minutes on an idle machine) and the power deck run longer than a third of their 60-minute time-out. About one whole-circuit transient in eight or ten stops on "timestep too small" at or just after a rising clock edge and is run again, for a cause not found (design log, current tolerance); none did in that run.
 - A measured threshold carries a numerical uncertainty of about 0.2 mV, because the decision near the threshold depends on the path by which ngspice found the operating point before it (design log, threshold search).
-- The threshold shift after a full-scale decision, with about 15 mV of trim, exceeds half an LSB when hot (up to 1.094 mV at ff, 1.14 V, 85 C in `make crossed`). It is not mended yet, and the cases stand in `signoff/pending`.
-- The threshold search reads each decision 3.5 ns after the clock edge. At the full trim code at ss, 1.14 V, 85 C the latch had not resolved by then, and the trim range came out at 28.4 mV where a 10 ns window had given 34.65 mV. The read time is not mended yet, and the case stands in `signoff/pending`.
+- The threshold shift after a full-scale decision at ff, 1.26 V, 85 C with wcs passives (0.3125 mV in `make crossed`) is held only by that target, outside CI, because no locked corner reaches that crossing.
+- The 3.76 pF on each trim gate line takes 5000 um2 of cap_cmim, about 60 % of the trim DAC's area, which the trim reference's layout will have to find.
 - The comparator and the trim DAC are simulated from their extracted layouts (capacitance only, no wire resistance). Every other block is still schematic, with estimated wire loads, and the analog configuration's calibrate bench includes those schematics itself.
 - The comparator's layout script generates each device size once with the kit's generator and places that cell for every device of the size. The trim DAC's script calls the generator once per device.
 - The preamplifier gain is 4.99 at ff_1p26V_85C, just under its design target of 5 to 8 (a `signoff sim` of a scratch `.noise` deck that is not in the repository, schematic). No specification row depends on it, and the offset and noise rows are met there.
