@@ -236,4 +236,4 @@ Threshold decision read early and read again when unresolved
    Before the read time of the threshold search was moved (see the trim range entry above), a search that read ``comp`` at 4.5 ns and ran the decision again for 20 ns only when ``comp`` stood between the rails was tried at ss_1p14V_85C. It gave a trim range of 29.063 mV (-28.496 mV at the full positive code, +40.996 mV at the full negative code). An unresolved StrongARM sits in its start state, so ``comp`` is at a rail before it resolves: at the full positive code ``comp`` was about 0 V at 4.5 ns for inputs of -34.1 and -32 mV, but 1.14 V at 8 ns, and -28.5 mV gave 0.11 V at 4.5 ns. Every decision of that probe had resolved by 8 ns. A rail at the read time does not show a resolved latch, so the variant was rejected, and the search reads every decision at 9.5 ns.
 
 Power deck stopped on a time step after the gate-line capacitors
-   ``signoff sim signoff/asatrim.toml power --corner tt_1p20V_27C`` on the tree of e2b1756, with 3.76 pF on each trim gate line, stopped on "timestep too small" at node vdd at 2.07 us, after 1182 s of CPU, where the CI run of bcbb261 had gone through. Copies of that deck (trapezoidal rule, 1 ns steps, ``reltol=1e-4``, 1 pA), each changed in one way and run side by side with four or five others, gave: ``xmu=0.49`` went through in 1286 s of CPU, 144.414 uW (104.803, 2.888, 2.310 and 34.414 uW by group, code 542); ``xmu=0.45`` went through in 1390 s, 144.424 uW; ``xmu=0.40`` stopped at 0.43 us; a supply resistor of 1 Ohm in place of 0.1 Ohm stopped at 1.07 us; and 100 pF on the supply node stopped at 1.29 us. The CI run of bcbb261 had given 144.529 uW. The copies also measured the frame from the first rising edge of ``sample`` to the second (0.43 to 1.43 us, the first conversion after reset): 144.697 uW with the plain rule, 144.758 uW with ``xmu=0.49`` and 144.740 uW with ``xmu=0.45``. The deck now runs with ``xmu=0.49``, a trapezoidal rule with a trace of damping. Measuring that first frame and stopping at 1.5 us would have saved about 40 % of the run, but the plan averages the power between two rising edges of ``done`` after one warm-up conversion, and the deck keeps that window.
+   ``signoff sim signoff/asatrim.toml power --corner tt_1p20V_27C`` on the tree of e2b1756, with 3.76 pF on each trim gate line, stopped on "timestep too small" at node vdd at 2.07 us, after 1182 s of CPU, where the CI run of bcbb261 had gone through. Copies of that deck (trapezoidal rule, 1 ns steps, ``reltol=1e-4``, 1 pA), each changed in one way and run side by side with four or five others, gave: ``xmu=0.49`` went through in 1286 s of CPU, 144.414 uW (104.803, 2.888, 2.310 and 34.414 uW by group, code 542); ``xmu=0.45`` went through in 1390 s, 144.424 uW; ``xmu=0.40`` stopped at 0.43 us; a supply resistor of 1 Ohm in place of 0.1 Ohm stopped at 1.07 us; and 100 pF on the supply node stopped at 1.29 us. The CI run of bcbb261 had given 144.529 uW. The copies also measured the frame from the first rising edge of ``sample`` to the second (0.43 to 1.43 us, the first conversion after reset): 144.697 uW with the plain rule, 144.758 uW with ``xmu=0.49`` and 144.740 uW with ``xmu=0.45``. The deck now runs with ``xmu=0.49``, a trapezoidal rule with a trace of damping. Measuring that first frame and stopping at 1.5 us would have saved about 40 % of the run, but the plan averages the power between two rising edges of ``done`` after one warm-up conversion, and the deck keeps that window. In the CI run of 528d604 the deck gave the same 144.414 uW in 22.2 minutes, and a copy of it took 1262 s of CPU on a machine that ran only ``make demo`` beside it, still over a third of its 60-minute time-out.

@@ -18,27 +18,29 @@ engine --> sample, cal, up<8:0>, dn<8:0>, trim<11:0>, code<9:0>, done, ready
 
 ## Results
 
-The comparator and the trim DAC are drawn, and every figure below is simulated with their extracted netlists (capacitance only), the other blocks being schematic. The figures come from the CI run of commit bcbb261 (`.ci/run` on a clean clone with an empty HOME, 85.3 minutes), which ended `SIGNOFF OPEN` on the converter's configuration, every failure being on the pending list, and `SIGNOFF PASS` on the analog configuration. No run in it stopped on a time step.
+The comparator and the trim DAC are drawn, and every figure below is simulated with their extracted netlists (capacitance only), the other blocks being schematic. The figures come from the CI run of commit 528d604 (`.ci/run` on a clean clone with an empty HOME, 41.6 minutes for `make check`), which ended `SIGNOFF OPEN` on the converter's configuration, every failure being on the pending list, and `SIGNOFF PASS` on the analog configuration. Three of its whole-circuit transients stopped on a time step and went through when run again with the step limit at 1.9 ns (two conversion parts of the adc bench at ff_1p26V_85C and the search of mismatch sample 13).
 
 | Row | Limit | Figure | Where | Run |
 |---|---|---|---|---|
-| Offset after calibration, nominal devices, both configurations | at most 1.56 mV | 0.0586 to 0.4492 mV | worst at ff_1p26V_85C | CI run bcbb261 |
-| Offset after calibration, mismatch samples | at least 19 of 20 within 1.56 mV | 20 of 20, at most 0.137 mV | ss_1p14V_0C | CI run bcbb261 |
-| Same samples and words at 85 C | at least 19 of 20 within 1.56 mV | 20 of 20, at most 1.387 mV | ss_1p14V_0C | CI run bcbb261 |
-| Offset before trim, mismatch samples, reported | no limit | -12.25 to +7.44 mV, sigma 4.45 mV | ss_1p14V_0C | CI run bcbb261 |
-| Offset before trim, nominal devices, reported | no limit | 0.88 to 1.11 mV | all three corners | CI run bcbb261 |
-| Comparator noise, a .noise estimate of preamplifier and latch | no limit | 140.3 to 173.3 uV rms (latch part 42.9 to 60.4 uV) | all three corners | CI run bcbb261 |
-| Trim range, the smaller polarity | at least 30 mV | 33.75 mV | ff_1p26V_85C | CI run bcbb261 |
-| Top-plate residue of the 8 DC inputs | at most 0.25 LSB | 0.134 LSB | ss_1p14V_0C | CI run bcbb261 |
-| Bias settling after the supply ramp | at most 5 us | 0.039 us | tt_1p20V_27C, 1 us ramp | CI run bcbb261 |
-| Phase margin of the trim reference loop | at least 60 deg | 68.1 deg | ff_1p26V_85C | CI run bcbb261 |
-| Threshold shift after a full-scale decision | at most 0.78 mV | 0.137 mV | ss_1p14V_0C | CI run bcbb261 |
-| Threshold with the trim word 1_01101_000000 | at least 10 mV | 15.60 mV | ss_1p14V_0C | CI run bcbb261 |
-| Clock cycles from reset release to ready | at most 160 | 123.77 | all three corners | CI run bcbb261 |
-| Worst of 8 DC inputs from the end-point line | at most 1 LSB at tt, 2 LSB elsewhere | 0.1429 LSB at tt, 0.1786 LSB at ss, 0.1071 LSB at ff | all three corners | CI run bcbb261 |
-| Power at 1 MS/s, logic included | at most 400 uW | 144.53 uW | tt_1p20V_27C | CI run bcbb261 |
+| Offset after calibration, nominal devices, both configurations | at most 1.56 mV | 0.0586 to 0.4492 mV | worst at ff_1p26V_85C | CI run 528d604 |
+| Offset after calibration, mismatch samples | at least 19 of 20 within 1.56 mV | 20 of 20, at most 0.137 mV | ss_1p14V_0C | CI run 528d604 |
+| Same samples and words at 85 C | at least 19 of 20 within 1.56 mV | 20 of 20, at most 1.387 mV | ss_1p14V_0C | CI run 528d604 |
+| Offset before trim, mismatch samples, reported | no limit | -12.25 to +7.44 mV, sigma 4.45 mV | ss_1p14V_0C | CI run 528d604 |
+| Offset before trim, nominal devices, reported | no limit | 0.88 to 1.11 mV | all three corners | CI run 528d604 |
+| Comparator noise, a .noise estimate of preamplifier and latch | no limit | 140.3 to 173.4 uV rms (latch part 42.9 to 60.4 uV) | all three corners | CI run 528d604 |
+| Trim range, the smaller polarity | at least 30 mV | 33.75 mV | ff_1p26V_85C | CI run 528d604 |
+| Trim range, slow at 85 C and 1.14 V (project row) | at least 30 mV | 34.73 mV | ss_1p14V_0C at 85 C, 1.14 V | CI run 528d604 |
+| Top-plate residue of the 8 DC inputs | at most 0.25 LSB | 0.134 LSB | ss_1p14V_0C | CI run 528d604 |
+| Bias settling after the supply ramp | at most 5 us | 0.038 us | tt_1p20V_27C, 1 us ramp | CI run 528d604 |
+| Phase margin of the trim reference loop | at least 60 deg | 68.2 deg | ff_1p26V_85C | CI run 528d604 |
+| Threshold shift after a full-scale decision | at most 0.78 mV | 0.054 mV | ss_1p14V_0C | CI run 528d604 |
+| Same, slow and fast at 85 C and 1.14 V (project row) | at most 0.78 mV | 0.171 and 0.278 mV | ss_1p14V_0C and ff_1p26V_85C at 85 C, 1.14 V | CI run 528d604 |
+| Threshold with the trim word 1_01101_000000 | at least 10 mV | 15.60 mV | ss_1p14V_0C | CI run 528d604 |
+| Clock cycles from reset release to ready | at most 160 | 123.77 | all three corners | CI run 528d604 |
+| Worst of 8 DC inputs from the end-point line | at most 1 LSB at tt, 2 LSB elsewhere | 0.1429 LSB at tt, 0.1786 LSB at ss, 0.1071 LSB at ff | all three corners | CI run 528d604 |
+| Power at 1 MS/s, logic included | at most 400 uW | 144.41 uW | tt_1p20V_27C | CI run 528d604 |
 
-The power splits by supply group into 104.79 uW for the preamplifier loads, bias, trim reference and trim DAC (vdd_pre), 2.89 uW for the latch and clock buffers (vdd_latch), 2.30 uW for the DAC switching with its references (vdd_dac and the reference sources), and 34.54 uW for the engine in transistors. The extracted comparator carries about 1 mV of offset before trim at nominal devices, from the asymmetry of its wiring, where the schematic had 0.02 mV. In the same CI run both planted circuit faults were caught (`trim_direction` and `bias_startup`), and the layout fault by LVS. The rows of the real-number model and of the logic flow are not measured, because those parts are not built yet, and they stand in `signoff/pending` with the crossed-corner misses.
+The power splits by supply group into 104.80 uW for the preamplifier loads, bias, trim reference and trim DAC (vdd_pre), 2.89 uW for the latch and clock buffers (vdd_latch), 2.31 uW for the DAC switching with its references (vdd_dac and the reference sources), and 34.41 uW for the engine in transistors. The extracted comparator carries about 1 mV of offset before trim at nominal devices, from the asymmetry of its wiring, where the schematic had 0.02 mV. In the same CI run both planted circuit faults were caught (`trim_direction` and `bias_startup`), and the layout fault by LVS. The rows of the real-number model and of the logic flow are not measured, because those parts are not built yet, and they stand in `signoff/pending`.
 
 ## Getting started
 
@@ -56,7 +58,7 @@ To run everything that CI runs (build, measurement-code tests, `signoff run` on 
 make check
 ```
 
-`.ci/run` installs the Debian packages it needs, checks the tools and calls `make check` under `/usr/bin/time`. Each make target stops with a message naming the tool, PDK or file that is missing. The CI run of commit bcbb261 took 85.3 minutes of wall time for `make check` on this 8-core machine, and 629.2 CPU-minutes (37645 s user and 104 s system), against a budget of 50 minutes and 300 CPU-minutes that it misses. Expect about an hour and a half. `make demo` took 18.6 minutes (1117 s) on the same machine with nothing else running, 13.3 minutes of it the whole-circuit calibration run, and printed the codes 264, 511 and 759 with `ready` after 123.77 clocks.
+`.ci/run` installs the Debian packages it needs, checks the tools and calls `make check` under `/usr/bin/time`. Each make target stops with a message naming the tool, PDK or file that is missing. The CI run of commit 528d604 took 41.6 minutes of wall time for `make check` on an 8-core machine, and 310.2 CPU-minutes (18575 s user and 38 s system), against a budget of 50 minutes and 300 CPU-minutes, so it misses the CPU budget. Expect three quarters of an hour, and about twice that on the machine of the earlier CI runs (85.3 minutes for commit bcbb261). `make demo` took 10.3 minutes (617 s) on the same machine, with the build already made and one other simulation running, and printed the codes 264, 511 and 759 with `ready` after 123.77 clocks.
 
 To run each block's shortest benches at the crossings of process, supply, temperature and passives beyond the locked corners, and rewrite `doc/corners.rst` from the results, failures included:
 
@@ -132,17 +134,17 @@ The sizes, areas, device counts and wiring capacitances above come from `signoff
 
 ## Benches
 
-Signoff runs the benches of `signoff/asatrim.toml` at tt_1p20V_27C, ss_1p14V_0C and ff_1p26V_85C, the calibrate bench also on 20 mismatch samples at ss_1p14V_0C, and the calibrate bench of `signoff/comparator.toml` at the same three corners. The wall times below are read from the CI run of commit bcbb261, in which 8 to 17 simulations shared the 8 cores for most of the run, so they are longer than on an idle machine. An idle estimate adds up the CPU times of a run's decks that run one after another.
+Signoff runs the benches of `signoff/asatrim.toml` at tt_1p20V_27C, ss_1p14V_0C and ff_1p26V_85C, the calibrate bench also on 20 mismatch samples at ss_1p14V_0C and once at ss_1p14V_0C at 85 C and 1.14 V, the trim_recovery deck also at ss_1p14V_0C and ff_1p26V_85C at 85 C and 1.14 V, and the calibrate bench of `signoff/comparator.toml` at the same three corners. The wall times below are read from the file times of the CI run of commit 528d604, in which 8 to 25 simulations shared the 8 cores for most of the run, so they are longer than on an idle machine. That machine ran the same decks about twice as fast as the one of the earlier CI runs (the power deck took 42.3 minutes in the CI run of bcbb261 and 22.2 minutes in this one).
 
 | Bench | Kind | What it simulates | Figures | Wall time of one run |
 |---|---|---|---|---|
-| calibrate | command (`tcl/calibrate.tcl`) | Comparator with its trim (both extracted), bias, trim reference, cal switch, clock buffer and both capacitor arrays, with the engine in d_cosim. Two `.noise` estimates (preamplifier, and latch in its integration phase), the engine's search with that noise at the input, then input thresholds found one decision a run | offset_after_mv, offset_before_mv, calibrated, noise_uv, noise_preamp_uv, noise_latch_uv, latch_integration_ps, trim_range_mv, and on mismatch samples offset_hot_mv and calibrated_hot | 9.8 to 15.3 min: noise 0.4 to 0.7 min, search 7.3 to 10.4 min, thresholds 1.8 to 3.8 min, none run again. About 10 min on an idle machine (search 386 to 448 s of CPU, thresholds 126 to 171 s, on copies of its decks) |
-| adc | command (`tcl/adc.tcl`) | Whole circuit with the engine in d_cosim. Run 1 calibrates. Run 2 loads the word and converts 8 inputs over 94 % of full scale, each at offsets of -3/8, -1/8, +1/8 and +3/8 LSB, in eight parts side by side, one input a part | ready_cycles, dc_error_lsb | 32.3 min at tt_1p20V_27C (calibration run 17.4 min, conversions 15 min), 39.0 min at ff_1p26V_85C (20.6 and 18.8 min) and 43.8 min at ss_1p14V_0C (25.1 and 18.7 min), none run again. About 23 min on an idle machine: the calibration run took 13.3 min alone in `make demo`, and the 91.6 CPU-minutes of the bench at tt (`signoff sim`) leave about 10 for each part |
-| sampling | deck | Bootstrap switches, arrays, bottom-plate switches and the comparator (extracted) with its input pair. Residue of the 8 inputs after the ideal code | sampling_error_lsb, alpha | 3.1 to 3.2 min |
-| power | deck | Whole circuit with the engine as its synthesised sg13g2 netlist in transistors, word loaded, averaged over one conversion after a warm-up conversion, with the trapezoidal rule (xmu=0.49) and steps of up to 1 ns, each supply group through its own ammeter | power_uw, power_pre_uw, power_latch_uw, power_dac_uw, power_engine_uw, printed only while converting | 42.3 min |
-| startup | deck | Bias and trim reference on supply ramps of 1 us and 1 ms, against a forced copy, with the comparator as load | settle_us | 2.0 to 2.3 min a ramp |
-| stability | deck | Trim reference loop opened at the OTA output | phase_margin_deg | about 6 s |
-| trim_recovery | deck | Comparator with about 15 mV of trim, threshold after a rest and after a full-scale decision | trim_recovery_mv, trim_rest_mv | 5.5 min |
+| calibrate | command (`tcl/calibrate.tcl`) | Comparator with its trim (both extracted), bias, trim reference, cal switch, clock buffer and both capacitor arrays, with the engine in d_cosim. Two `.noise` estimates (preamplifier, and latch in its integration phase), the engine's search with that noise at the input, then input thresholds found one decision a run | offset_after_mv, offset_before_mv, calibrated, noise_uv, noise_preamp_uv, noise_latch_uv, latch_integration_ps, trim_range_mv, and on mismatch samples offset_hot_mv and calibrated_hot | 4.3 to 8.9 min: noise 0.2 to 0.3 min, search 3.2 to 5.0 min (sample 13 with one rerun), thresholds 0.8 to 1.7 min, and 3.8 min at 85 C and 1.14 V |
+| adc | command (`tcl/adc.tcl`) | Whole circuit with the engine in d_cosim. Run 1 calibrates. Run 2 loads the word and converts 8 inputs over 94 % of full scale, each at offsets of -3/8, -1/8, +1/8 and +3/8 LSB, in eight parts side by side, one input a part | ready_cycles, dc_error_lsb | 20.0 min at tt_1p20V_27C (calibration run 7.5 min, conversions 12.5 min), 22.1 min at ff_1p26V_85C (8.7 and 13.5 min, two parts run again) and 23.8 min at ss_1p14V_0C (11.3 and 12.5 min), with up to 25 simulations on the cores. Not measured on an idle machine |
+| sampling | deck | Bootstrap switches, arrays, bottom-plate switches and the comparator (extracted) with its input pair. Residue of the 8 inputs after the ideal code | sampling_error_lsb, alpha | 1.4 to 1.5 min |
+| power | deck | Whole circuit with the engine as its synthesised sg13g2 netlist in transistors, word loaded, averaged over one conversion after a warm-up conversion, with the trapezoidal rule (xmu=0.49) and steps of up to 1 ns, each supply group through its own ammeter | power_uw, power_pre_uw, power_latch_uw, power_dac_uw, power_engine_uw, printed only while converting | 22.2 min; 21.0 min (1262 s of CPU) for a copy run alone but for `make demo` in its first half |
+| startup | deck | Bias and trim reference on supply ramps of 1 us and 1 ms, against a forced copy, with the comparator as load | settle_us | 0.9 to 1.0 min a ramp |
+| stability | deck | Trim reference loop opened at the OTA output | phase_margin_deg | about 1 s |
+| trim_recovery | deck | Comparator with about 15 mV of trim, threshold after a rest and after a full-scale decision | trim_recovery_mv, trim_rest_mv | 2.2 to 2.8 min |
 
 The whole-circuit benches start from the operating point and hold reset for 3 clocks, because the `startup` bench covers the bias. Noise figures are `.noise` estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The calibrate bench estimates the preamplifier's noise over its whole band, and the latch's noise over its integration phase, referred to the input through the preamplifier gain. It turns the sum into a seeded `trrandom` source at the comparator input during the engine's search.
 
@@ -154,7 +156,7 @@ The command benches run their whole-circuit transients (the calibrate bench's se
 
 ## Known limitations
 
-- CI is over its budget. The last whole run (commit bcbb261) took 85.3 minutes and 629.2 CPU-minutes against 50 minutes and 300 CPU-minutes. The 26 calibrate runs (about 10 CPU-minutes each), the adc bench (about 92 CPU-minutes a corner, most of it eight conversion parts of about 10 CPU-minutes each) and the power deck (about 42 CPU-minutes) take the time. The adc bench (about 23 minutes on an idle machine) and the power deck run longer than a third of their 60-minute time-out. About one whole-circuit transient in eight or ten stops on "timestep too small" at or just after a rising clock edge and is run again, for a cause not found (design log, current tolerance); none did in that run.
+- CI is over its CPU budget. The last whole run (commit 528d604) took 41.6 minutes, within its 50, and 310.2 CPU-minutes, over its 300. The 27 calibrate runs of the converter and the 3 of the analog configuration (the converter's took 4.3 to 8.9 minutes each in that run), the adc bench (three corners of a calibration run and eight conversion parts) and the power deck (22.2 minutes) take the time. The power deck (21.0 minutes on a nearly idle machine), and perhaps the adc bench (20.0 to 23.8 minutes in that run, not measured idle), run longer than a third of their 60-minute time-out. About one whole-circuit transient in eight or ten stops on "timestep too small" at or just after a rising clock edge and is run again, for a cause not found (design log, current tolerance); three did in that run.
 - A measured threshold carries a numerical uncertainty of about 0.2 mV, because the decision near the threshold depends on the path by which ngspice found the operating point before it (design log, threshold search).
 - The threshold shift after a full-scale decision at ff, 1.26 V, 85 C with wcs passives (0.3125 mV in `make crossed`) is held only by that target, outside CI, because no locked corner reaches that crossing.
 - The 3.76 pF on each trim gate line takes 5000 um2 of cap_cmim, about 60 % of the trim DAC's area, which the trim reference's layout will have to find.
