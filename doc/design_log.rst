@@ -237,3 +237,6 @@ Threshold decision read early and read again when unresolved
 
 Power deck stopped on a time step after the gate-line capacitors
    ``signoff sim signoff/asatrim.toml power --corner tt_1p20V_27C`` on the tree of e2b1756, with 3.76 pF on each trim gate line, stopped on "timestep too small" at node vdd at 2.07 us, after 1182 s of CPU, where the CI run of bcbb261 had gone through. Copies of that deck (trapezoidal rule, 1 ns steps, ``reltol=1e-4``, 1 pA), each changed in one way and run side by side with four or five others, gave: ``xmu=0.49`` went through in 1286 s of CPU, 144.414 uW (104.803, 2.888, 2.310 and 34.414 uW by group, code 542); ``xmu=0.45`` went through in 1390 s, 144.424 uW; ``xmu=0.40`` stopped at 0.43 us; a supply resistor of 1 Ohm in place of 0.1 Ohm stopped at 1.07 us; and 100 pF on the supply node stopped at 1.29 us. The CI run of bcbb261 had given 144.529 uW. The copies also measured the frame from the first rising edge of ``sample`` to the second (0.43 to 1.43 us, the first conversion after reset): 144.697 uW with the plain rule, 144.758 uW with ``xmu=0.49`` and 144.740 uW with ``xmu=0.45``. The deck now runs with ``xmu=0.49``, a trapezoidal rule with a trace of damping. Measuring that first frame and stopping at 1.5 us would have saved about 40 % of the run, but the plan averages the power between two rising edges of ``done`` after one warm-up conversion, and the deck keeps that window. In the CI run of 528d604 the deck gave the same 144.414 uW in 22.2 minutes, and a copy of it took 1262 s of CPU on a machine that ran only ``make demo`` beside it, still over a third of its 60-minute time-out.
+
+Faster power deck settings tried again with the damped rule
+   Copies of the power deck of the CI run of 528d604 (trapezoidal rule with ``xmu=0.49``, 1 ns steps, ``reltol=1e-4``, 1 pA, 1262 s of CPU alone) were run with one change each, five side by side. ``reltol=1e-3`` stopped on a time step at node vdd at 0.86 us, ``abstol=1e-10`` at 0.57 us, both together at 0.86 us, and steps of up to 2 ns at 0.29 us. Steps of up to 1.5 ns went through, 144.446 uW against 144.414 uW, but in 1268 s of CPU, because the error control, not the step limit, sets the steps. None was kept, and the power deck stays over a third of its time-out.
