@@ -80,7 +80,7 @@ CROSSED_BENCHES := calibrate trim_recovery sampling startup stability
 # crossings the list above runs directly; signoff sim would run them again at every crossing.
 build/crossed-converter.toml: signoff/asatrim.toml
 	@mkdir -p build
-	awk 'BEGIN { RS = ""; ORS = "\n\n" } !(/^\[\[spec\]\]/ && /\nat = \{temp/)' $< > $@
+	awk 'BEGIN { RS = ""; ORS = "\n\n" } !(/^\[\[spec\]\]/ && /\nat *= *\{[^}\n]*temp/)' $< > $@
 
 crossed: all build/crossed-converter.toml
 	@mkdir -p $(BUILD)

@@ -61,7 +61,7 @@ XMsf rf vdd vss vss sg13_lv_nmos w=0.5u l=0.13u m=32          ; 32 copies of the
 * A full-scale decision pulls the trim DAC's sink low, its on units fall into triode and
 * couple charge into their gate lines; when hot the units run in weak inversion, so a few
 * mV left on a line at the next decision move the trim by several per cent. About 3.7 pF
-* a line keeps that shift near 0.28 mV at ff, 1.14 V, 85 C (1.09 mV with 37 fF).
+* a line keeps that shift near 0.28 mV at ff, 1.14 V, 85 C (1.09 mV with 38 fF).
 XCdc tcoarse vss cap_cmim w=50u l=50u                         ; holds the coarse gate line through a kick
 XCdf tfine vss cap_cmim w=50u l=50u                           ; holds the fine gate line through a kick
 

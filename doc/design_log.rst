@@ -121,7 +121,7 @@ Latch integration time not found on the extracted comparator
    The noise deck took the end of integration from ``out_a`` falling to half the supply. With the extracted comparator the latch resolved the other way at tt_1p20V_27C, ``out_a`` returned high, and the measure failed. It now takes the lower of the two outputs.
 
 Threshold shift after a full-scale decision too large when hot
-   An earlier ``make crossed`` on the extracted comparator and trim DAC gave 1.147 mV at ff_1p14V_85C, 0.894 mV at ff_1p26V_85C with wcs passives and 0.869 mV at ss_1p14V_85C, and the run on the tree of a843cb1 gave 1.094, 0.879 and 0.850 mV, against 0.78 mV, while every cold and typical crossing stayed under 0.23 mV. The trim_recovery deck had been held at ss_1p14V_0C only, where the trim sinks have the least headroom, so the hot case was not seen. A probe of the deck at ff_1p14V_85C with the word 1_01101_000000 (threshold at rest 14.358 mV) showed the cause: the negative full-scale decision pulls ``pre_p`` to 0.12 V, and with it the drain node of the trim DAC's sinks from 0.376 to 0.12 V, so the units that are on fall into triode and couple charge through their gate capacitance into the coarse gate line ``tcoarse`` (0.268 V). Hot, the units run in weak inversion, where a few millivolts on the gate change their current by percents. ``tcoarse`` rose by 17.2 mV at 80 ns and was still 5.5 mV high at the next decision (107 ns), and ``tfine`` by 3.3 mV. The trim reference held each gate line with a 5 x 5 um cap_cmim, 38.3 fF. With the full trim_recovery deck at ff_1p14V_85C, gate-line capacitors of 40 x 40, 50 x 50 and 60 x 60 um gave shifts of 0.503, 0.278 and 0.239 mV (after the negative decision 14.861, 14.636 and 14.495 mV, after the positive one 14.089, 14.109 and 14.119 mV), each with the rest threshold unchanged at 14.358 mV. Each gate line now has a 50 x 50 um cap_cmim, 3.758 pF by an ngspice AC run. The two capacitors take 5000 um2, about 60 % of the trim DAC's area, which the trim reference's layout will have to find when it is drawn. ``make crossed`` on the tree of e2b1756 then gave 0.054 to 0.313 mV at every crossing, worst 0.3125 mV at ff_1p26V_85C with wcs passives, 0.278 mV at ff_1p14V_85C and 0.171 mV at ss_1p14V_85C, with the bias settling (at most 0.169 us), the loop's phase margin (at least 65.2 degrees) and the rest thresholds as before. The rows ``trim_recovery_hot`` in ``signoff/asatrim.toml`` hold the slow and fast corners at 85 C and 1.14 V. The fast corner with wcs passives is not a locked corner, so ``make crossed`` alone holds it.
+   An earlier ``make crossed`` on the extracted comparator and trim DAC gave 1.147 mV at ff_1p14V_85C, 0.894 mV at ff_1p26V_85C with wcs passives and 0.869 mV at ss_1p14V_85C, and the run on the tree of a843cb1 gave 1.094, 0.879 and 0.850 mV, against 0.78 mV, while every cold and typical crossing stayed under 0.23 mV. The trim_recovery deck had been held at ss_1p14V_0C only, where the trim sinks have the least headroom, so the hot case was not seen. A probe of the deck at ff_1p14V_85C (comparator and trim DAC extracted, as in every run of this entry, the other blocks schematic) with the word 1_01101_000000 (threshold at rest 14.358 mV) showed the cause: the negative full-scale decision pulls ``pre_p`` to 0.12 V, and with it the drain node of the trim DAC's sinks from 0.376 to 0.12 V, so the units that are on fall into triode and couple charge through their gate capacitance into the coarse gate line ``tcoarse`` (0.268 V). Hot, the units run in weak inversion, where a few millivolts on the gate change their current by percents. ``tcoarse`` rose by 17.2 mV at 80 ns and was still 5.5 mV high at the next decision (107 ns), and ``tfine`` by 3.3 mV. The trim reference held each gate line with a 5 x 5 um cap_cmim, 38.3 fF. With the full trim_recovery deck at ff_1p14V_85C, gate-line capacitors of 40 x 40, 50 x 50 and 60 x 60 um gave shifts of 0.503, 0.278 and 0.239 mV (after the negative decision 14.861, 14.636 and 14.495 mV, after the positive one 14.089, 14.109 and 14.119 mV), each with the rest threshold unchanged at 14.358 mV. Each gate line now has a 50 x 50 um cap_cmim, 3.758 pF by an ngspice AC run. The two capacitors take 5000 um2, about 60 % of the trim DAC's area, which the trim reference's layout will have to find when it is drawn. ``make crossed`` on the tree of e2b1756 then gave 0.054 to 0.313 mV at every crossing, worst 0.3125 mV at ff_1p26V_85C with wcs passives, 0.278 mV at ff_1p14V_85C and 0.171 mV at ss_1p14V_85C, with the bias settling (at most 0.169 us), the loop's phase margin (at least 65.2 degrees) and the rest thresholds as before. The rows ``trim_recovery_hot`` in ``signoff/asatrim.toml`` hold the slow and fast corners at 85 C and 1.14 V. The fast corner with wcs passives is not a locked corner, so ``make crossed`` alone holds it.
 
 Layout
 ------
@@ -224,19 +224,19 @@ Conversion parts of one input each
    With four parts of two inputs, each part ran 119 clocks after the 150-clock calibration run, so the adc bench took 53 minutes at tt_1p20V_27C in the CI run of 0d77a53 and reached its time-out at ss_1p14V_0C and ff_1p26V_85C, where a part had stopped on a time step. It now runs eight parts of one input each, 63 clocks long, side by side. Each part starts again from reset with the word loaded, so the bench spends 28 clocks more a corner. ``signoff sim signoff/asatrim.toml adc --corner tt_1p20V_27C`` gave ``ready`` after 123.77 clocks and a DC error of 0.1429 LSB, as in that CI run, in 30.7 minutes and 91.6 CPU-minutes with up to 16 simulations on the cores. In the CI run of bcbb261 the bench took 32.3, 43.8 and 39.0 minutes at tt, ss and ff, none of its runs was run again, and the whole CI run took 85.3 minutes and 629.2 CPU-minutes, against 113.7 minutes and 710.6 CPU-minutes before.
 
 Trim range read before the latch resolved, hot
-   ``make crossed`` on the tree of a843cb1 gave a trim range of 28.4 mV at ss_1p14V_85C, under its 30 mV, where the crossed run before the threshold search from the expected value had given 34.65 mV. The threshold of the full positive code came out at -27.832 mV after 12 decisions, and on six of them ``comp`` stood between 0.47 and 0.88 V, against a supply of 1.14 V, when it was read 3.5 ns after the clock edge. With the full trim current the latch resolves slowly at that crossing, so the decision read at that time is not the latch's final one, and the search found the wrong cell. At the three locked corners the trim range is unchanged (36.25, 38.32 and 33.75 mV). The engine reads ``comp`` 35.7 ns after the edge, so the bench's read time is at fault, not the circuit. A copy of that run's thresholds deck with a 20 ns run a decision, read at 19.5 ns (after the 10 ns high phase of its clock, from the SR latch), gave the same zero and loaded thresholds (+0.566 and +0.176 mV), every decision at a rail, and -34.160 and +35.371 mV at the full codes, a trim range of 34.73 mV, in 157 s of CPU. The search now reads each decision at 9.5 ns in a 10 ns run, 8.5 ns after the clock edge and before the clock falls, and ``tests/test_threshold.tcl`` holds a latch that decides only after 7 ns. ``make crossed`` on the tree of e2b1756 gave 34.727 mV at ss_1p14V_85C, the thresholds of the 20 ns copy, and 38.32 mV at ss_1p14V_0C as before. At ff_1p14V_85C it gave 42.148 mV where the 3.5 ns read had given 33.79 mV, so the early read had been wrong there as well. A copy of that thresholds deck with a 20 ns run a decision, read at 19.5 ns, gave the same four thresholds (+1.152, -0.020, -40.996 and +48.301 mV) in 128 s of CPU. The row ``trim_range_hot`` holds the slow corner at 85 C and 1.14 V.
+   ``make crossed`` on the tree of a843cb1 (comparator and trim DAC extracted, as in every run of this entry, the other blocks schematic) gave a trim range of 28.4 mV at ss_1p14V_85C, under its 30 mV, where the crossed run before the threshold search from the expected value had given 34.65 mV. The threshold of the full positive code came out at -27.832 mV after 12 decisions, and on six of them ``comp`` stood between 0.47 and 0.88 V, against a supply of 1.14 V, when it was read 3.5 ns after the clock edge. With the full trim current the latch resolves slowly at that crossing, so the decision read at that time is not the latch's final one, and the search found the wrong cell. At the three locked corners the trim range is unchanged (36.25, 38.32 and 33.75 mV). The engine reads ``comp`` 35.7 ns after the edge, so the bench's read time is at fault, not the circuit. A copy of that run's thresholds deck with a 20 ns run a decision, read at 19.5 ns (after the 10 ns high phase of its clock, from the SR latch), gave the same zero and loaded thresholds (+0.566 and +0.176 mV), every decision at a rail, and -34.160 and +35.371 mV at the full codes, a trim range of 34.73 mV, in 157 s of CPU. The search now reads each decision at 9.5 ns in a 10 ns run, 8.5 ns after the clock edge and before the clock falls, and ``tests/test_threshold.tcl`` holds a latch that decides only 6 ns after the clock edge. ``make crossed`` on the tree of e2b1756 gave 34.727 mV at ss_1p14V_85C, the thresholds of the 20 ns copy, and 38.32 mV at ss_1p14V_0C as before. At ff_1p14V_85C it gave 42.148 mV where the 3.5 ns read had given 33.79 mV, so the early read had been wrong there as well. A copy of that thresholds deck with a 20 ns run a decision, read at 19.5 ns, gave the same four thresholds (+1.152, -0.020, -40.996 and +48.301 mV) in 128 s of CPU. The row ``trim_range_hot`` holds the slow corner at 85 C and 1.14 V.
 
 Where the calibrate search spends its time
-   The search deck of ``signoff/comparator.toml`` at tt_1p20V_27C, run with ``rusage all`` on an otherwise idle machine, took 389 s of wall time: 69138 Newton iterations over 21124 time points (17258 accepted, 3866 rejected) on 2601 equations. Loading the devices took 338 of the 384 s of the transient, factoring 20 s and solving 6.3 s, so device evaluation sets the cost and a faster matrix solver can save at most about 7 %. KLU (``.option klu``) failed at the operating point with a singular matrix at an internal node of an rppd load. A clock takes about 129 time points, about 45 of them in the nanosecond after each clock edge and about 2 in each 3.6 ns between edges, where the 2 ns step limit holds. The extracted comparator and trim DAC hold 334 transistors (245 in the trim DAC and 41 dummies), against about 65 in the other blocks of the deck, so the trim DAC takes about 70 % of the device evaluations. Sharing one switch between the units of each trim bit would remove 83 transistors, about 18 % of a calibrate run and 12 % of an adc run. It needs the trim DAC's schematic and layout drawn again and every trim row run again, and was not done.
+   The search deck of ``signoff/comparator.toml`` at tt_1p20V_27C (comparator and trim DAC extracted, the other blocks schematic), run with ``rusage all`` on an otherwise idle machine, took 389 s of wall time: 69138 Newton iterations over 21124 time points (17258 accepted, 3866 rejected) on 2601 equations. Loading the devices took 338 of the 384 s of the transient, factoring 20 s and solving 6.3 s, so device evaluation sets the cost and a faster matrix solver can save at most about 7 %. KLU (``.option klu``) failed at the operating point with a singular matrix at an internal node of an rppd load. A clock takes about 129 time points, about 45 of them in the nanosecond after each clock edge and about 2 in each 3.6 ns between edges, where the 2 ns step limit holds. The extracted comparator and trim DAC hold 334 transistors (245 in the trim DAC and 41 dummies), against about 65 in the other blocks of the deck, so the trim DAC takes about 70 % of the device evaluations. Sharing one switch between the units of each trim bit would remove 83 transistors, about 18 % of a calibrate run and 12 % of an adc run. It needs the trim DAC's schematic and layout drawn again and every trim row run again, and was not done.
 
 Calibration run of the adc bench ended at clock 130
-   The adc bench's calibration run stopped at 150 clocks, where ``ready`` rises at clock 127 and the word is read two clocks later. It now stops at 130 clocks. A copy of the tt_1p20V_27C calibration run of the CI run of bcbb261 stopped at 130 clocks found the same word, 0_00000_010110, with ``ready`` at 9.072708 us, in 669 s of CPU.
+   The adc bench's calibration run stopped at 150 clocks, where ``ready`` rises at clock 127 and the word is read two clocks later. It now stops at 130 clocks. A copy of the tt_1p20V_27C calibration run of the CI run of bcbb261 (comparator and trim DAC extracted, the other blocks schematic) stopped at 130 clocks found the same word, 0_00000_010110, with ``ready`` at 9.072708 us, in 669 s of CPU.
 
 Threshold decision read early and read again when unresolved
-   Before the read time of the threshold search was moved (see the trim range entry above), a search that read ``comp`` at 4.5 ns and ran the decision again for 20 ns only when ``comp`` stood between the rails was tried at ss_1p14V_85C. It gave a trim range of 29.063 mV (-28.496 mV at the full positive code, +40.996 mV at the full negative code). An unresolved StrongARM sits in its start state, so ``comp`` is at a rail before it resolves: at the full positive code ``comp`` was about 0 V at 4.5 ns for inputs of -34.1 and -32 mV, but 1.14 V at 8 ns, and -28.5 mV gave 0.11 V at 4.5 ns. Every decision of that probe had resolved by 8 ns. A rail at the read time does not show a resolved latch, so the variant was rejected, and the search reads every decision at 9.5 ns.
+   Before the read time of the threshold search was moved (see the trim range entry above), a search that read ``comp`` at 4.5 ns and ran the decision again for 20 ns only when ``comp`` stood between the rails was tried at ss_1p14V_85C (comparator and trim DAC extracted, the other blocks schematic). It gave a trim range of 29.063 mV (-28.496 mV at the full positive code, +40.996 mV at the full negative code). An unresolved StrongARM sits in its start state, so ``comp`` is at a rail before it resolves: at the full positive code ``comp`` was about 0 V at 4.5 ns for inputs of -34.1 and -32 mV, but 1.14 V at 8 ns, and -28.5 mV gave 0.11 V at 4.5 ns. Every decision of that probe had resolved by 8 ns. A rail at the read time does not show a resolved latch, so the variant was rejected, and the search reads every decision at 9.5 ns.
 
 Power deck stopped on a time step after the gate-line capacitors
-   ``signoff sim signoff/asatrim.toml power --corner tt_1p20V_27C`` on the tree of e2b1756, with 3.76 pF on each trim gate line, stopped on "timestep too small" at node vdd at 2.07 us, after 1182 s of CPU, where the CI run of bcbb261 had gone through. Copies of that deck (trapezoidal rule, 1 ns steps, ``reltol=1e-4``, 1 pA), each changed in one way and run side by side with four or five others, gave: ``xmu=0.49`` went through in 1286 s of CPU, 144.414 uW (104.803, 2.888, 2.310 and 34.414 uW by group, code 542); ``xmu=0.45`` went through in 1390 s, 144.424 uW; ``xmu=0.40`` stopped at 0.43 us; a supply resistor of 1 Ohm in place of 0.1 Ohm stopped at 1.07 us; and 100 pF on the supply node stopped at 1.29 us. The CI run of bcbb261 had given 144.529 uW. The copies also measured the frame from the first rising edge of ``sample`` to the second (0.43 to 1.43 us, the first conversion after reset): 144.697 uW with the plain rule, 144.758 uW with ``xmu=0.49`` and 144.740 uW with ``xmu=0.45``. The deck now runs with ``xmu=0.49``, a trapezoidal rule with a trace of damping. Measuring that first frame and stopping at 1.5 us would have saved about 40 % of the run, but the plan averages the power between two rising edges of ``done`` after one warm-up conversion, and the deck keeps that window. In the CI run of 528d604 the deck gave the same 144.414 uW in 22.2 minutes, and a copy of it took 1262 s of CPU on a machine that ran only ``make demo`` beside it, still over a third of its 60-minute time-out.
+   ``signoff sim signoff/asatrim.toml power --corner tt_1p20V_27C`` on the tree of e2b1756 (comparator and trim DAC extracted, as in every run of this entry and the next, the other blocks schematic), with 3.76 pF on each trim gate line, stopped on "timestep too small" at node vdd at 2.07 us, after 1182 s of CPU, where the CI run of bcbb261 had gone through. Copies of that deck (trapezoidal rule, 1 ns steps, ``reltol=1e-4``, 1 pA), each changed in one way and run side by side with four or five others, gave: ``xmu=0.49`` went through in 1286 s of CPU, 144.414 uW (104.803, 2.888, 2.310 and 34.414 uW by group, code 542); ``xmu=0.45`` went through in 1390 s, 144.424 uW; ``xmu=0.40`` stopped at 0.43 us; a supply resistor of 1 Ohm in place of 0.1 Ohm stopped at 1.07 us; and 100 pF on the supply node stopped at 1.29 us. The CI run of bcbb261 had given 144.529 uW. The copies also measured the frame from the first rising edge of ``sample`` to the second (0.43 to 1.43 us, the first conversion after reset): 144.697 uW with the plain rule, 144.758 uW with ``xmu=0.49`` and 144.740 uW with ``xmu=0.45``. The deck now runs with ``xmu=0.49``, a trapezoidal rule with a trace of damping. Measuring that first frame and stopping at 1.5 us would have saved about 40 % of the run, but the plan averages the power between two rising edges of ``done`` after one warm-up conversion, and the deck keeps that window. In the CI run of 528d604 the deck gave the same 144.414 uW in 22.2 minutes, and a copy of it took 1262 s of CPU on a machine that ran only ``make demo`` beside it, still over a third of its 60-minute time-out.
 
 Faster power deck settings tried again with the damped rule
    Copies of the power deck of the CI run of 528d604 (trapezoidal rule with ``xmu=0.49``, 1 ns steps, ``reltol=1e-4``, 1 pA, 1262 s of CPU alone) were run with one change each, five side by side. ``reltol=1e-3`` stopped on a time step at node vdd at 0.86 us, ``abstol=1e-10`` at 0.57 us, both together at 0.86 us, and steps of up to 2 ns at 0.29 us. Steps of up to 1.5 ns went through, 144.446 uW against 144.414 uW, but in 1268 s of CPU, because the error control, not the step limit, sets the steps. None was kept, and the power deck stays over a third of its time-out.

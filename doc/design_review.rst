@@ -54,7 +54,7 @@ First review
      - The trim range falls to about 27 mV at ss_1p14V_0C.
      - minor
      - Coarse step sized for at least 30 mV at ss_1p14V_0C.
-     - Project row ``trim_range`` on the ``calibrate`` bench at every corner (33.75 to 38.32 mV in the CI run of bcbb261). ``make crossed`` on the tree of a843cb1 gave 28.4 mV at ss_1p14V_85C, from decisions read before the latch had resolved; a copy of that deck reading later gave 34.73 mV. The search now reads each decision 8.5 ns after the clock edge, and ``make crossed`` on the tree of e2b1756 gave 33.05 to 42.15 mV at the eight crossings, 34.73 mV at ss_1p14V_85C. The project row ``trim_range_hot`` holds the slow corner at 85 C and 1.14 V.
+     - Project row ``trim_range`` on the ``calibrate`` bench at every corner (33.75 to 38.32 mV in the CI run of bcbb261). ``make crossed`` on the tree of a843cb1 gave 28.4 mV at ss_1p14V_85C, from decisions read before the latch had resolved; a copy of that deck reading later gave 34.73 mV. The search now reads each decision 8.5 ns after the clock edge, and ``make crossed`` on the tree of e2b1756 gave 33.05 to 42.15 mV at the eight crossings, 34.73 mV at ss_1p14V_85C. The project row ``trim_range_hot`` holds the slow corner at 85 C and 1.14 V: 34.73 mV in the CI run of 528d604, where ``trim_range`` gave 33.75 to 38.32 mV (comparator and trim DAC extracted).
    * - R9
      - The CI estimate left out the faults, the start-up runs and the build, and a power run holding reset for 10 us would take over an hour.
      - minor
@@ -82,7 +82,7 @@ Second review
      - The adc bench converts with a nearly empty trim word, because nominal devices have almost no offset. A column that needs 15 mV of trim could see its trim sinks leave saturation while the preamplifier is fully steered, and a slow recovery of their gate line would move the next threshold by about 1.5 mV.
      - serious, if it held
      - Simulated on the comparator with its trim at a word worth about 15 mV: a full-scale decision moves the next threshold by 0.12 mV at ss_1p14V_0C (``signoff sim`` of ``trim_recovery``, schematic) and by 0.30 mV at tt_1p20V_27C in a first scratch run of the same deck, against about 1.5 mV in the estimate. The mechanism is real but small, so the design is unchanged.
-     - ``trim_recovery`` bench and project row ``trim_recovery`` (at most 0.78 mV, half an LSB, at ss_1p14V_0C). ``make crossed`` on the tree of a843cb1 (extracted comparator and trim DAC) found the shift above that limit at the hot crossings, 1.094 mV at ff_1p14V_85C, 0.879 mV at ff_1p26V_85C with wcs passives and 0.850 mV at ss_1p14V_85C, so the case held when hot. Each trim gate line now has 3.76 pF of cap_cmim in place of 38 fF, and ``make crossed`` on the tree of e2b1756 gave at most 0.3125 mV at every crossing (design log). The project row ``trim_recovery_hot`` holds the slow and fast corners at 85 C and 1.14 V; the fast corner with wcs passives is held by ``make crossed`` only, as ``signoff/pending`` says.
+     - ``trim_recovery`` bench and project row ``trim_recovery`` (at most 0.78 mV, half an LSB, at ss_1p14V_0C). ``make crossed`` on the tree of a843cb1 (extracted comparator and trim DAC) found the shift above that limit at the hot crossings, 1.094 mV at ff_1p14V_85C, 0.879 mV at ff_1p26V_85C with wcs passives and 0.850 mV at ss_1p14V_85C, so the case held when hot. Each trim gate line now has 3.76 pF of cap_cmim in place of 38 fF, and ``make crossed`` on the tree of e2b1756 gave at most 0.3125 mV at every crossing (design log). The project row ``trim_recovery_hot`` holds the slow and fast corners at 85 C and 1.14 V (0.171 and 0.278 mV in the CI run of 528d604, where ``trim_recovery`` gave 0.054 mV at ss_1p14V_0C, comparator and trim DAC extracted); the fast corner with wcs passives is held by ``make crossed`` only, as ``signoff/pending`` says.
    * - S2
      - The model would take nominal capacitor weights, which are exactly binary at every corner, so its DNL row could not see unit mismatch. The code next to mid-scale has a DNL sigma of about 16 times the unit mismatch.
      - serious

@@ -158,7 +158,7 @@ The command benches run their whole-circuit transients (the calibrate bench's se
 
 - CI is over its CPU budget. The last whole run (commit 528d604) took 41.6 minutes, within its 50, and 310.2 CPU-minutes, over its 300. The 27 calibrate runs of the converter and the 3 of the analog configuration (the converter's took 4.3 to 8.9 minutes each in that run), the adc bench (three corners of a calibration run and eight conversion parts) and the power deck (22.2 minutes) take the time. The power deck (21.0 minutes on a nearly idle machine), and perhaps the adc bench (20.0 to 23.8 minutes in that run, not measured idle), run longer than a third of their 60-minute time-out. About one whole-circuit transient in eight or ten stops on "timestep too small" at or just after a rising clock edge and is run again, for a cause not found (design log, current tolerance); three did in that run.
 - A measured threshold carries a numerical uncertainty of about 0.2 mV, because the decision near the threshold depends on the path by which ngspice found the operating point before it (design log, threshold search).
-- The threshold shift after a full-scale decision at ff, 1.26 V, 85 C with wcs passives (0.3125 mV in `make crossed`) is held only by that target, outside CI, because no locked corner reaches that crossing.
+- The threshold shift after a full-scale decision at ff, 1.26 V, 85 C with wcs passives (0.3125 mV in `make crossed` on the tree of e2b1756, comparator and trim DAC extracted, the other blocks schematic) is held only by that target, outside CI, because no locked corner reaches that crossing.
 - The 3.76 pF on each trim gate line takes 5000 um2 of cap_cmim, about 60 % of the trim DAC's area, which the trim reference's layout will have to find.
 - The comparator and the trim DAC are simulated from their extracted layouts (capacitance only, no wire resistance). Every other block is still schematic, with estimated wire loads, and the analog configuration's calibrate bench includes those schematics itself.
 - The comparator's layout script generates each device size once with the kit's generator and places that cell for every device of the size. The trim DAC's script calls the generator once per device.
