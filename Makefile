@@ -4,16 +4,18 @@ SHELL := /bin/bash
 BUILD ?= build
 export TMPDIR ?= /tmp
 
-.PHONY: all tools test demo signoff check clean layout crossed pictures
+.PHONY: all tools test demo signoff check clean layout crossed pictures datasheet
 
 all: tools cosim gates layout
 
 # Check the tools and the PDK
 tools:
-	@for tool in ngspice yosys verilator iverilog tclsh magic netgen klayout signoff; do \
+	@for tool in ngspice yosys verilator iverilog vvp openroad tclsh magic netgen klayout signoff; do \
 	    command -v $$tool >/dev/null || { echo "error: $$tool is not installed; see README.md"; exit 1; }; \
 	done
 	@test -n "$$PDK_ROOT" -a -d "$$PDK_ROOT/ihp-sg13g2" || { echo "error: PDK_ROOT must point at a folder holding ihp-sg13g2"; exit 1; }
+	@test -n "$$FLOW_HOME" -a -d "$$FLOW_HOME/platforms/ihp-sg13g2" || { echo "error: FLOW_HOME must point at the flow folder of OpenROAD-flow-scripts, with the ihp-sg13g2 platform"; exit 1; }
+	@echo 'package require math::fourier; package require json' | tclsh >/dev/null 2>&1 || { echo "error: tcllib is not installed (Debian package tcllib)"; exit 1; }
 	@echo "tools and PDK found"
 
 include rtl/engine.mk
@@ -71,6 +73,17 @@ pictures: layout
 	for cell in $(LAYOUT_CELLS); do \
 	    $$PYTHON_EXE layout/render.py $(BUILD)/layout/$$cell.gds $(LYP) doc/$${cell}_layout.png || exit 1; \
 	done
+
+# Draw the datasheet plots in doc/ from a finished sign-off run
+DATASHEET_RUN ?= $(BUILD)/signoff/asatrim
+DATASHEET_PLOTS ?= linearity,spectrum,offsets
+DATASHEET_LABEL ?=
+
+datasheet:
+	@command -v tclsh >/dev/null || { echo "error: tclsh is not installed; see README.md"; exit 1; }
+	@command -v gnuplot >/dev/null || { echo "error: gnuplot is not installed; install the Debian package gnuplot-nox"; exit 1; }
+	tclsh tcl/datasheet.tcl -plots $(DATASHEET_PLOTS) -work $(BUILD)/datasheet \
+	    $(if $(DATASHEET_LABEL),-label "$(DATASHEET_LABEL)") $(DATASHEET_RUN)
 
 # Run each block's shortest benches at the crossed corners, outside CI
 CROSSED_CORNERS := ss_1p14V_0C,ss_1p14V_85C,ff_1p14V_85C,ff_1p26V_0C,sf_1p14V_27C,fs_1p14V_27C,ss_1p14V_0C_bcs,ff_1p26V_85C_wcs

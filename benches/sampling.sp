@@ -132,6 +132,7 @@ foreach din -0.752 -0.5371428571 -0.3222857143 -0.1074285714 0.1074285714 0.3222
   meas tran vrn find v(vrefn) at=318n
   let step = $alpha_value*(vrp-vrn)/512
   let e = (rp-rn) + step*(2*$code - 511)
+  echo "input $din sampled $&e V"
   set elist = ( $elist $&e )
   set step_value = "$&step"
 end

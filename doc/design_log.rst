@@ -123,6 +123,35 @@ Latch integration time not found on the extracted comparator
 Threshold shift after a full-scale decision too large when hot
    An earlier ``make crossed`` on the extracted comparator and trim DAC gave 1.147 mV at ff_1p14V_85C, 0.894 mV at ff_1p26V_85C with wcs passives and 0.869 mV at ss_1p14V_85C, and the run on the tree of a843cb1 gave 1.094, 0.879 and 0.850 mV, against 0.78 mV, while every cold and typical crossing stayed under 0.23 mV. The trim_recovery deck had been held at ss_1p14V_0C only, where the trim sinks have the least headroom, so the hot case was not seen. A probe of the deck at ff_1p14V_85C (comparator and trim DAC extracted, as in every run of this entry, the other blocks schematic) with the word 1_01101_000000 (threshold at rest 14.358 mV) showed the cause: the negative full-scale decision pulls ``pre_p`` to 0.12 V, and with it the drain node of the trim DAC's sinks from 0.376 to 0.12 V, so the units that are on fall into triode and couple charge through their gate capacitance into the coarse gate line ``tcoarse`` (0.268 V). Hot, the units run in weak inversion, where a few millivolts on the gate change their current by percents. ``tcoarse`` rose by 17.2 mV at 80 ns and was still 5.5 mV high at the next decision (107 ns), and ``tfine`` by 3.3 mV. The trim reference held each gate line with a 5 x 5 um cap_cmim, 38.3 fF. With the full trim_recovery deck at ff_1p14V_85C, gate-line capacitors of 40 x 40, 50 x 50 and 60 x 60 um gave shifts of 0.503, 0.278 and 0.239 mV (after the negative decision 14.861, 14.636 and 14.495 mV, after the positive one 14.089, 14.109 and 14.119 mV), each with the rest threshold unchanged at 14.358 mV. Each gate line now has a 50 x 50 um cap_cmim, 3.758 pF by an ngspice AC run. The two capacitors take 5000 um2, about 60 % of the trim DAC's area, which the trim reference's layout will have to find when it is drawn. ``make crossed`` on the tree of e2b1756 then gave 0.054 to 0.313 mV at every crossing, worst 0.3125 mV at ff_1p26V_85C with wcs passives, 0.278 mV at ff_1p14V_85C and 0.171 mV at ss_1p14V_85C, with the bias settling (at most 0.169 us), the loop's phase margin (at least 65.2 degrees) and the rest thresholds as before. The rows ``trim_recovery_hot`` in ``signoff/asatrim.toml`` hold the slow and fast corners at 85 C and 1.14 V. The fast corner with wcs passives is not a locked corner, so ``make crossed`` alone holds it.
 
+Model and logic
+---------------
+
+Each entry is a failure met while building the real-number model, its bench and the engine's benches and flow. The block runs are ``signoff sim signoff/asatrim.toml model --corner tt_1p20V_27C`` (comparator and trim DAC extracted, the other blocks schematic).
+
+Two seeds gave the same MSB capacitance
+   The first model run stopped because seeds 5 and 14 gave the same MSB capacitance, 1.61812 pF. ngspice's ``echo`` prints six digits, and the MSB plate's mismatch (0.5 % a unit over 256 units, about 0.5 fF) is only a few steps of the sixth digit, so two of 20 seeds met. The array runs now ``print`` each capacitance, which gives eleven digits, and the check stays.
+
+SNDR of 30.7 dB
+   The first sine gave 30.7 dB with residuals of up to 24 codes that followed the slope of the sine. The bench's clock toggled every 35.714 ns at a time precision of 1 ps, so a conversion took 999.992 ns instead of 1 us, and over 4096 samples the 2007-cycle sine slipped 0.1 rad against the fit. The model and its benches now run at a time precision of 1 fs, and the same run gave 60.9 dB.
+
+Ramp converted on every other frame
+   ``done`` rises on the falling edge that starts the next frame, the edge at which ``sample`` rises. The bench waited for ``sample`` after each ``done`` and so skipped a frame a conversion. It now sets each input just after the ``done`` of the frame before.
+
+INL printed as the last code's
+   The first tt run printed ``inl_lsb = -0.0000``, because the loop that writes the curve file reused the name of the worst INL. The loop has names of its own.
+
+Threshold that did not follow a new offset
+   The engine bench set the model's offset during reset, with the trim word zero before and after, and the polarity vote still saw the old threshold, because the model took the threshold again only when the word changed. It now takes it again when the offset or the polarity step changes.
+
+Model 0.75 LSB from the transistors at the ends of the range
+   ``signoff sim signoff/asatrim.toml adc --corner tt_1p20V_27C`` gave ``model_error_lsb = 0.7500``: the model's mean codes ran from 0.75 LSB below the transistors' at -0.752 V to 0.5 LSB above at +0.752 V, a span 1.25 LSB wider. The model took alpha from a small-signal AC run (0.98246) and sampled the input with a gain of one, with only the table's bend from the end-point line. The sampling bench's own MSB move gives alpha 0.98129, because the comparator's input capacitance changes with the top-plate voltage, and its sampled value, residue plus ideal code, is 0.26 % below the input at the ends (-0.75006 V for -0.752 V). The model now takes the sampling bench's alpha for the arrays and the whole error of the sampled value as its table, offset and gain included. Run on that adc run's inputs, word and parameter files with these two changes, the model came within 0.5 LSB of the transistors at every input.
+
+Flow hold repair at its buffer limit
+   A clock uncertainty of 0.2 ns applied to hold as well as setup made hold repair stop at its buffer limit. The SDC now gives 0.2 ns to setup and 0.05 ns to hold.
+
+Clock root over the fanout limit
+   With ``CTS_BUF_DISTANCE`` at 100 the root clock buffer drove 16 loads against the Liberty limit of 8. At 50 the routed engine has no slew, capacitance or fanout violation.
+
 Layout
 ------
 
@@ -240,3 +269,18 @@ Power deck stopped on a time step after the gate-line capacitors
 
 Faster power deck settings tried again with the damped rule
    Copies of the power deck of the CI run of 528d604 (trapezoidal rule with ``xmu=0.49``, 1 ns steps, ``reltol=1e-4``, 1 pA, 1262 s of CPU alone) were run with one change each, five side by side. ``reltol=1e-3`` stopped on a time step at node vdd at 0.86 us, ``abstol=1e-10`` at 0.57 us, both together at 0.86 us, and steps of up to 2 ns at 0.29 us. Steps of up to 1.5 ns went through, 144.446 uW against 144.414 uW, but in 1268 s of CPU, because the error control, not the step limit, sets the steps. None was kept, and the power deck stays over a third of its time-out.
+
+Model runs four times slower than the engine
+   A ramp of 2000 conversions took 1.95 s in Icarus, where the engine alone took 0.13 s for as many clocks, because the model summed nine plates in a loop at every change of ``up`` or ``dn`` and the trim bits at every decision. The plate shifts are now worked out once per parameter file and summed in one written-out expression, and the threshold only when the word changes, which brought the same ramp to 0.36 s with the same codes.
+
+Sine stepped over the end of tracking only
+   The sine bench stepped the input every 2 ns through the whole 214 ns of tracking. It now steps it over the last 80 ns, about ten time constants, because the plate forgets what came before. On seed 7 at tt_1p20V_27C (parameters of the model bench's run) the whole window gave 60.13 dB and 71.1 dB SFDR in 5.5 s of CPU, and the last 80 ns gave 60.24 dB and 72.0 dB in 3.2 s. About a quarter of the codes differ by one, because the last input step lies 1.0 ns before the hold instead of 1.3 ns, a fixed delay of a few picoseconds that the fit's phase takes up. The two SNDR figures differ by no more than the fit's own spread over 4096 samples (about 0.1 dB).
+
+Array runs without the top-plate loads
+   An AC run of both arrays with the sampling switches, cal switch and comparator on the top plates took 5.7 s of CPU a seed, almost all of it loading the transistor models, and 0.3 s without them. Each seed now runs the arrays alone, and the loads are measured once with nominal capacitors and added to every seed's parasitic.
+
+Trim step sweep at 1 mV
+   The DC sweep that finds the preamplifier crossing of each trim word moved from 0.5 mV to 1 mV points. At tt_1p20V_27C the crossings of the zero word, the polarity bit, the fine LSB, the coarse MSB and the fine MSB with polarity 1 agree to within 1 nV (for example -40.2317 and -40.2323 uV for the fine LSB), The deck at 0.5 mV took 46 s with two other simulations on the cores and the one at 1 mV 69 s with ten, so the time saved was not measured. The sweep has half the points.
+
+Tracking run with 0.1 ns steps
+   The step run that measures the tracking time constant was a 120 ns transient with 0.02 ns steps, 64 s. It is now 60 ns with steps of up to 0.1 ns, 23 s with ten simulations on the cores, and gives 8.2450 ns against 8.2457 ns.

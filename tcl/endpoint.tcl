@@ -70,6 +70,25 @@ proc endpoint::worst {inputs means} {
     return $worst
 }
 
+# Return the largest distance between two sets of mean codes of the same inputs
+proc endpoint::largest_difference {inputs_a means_a inputs_b means_b} {
+    if {[llength $inputs_a] != [llength $inputs_b] || [llength $means_a] != [llength $inputs_a]
+            || [llength $means_b] != [llength $inputs_b]} {
+        error "endpoint: the two sets hold [llength $means_a] and [llength $means_b] means of [llength $inputs_a] and [llength $inputs_b] inputs"
+    }
+    if {[llength $inputs_a] == 0} {
+        error "endpoint: no means to compare"
+    }
+    set largest 0.0
+    foreach input_a $inputs_a input_b $inputs_b mean_a $means_a mean_b $means_b {
+        if {abs([number $input_a input] - [number $input_b input]) > 1e-9} {
+            error "endpoint: input $input_a of one set meets input $input_b of the other"
+        }
+        set largest [expr {max($largest, abs([number $mean_a code] - [number $mean_b code]))}]
+    }
+    return $largest
+}
+
 # Read records of "input_v dither_lsb code", one conversion a line
 proc endpoint::read_records {path} {
     if {![file readable $path]} {

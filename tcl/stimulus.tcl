@@ -39,6 +39,17 @@ proc stimulus::sources {vdd} {
         "Rclk clk_source clk 50"] \n]
 }
 
+# Supply, vcm, a short-period clock and both inputs for threshold runs, top plates on 1 kOhm
+proc stimulus::threshold_sources {vdd period} {
+    variable vcm
+    return [list "Vdd vdd_source 0 $vdd" "Rdd vdd_source vdd 1" \
+        "Vcm vcm_source 0 $vcm" "Rcm vcm_source vcm 10" \
+        "Vclk clk_source 0 pulse(0 $vdd 1n 100p 100p [expr {$period / 2 - 100e-12}] $period)" \
+        "Rclk clk_source clk 50" \
+        "Vinp inp_source 0 $vcm" "Rinp inp_source top_p 1k" \
+        "Vinn inn_source 0 $vcm" "Rinn inn_source top_n 1k"]
+}
+
 # A digital control driven from the bench through a resistor, as a level or PWL
 proc stimulus::control {name value} {
     return "V$name ${name}_source 0 $value\nR$name ${name}_source $name 100"

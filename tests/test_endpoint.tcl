@@ -108,4 +108,28 @@ test line-short {two points are no line to judge against} -body {
     endpoint::worst {0 1} {0 1}
 } -returnCodes error -match glob -result {*at least 3 points*}
 
+test agreement-known {the largest distance between model and transistor means} -body {
+    format %.3f [endpoint::largest_difference {-0.5 0 0.5} {100 511.5 923} {-0.5 0 0.5} {100.25 511 923.125}]
+} -result 0.500
+
+test agreement-order-negative-first {a larger negative distance beats a smaller positive one} -body {
+    format %.2f [endpoint::largest_difference {0 1 2} {10 20 30} {0 1 2} {9.2 20.6 30}]
+} -result 0.80
+
+test agreement-order-positive-first {a larger positive distance beats a smaller negative one} -body {
+    format %.2f [endpoint::largest_difference {0 1 2} {10 20 30} {0 1 2} {10.6 19.2 30}]
+} -result 0.80
+
+test agreement-inputs-differ {means of other inputs fail} -body {
+    endpoint::largest_difference {0 1 2} {10 20 30} {0 1 3} {10 20 30}
+} -returnCodes error -match glob -result {*meets input 3*}
+
+test agreement-count-differs {a set with a missing mean fails} -body {
+    endpoint::largest_difference {0 1 2} {10 20 30} {0 1} {10 20}
+} -returnCodes error -match glob -result {*means of*}
+
+test agreement-garbled {a garbled mean fails} -body {
+    endpoint::largest_difference {0 1 2} {10 20 30} {0 1 2} {10 x 30}
+} -returnCodes error -match glob -result {*not a number*}
+
 cleanupTests

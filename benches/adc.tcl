@@ -1,9 +1,9 @@
 #!/usr/bin/env tclsh
 # Whole-circuit DC conversions
 
-set here [file dirname [file normalize [info script]]]
-foreach library {ngspice stimulus codes endpoint} {
-    source [file join $here $library.tcl]
+set library [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
+foreach name {ngspice stimulus codes endpoint threshold comparator_noise model_parameters model_run} {
+    source [file join $library $name.tcl]
 }
 
 set corner [ngspice::corner]
@@ -62,7 +62,13 @@ foreach node [stimulus::bus trim_in 11] {
 }
 lappend lines {*}[stimulus::calibration_run $stop $vdd]
 ngspice::write [file join $folder calibrate.sp] [join $lines \n]
-set log [ngspice::retry [ngspice::start [file join $folder calibrate.sp] [file join $folder calibrate.log]]]
+set calibration [ngspice::start [file join $folder calibrate.sp] [file join $folder calibrate.log]]
+
+# Measure the model's parameters while the calibration runs, nominal arrays
+if {!$demo} {
+    lassign [model_parameters::measure $corner $root $folder {} adc] parameters capacitor_files
+}
+set log [ngspice::retry $calibration]
 lassign [stimulus::calibration_result $log $vdd $reset_release] word ready_cycles
 puts "adc: trim word [join $word {}] (polarity, coarse, fine)"
 
@@ -109,7 +115,7 @@ proc start_part {part records} {
         "wrdata [file join $folder codes$part.txt] [join $saved]" ".endc" ".end"
     set deck [file join $folder convert$part.sp]
     ngspice::write $deck [join $lines \n]
-    return [open [list | tclsh [file join $::here run_deck.tcl] $deck [file join $folder convert$part.log] 2>@1] r]
+    return [open [list | tclsh [file join $::library run_deck.tcl] $deck [file join $folder convert$part.log] 2>@1] r]
 }
 
 # Each part runs in its own process with its own reruns, so that a part that stops
@@ -162,5 +168,36 @@ lassign [endpoint::means $records [llength $dithers]] means_in means
 foreach input $means_in mean $means deviation [endpoint::deviations $means_in $means] {
     puts "adc: input [format %+.4f $input] V, mean code [format %7.2f $mean], [format %+.3f $deviation] LSB from the end-point line"
 }
+
+# Convert the same inputs with the model, with the same word
+puts "adc: converting the same [llength $conversions] inputs with the real-number model"
+set handle [open [file join $folder model_inputs.txt] w]
+foreach record $conversions {
+    lassign $record input dither
+    puts $handle [format %.9f [expr {$input + $dither * $lsb}]]
+}
+close $handle
+set program [model_run::compile $root $folder]
+model_run::run $program [file join $folder model.log] [list +parameters=$parameters \
+    +capacitors=[lindex $capacitor_files 0] +seed=1 +trim=[join $word {}] \
+    +dc_inputs=[file join $folder model_inputs.txt] +dc_codes=[file join $folder model_codes.txt]]
+set handle [open [file join $folder model_codes.txt]]
+set lines [split [string trim [read $handle]] \n]
+close $handle
+if {[llength $lines] != [llength $conversions]} {
+    error "adc: the model gave [llength $lines] codes for [llength $conversions] inputs"
+}
+set handle [open [file join $folder model_records.txt] w]
+puts $handle "# input_v dither_lsb code"
+foreach record $conversions line $lines {
+    puts $handle "$record [lindex $line 1]"
+}
+close $handle
+lassign [endpoint::means [endpoint::read_records [file join $folder model_records.txt]] [llength $dithers]] model_in model_means
+foreach input $model_in mean $model_means transistor $means {
+    puts "adc: input [format %+.4f $input] V, model mean code [format %7.2f $mean], [format %+.3f [expr {$mean - $transistor}]] LSB from the transistors"
+}
+
 puts "ready_cycles = [format %.2f $ready_cycles]"
 puts "dc_error_lsb = [format %.4f [endpoint::worst $means_in $means]]"
+puts "model_error_lsb = [format %.4f [endpoint::largest_difference $means_in $means $model_in $model_means]]"

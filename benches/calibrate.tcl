@@ -1,9 +1,9 @@
 #!/usr/bin/env tclsh
 # Offset calibration of the comparator
 
-set here [file dirname [file normalize [info script]]]
-foreach library {ngspice stimulus threshold} {
-    source [file join $here $library.tcl]
+set library [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
+foreach name {ngspice stimulus threshold comparator_noise} {
+    source [file join $library $name.tcl]
 }
 
 set corner [ngspice::corner]
@@ -68,82 +68,11 @@ proc comparator_section {inp} {
         [stimulus::latch_start]] \n]
 }
 
-# Return the control lines of a gain and noise run from vdiff to a differential output
-#
-# The noise is integrated from 1 kHz to the stop frequency at the output and referred to
-# the input through the gain at 10 kHz.
-proc noise_run {name plus minus stop} {
-    return [list "ac dec 20 1k 10g" \
-        "let gain_vector = mag(v($plus) - v($minus))" \
-        "meas ac gain find gain_vector at=10k" \
-        "echo \"${name}_gain = \$&gain\"" \
-        "noise v($plus,$minus) vdiff dec 20 1k $stop 1" \
-        "setplot noise2" \
-        "let noise_uv = onoise_total / ac1.gain * 1e6" \
-        "echo \"${name}_noise_uv = \$&noise_uv\"" \
-        "setplot ac1"]
-}
-
-# Estimate the input-referred noise of the preamplifier, and the latch's integration time
-puts "calibrate: .noise estimate of the preamplifier at [dict get $corner corner]"
-set half [expr {$vdd / 2}]
-set lines [common "* calibrate bench, preamplifier noise"]
-lappend lines "Vdd vdd 0 $vdd" "Xbias nbias vdd 0 bias" "Xtrim_reference vcm tcoarse tfine vdd 0 trim_reference" \
-    "Vcm vcm 0 $stimulus::vcm" \
-    "Vdiff difference 0 dc 0 ac 1" \
-    "Ep top_p vcm difference 0 0.5" "En top_n vcm difference 0 -0.5" \
-    "Vclk clk_comp 0 dc 0 pulse(0 $vdd 1n 100p 100p 5n 10n)" \
-    "Xcomparator top_p top_n clk_comp comp [join [lrepeat 12 0]] nbias tcoarse tfine vdd vdd 0 comparator_trim" \
-    "Cload comp 0 10f" [stimulus::latch_start] \
-    ".control" "op" \
-    "let preamp_level = v(xcomparator.pre_p)" \
-    "echo \"preamp_output_v = \$&preamp_level\"" \
-    {*}[noise_run preamp xcomparator.pre_p xcomparator.pre_n 10g] \
-    "* integration ends when the lower latch output has fallen to half the supply" \
-    "tran 5p 4n" \
-    "let out_a = v(xcomparator.xcomparator.out_a)" "let out_b = v(xcomparator.xcomparator.out_b)" \
-    "let lower_output = (out_a + out_b) / 2 - abs(out_a - out_b) / 2" \
-    "meas tran clock_edge when v(clk_comp)=$half rise=1" \
-    "meas tran output_edge when lower_output=$half fall=1" \
-    "let integration_ps = (output_edge - clock_edge) * 1e12" \
-    "echo \"integration_ps = \$&integration_ps\"" \
-    ".endc" ".end"
-ngspice::write [file join $folder noise.sp] [join $lines \n]
-set log [ngspice::run [file join $folder noise.sp] [file join $folder noise.log]]
-set preamp_uv [ngspice::value $log preamp_noise_uv]
-set preamp_gain [ngspice::value $log preamp_gain]
-set preamp_level [ngspice::value $log preamp_output_v]
-set integration_ps [ngspice::value $log integration_ps]
-if {$integration_ps <= 0} {
-    error "calibrate: latch integration time of $integration_ps ps; see [file join $folder noise.log]"
-}
-
-# Estimate the latch noise over its integration time, referred to the input
-#
-# The preamplifier outputs are driven from the bench at their operating point, so only
-# the latch's own devices add noise. The outputs are held at the supply, as at the start
-# of integration, and the difference of their currents is sensed. An integrator over a
-# time T has a noise bandwidth of 1/(2T).
-set bandwidth [expr {1.0 / (2 * $integration_ps * 1e-12)}]
-puts "calibrate: .noise estimate of the latch over [format %.0f $integration_ps] ps of integration"
-set lines [common "* calibrate bench, latch noise in the integration phase"]
-lappend lines "Vdd vdd 0 $vdd" "Xbias nbias vdd 0 bias" \
-    "Vcm vcm 0 $stimulus::vcm" \
-    "Vclk clk_comp 0 $vdd" \
-    "Vpre preamp_level 0 $preamp_level" \
-    "Vdiff difference 0 dc 0 ac 1" \
-    "Epre_p pre_p preamp_level difference 0 0.5" "Epre_n pre_n preamp_level difference 0 -0.5" \
-    "Xlatch vcm vcm clk_comp comp pre_p pre_n nbias vdd vdd 0 comparator" \
-    "Cload comp 0 10f" \
-    "Vhold_a xlatch.out_a 0 $vdd" "Vhold_b xlatch.out_b 0 $vdd" \
-    "Hsense_a sense_a 0 Vhold_a 1k" "Hsense_b sense_b 0 Vhold_b 1k" \
-    ".control" "op" {*}[noise_run latch sense_a sense_b [format %.4g $bandwidth]] \
-    ".endc" ".end"
-ngspice::write [file join $folder latch_noise.sp] [join $lines \n]
-set log [ngspice::run [file join $folder latch_noise.sp] [file join $folder latch_noise.log]]
-set latch_uv [expr {[ngspice::value $log latch_noise_uv] / $preamp_gain}]
-set noise_uv [expr {hypot($preamp_uv, $latch_uv)}]
-puts "calibrate: preamplifier [format %.1f $preamp_uv] uV, latch [format %.1f $latch_uv] uV through a gain of [format %.2f $preamp_gain], comparator [format %.1f $noise_uv] uV rms"
+# Estimate the comparator noise, preamplifier and latch
+puts "calibrate: .noise estimates of the preamplifier and the latch at [dict get $corner corner]"
+set noise [comparator_noise::estimate common $folder $vdd]
+dict with noise {}
+puts "calibrate: preamplifier [format %.1f $preamp_uv] uV, latch [format %.1f $latch_uv] uV through a gain of [format %.2f $preamp_gain] over [format %.0f $integration_ps] ps, comparator [format %.1f $noise_uv] uV rms"
 
 # Search the trim word with the engine, noise at the comparator input
 puts "calibrate: engine search with [format %.0f $noise_uv] uV rms of seeded noise"
@@ -194,12 +123,7 @@ if {$sample} {
 }
 set lines [common "* calibrate bench, input thresholds"]
 set short_period 20e-9
-lappend lines "Vdd vdd_source 0 $vdd" "Rdd vdd_source vdd 1" \
-    "Vcm vcm_source 0 $stimulus::vcm" "Rcm vcm_source vcm 10" \
-    "Vclk clk_source 0 pulse(0 $vdd 1n 100p 100p [expr {$short_period / 2 - 100e-12}] $short_period)" \
-    "Rclk clk_source clk 50" \
-    "Vinp inp_source 0 $stimulus::vcm" "Rinp inp_source top_p 1k" \
-    "Vinn inn_source 0 $stimulus::vcm" "Rinn inn_source top_n 1k" \
+lappend lines {*}[stimulus::threshold_sources $vdd $short_period] \
     [comparator_section top_p] \
     "Cload comp 0 10f" "Cload_logic clk_logic 0 10f"
 foreach node $trim_nodes {

@@ -1,0 +1,59 @@
+# Real-number model runs in Icarus
+
+namespace eval model_run {
+    variable model_sources {model/asatrim_model.sv model/asatrim_model_top.sv rtl/sar_engine.sv benches/model_tb.sv}
+}
+
+# Compile Verilog sources with Icarus into a folder and return the program
+#
+# The sources default to the model, the engine and the model bench. A top module may be
+# named, and a failure leaves iverilog's messages in NAME_compile.log.
+proc model_run::compile {root folder {name model} {sources ""} {top ""}} {
+    variable model_sources
+    if {$sources eq ""} {
+        set sources $model_sources
+    }
+    foreach tool {iverilog vvp} {
+        if {[auto_execok $tool] eq ""} {
+            error "model_run: $tool is not installed"
+        }
+    }
+    set paths {}
+    foreach source $sources {
+        set path [file join $root $source]
+        if {![file readable $path]} {
+            error "model_run: $path is missing; run the bench from the project's root"
+        }
+        lappend paths $path
+    }
+    set program [file join $folder $name.vvp]
+    set log [file join $folder ${name}_compile.log]
+    set options [expr {$top eq "" ? {} : [list -s $top]}]
+    if {[catch {exec iverilog -g2012 -o $program {*}$options {*}$paths >& $log}]} {
+        set handle [open $log]
+        set text [string trim [read $handle]]
+        close $handle
+        error "model_run: iverilog failed on [join $sources {, }]: $text"
+    }
+    return $program
+}
+
+# Run the compiled model with plusargs and return its output
+proc model_run::run {program log arguments} {
+    set status [catch {exec vvp -n $program {*}$arguments > $log 2>@1} message]
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    if {$status || [regexp -line {^(FATAL|ERROR|.*\$fatal)} $text]} {
+        error "model_run: the model stopped; see $log"
+    }
+    return $text
+}
+
+# Return the value printed as "name = value" by the model bench
+proc model_run::value {text name} {
+    if {![regexp -line -- "^$name = (\\S+)$" $text -> value]} {
+        error "model_run: the model printed no $name"
+    }
+    return $value
+}

@@ -44,7 +44,7 @@ The power splits by supply group into 104.80 uW for the preamplifier loads, bias
 
 ## Getting started
 
-You need the tools of this machine's image: ngspice 45 with d_cosim and vlnggen, Verilator, Icarus Verilog, Yosys with `read_slang`, Magic, Netgen and KLayout, tclsh 8.6, the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`. `make pictures` also needs `$PYTHON_EXE`, a Python with KLayout's module. The project's sign-off is `signoff run` on each configuration in `signoff/`, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
+You need the tools of this machine's image: ngspice 45 with d_cosim and vlnggen, Verilator, Icarus Verilog 13 (`iverilog`, `vvp`), Yosys with `read_slang`, Magic, Netgen and KLayout, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (platform ihp-sg13g2), tclsh 8.6 with tcllib (`math::fourier`, `json`), the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`. `make pictures` also needs `$PYTHON_EXE`, a Python with KLayout's module, and `make datasheet` needs gnuplot (Debian package `gnuplot-nox`). The project's sign-off is `signoff run` on each configuration in `signoff/`, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
 
 To build everything (the engine's co-simulation library, its gate netlist and both layouts) and convert three DC inputs at the typical corner, printing their codes:
 
@@ -113,6 +113,21 @@ Capture `code` at the rising edge of `done`. The first frame after `ready` gives
 
 The top-plate parasitics attenuate the DAC by alpha = C_array / (C_array + C_parasitic), while the input is sampled unattenuated. The reference span is therefore widened by 1/alpha, as in section II.A of "Design Considerations and Experimental Verification of a 10.5mW 1GS/s Hybrid ADC for Portable Wireless Devices" (Zahrai, Zlochisti, Le Dortz, Onabajo). The sampling bench measures alpha from a charge-division move at each corner. In the CI run of bcbb261 it gave 0.9795 at ff_1p26V_85C (cap bcs) and 0.9827 at ss_1p14V_0C (cap wcs), with the comparator extracted. The span must let 1.6 Vpp fill at most 98 % of the code range where alpha is lowest (span at least 0.8334 V) and keep the code range 2 x span x alpha below 1.68 V where alpha is highest (span at most 0.8547 V), so that a histogram ramp reaches every code. The references are set at vrefp = 1.1200 V and vrefn = 0.2800 V (span 0.840 V). The LSB is then 2 x 0.840 V x alpha / 1024, 1.610 mV at tt_1p20V_27C.
 
+## Real-number model
+
+`model/asatrim_model.sv` models the analog core in real numbers, and `model/asatrim_model_top.sv` puts the engine `rtl/sar_engine.sv` around it, so calibration and conversion in the model are the engine's own. Icarus Verilog runs it. Every parameter is measured at the corner being judged, by block runs on the same netlists (comparator and trim DAC extracted) that the model bench makes itself.
+
+| Part | Model | Parameter, and the run that measures it |
+|---|---|---|
+| Tracking | While `sample` is high each top plate follows its input through one pole, dv/dt = (vin - v) / tau, solved exactly for an input that is linear between its steps | tau from the 63 % and 86 % points of a 0.4 V step through the sampling switches, 2 kOhm sources, arrays and comparator |
+| Hold | At the falling edge of `sample` each plate keeps its value plus a Gaussian draw of sqrt(kT / C_total), and the difference gets the sampling error e(v) | e(v) is the sampled difference as the DAC sees it (residue plus ideal code) less the input, at the sampling bench's 8 inputs, run again by the model bench and interpolated linearly. It holds the offset, the gain and the bend of the gate charge |
+| Arrays | The top-plate difference moves by C_k / C_total x (v_bottom - vcm) on each side for every plate k that the engine switches | C_k of every plate of both arrays from an AC run, each unit with its own mismatch draw. C_total makes up the attenuation alpha that the sampling bench's circuit shows for a move of the MSB plates, because the comparator's input capacitance changes with the top-plate voltage |
+| Comparator | At the rising clock edge, `comp` = 1 when the difference plus a Gaussian draw of sigma_n is above V_th = V_0 + p dV_p + sum of b_i dV_(p,i) | V_0 from the transient threshold search at word zero, each bit's step dV_(p,i) from the preamplifier crossing in a DC sweep of that word, sigma_n the comparator's whole `.noise` estimate (preamplifier and latch) |
+
+The model quantizes by itself. The converter's LSB, 2 x (vrefp - vrefn) x alpha / 1024 with alpha = sum C_k / C_total, sets the ramp, the dBFS level and the full scale. The capacitor weights come from runs whose header carries the kit's capacitor mismatch section in place of its nominal one, with `.option seed` set to each of 20 seeds, and the bench stops if two seeds give the same MSB capacitance. The model bench runs the calibration, a ramp from 2 % below code 0 to 2 % above code 1023 with 32 conversions a code, and 4096 conversions of a 2007/4096 MHz (490.0 kHz) sine at -0.5 dBFS on every seed's arrays. It prints the worst DNL, the most missing codes and the worst SNDR over the seeds for the specification's rows, and INL, ENOB and SFDR as reported figures. Histogram DNL and INL (`tcl/histogram.tcl`) leave out the two end codes and take INL from the end-point line. The sine fit (`tcl/sinefit.tcl`) is a three-parameter least-squares fit at the known frequency, and SFDR comes from a DFT of the same record. Both have tests in `tests/`.
+
+The adc bench runs the model at its own corner, with parameters from its own block runs and nominal arrays, on the same 8 inputs, dithers and trim word as its transistor conversions, and prints `model_error_lsb`, the largest distance between the model's mean code and the transistors' at any of the 8 inputs.
+
 ## Layout
 
 The comparator and the trim DAC are drawn in Magic by `layout/comparator.tcl` and `layout/trim_dac.tcl`, which place the kit's device generators and wire them. `make layout` writes both GDS files into `build/layout/`, and `make pictures` redraws the pictures below with KLayout. Signoff's analog configuration `signoff/comparator.toml` checks both cells for DRC and LVS, extracts their capacitance, and runs the calibrate bench on the extracted netlists. `signoff/asatrim.toml` simulates the same extracted netlists in every bench of the converter.
@@ -177,6 +192,8 @@ Each fault is a patch that signoff applies to a copy of the project. The first l
 | Trim DAC wired to the preamplifier outputs the wrong way round | `tests/faults/trim_polarity_swapped.patch` | `trim_direction` |
 | Start-up branch of the bias left out | `tests/faults/bias_startup_removed.patch` | `bias_startup` |
 | One half of the input quad's XMin_p wired to pre_p instead of pre_n in the layout script | `tests/faults/layout_quad_drain.patch` | `lvs` of the comparator, in `signoff/comparator.toml` |
+| Weight-2 plate of the capacitor array built from one unit | `tests/faults/array_plate_unit_missing.patch` | `model_missing_codes` |
+| `done` raised at the edge that loads `code` | `tests/faults/done_with_code.patch` | `logic_bench` |
 
 ## Repository
 
@@ -185,10 +202,12 @@ Each fault is a patch that signoff applies to a copy of the project. The first l
 | `cells/` | One SPICE block a file, and the levels `comparator_trim` and `asatrim_core` |
 | `layout/` | Magic scripts that draw the comparator and the trim DAC, and the picture script |
 | `rtl/` | The engine and its co-simulation wrapper, and their make rules |
-| `benches/` | Plain ngspice decks judged by signoff |
-| `tcl/` | Command benches (`calibrate.tcl`, `adc.tcl`), deck pieces, measurement code, synthesis, netlist conversion and the crossed-corner report |
+| `model/` | The real-number model of the analog core, and the top level that puts the engine around it |
+| `benches/` | Every bench: the plain ngspice decks, the command-bench scripts (`calibrate.tcl`, `adc.tcl`, `model.tcl`, `engine_bench.tcl`, `engine_reset.tcl`, `flow.tcl`) and their Icarus testbenches |
+| `tcl/` | The library the benches share: deck pieces, ngspice and model runs, the model's parameter runs, measurement code (end-point error, histogram DNL and INL, sine fit), synthesis, netlist conversion, the crossed-corner report and the datasheet plots |
+| `flow/` | The engine's OpenROAD-flow-scripts configuration, constraints and hooks |
 | `tests/` | Tests of the measurement code, their cases, and the planted faults |
 | `signoff/` | The locked limits, the two configurations and the open items |
 | `sweeps/` | The crossed-corner configuration behind `make crossed`, which CI does not run |
-| `doc/` | Design review, design log, crossed corners and the layout pictures |
+| `doc/` | Datasheet and its plots, design review, design log, crossed corners and the layout pictures |
 | `demo/` | The configuration behind `make demo` |
