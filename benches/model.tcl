@@ -18,22 +18,28 @@ set sine_cycles 2007
 # Measure the comparator, the sampling path and the arrays at this corner
 lassign [model_parameters::measure $corner $root $folder $seeds model] parameters capacitor_files noise_uv tau_track_s
 
-# Run the model on each seed's arrays: calibration, ramp and sine
+# Run the model on each seed's arrays: calibration, ramp and sine, four seeds at a time
 set program [model_run::compile $root $folder]
 set results {}
-foreach seed $seeds capacitors $capacitor_files {
-    set ramp [file join $folder ramp_seed$seed.txt]
-    set sine [file join $folder sine_seed$seed.txt]
-    set text [model_run::run $program [file join $folder model_seed$seed.log] [list \
-        +parameters=$parameters +capacitors=$capacitors +seed=$seed \
-        +ramp=$ramp +sine=$sine]]
-    set linearity [histogram::measure $ramp]
-    set spectrum [sinefit::measure $sine $sine_cycles]
-    set ready [model_run::value $text ready_cycles]
-    puts [format "model: seed %2d, word %s after %s clocks, DNL %.3f LSB, INL %.3f LSB, %d missing, SNDR %.2f dB, SFDR %.1f dB" \
-        $seed [model_run::value $text trim_word] $ready [dict get $linearity dnl_worst] \
-        [dict get $linearity inl_worst] [dict get $linearity missing] [dict get $spectrum sndr_db] [dict get $spectrum sfdr_db]]
-    lappend results [dict create seed $seed linearity $linearity spectrum $spectrum ramp $ramp sine $sine]
+set batch 4
+for {set first 0} {$first < [llength $seeds]} {incr first $batch} {
+    set runs {}
+    foreach seed [lrange $seeds $first [expr {$first + $batch - 1}]] \
+            capacitors [lrange $capacitor_files $first [expr {$first + $batch - 1}]] {
+        set ramp [file join $folder ramp_seed$seed.txt]
+        set sine [file join $folder sine_seed$seed.txt]
+        lappend runs $seed $ramp $sine [model_run::start $program [file join $folder model_seed$seed.log] [list \
+            +parameters=$parameters +capacitors=$capacitors +seed=$seed +ramp=$ramp +sine=$sine]]
+    }
+    foreach {seed ramp sine run} $runs {
+        set text [model_run::finish $run]
+        set linearity [histogram::measure $ramp]
+        set spectrum [sinefit::measure $sine $sine_cycles]
+        puts [format "model: seed %2d, word %s after %s clocks, DNL %.3f LSB, INL %.3f LSB, %d missing, SNDR %.2f dB, SFDR %.1f dB" \
+            $seed [model_run::value $text trim_word] [model_run::value $text ready_cycles] [dict get $linearity dnl_worst] \
+            [dict get $linearity inl_worst] [dict get $linearity missing] [dict get $spectrum sndr_db] [dict get $spectrum sfdr_db]]
+        lappend results [dict create seed $seed linearity $linearity spectrum $spectrum ramp $ramp sine $sine]
+    }
 }
 
 # Pick the worst seed of each figure

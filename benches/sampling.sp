@@ -65,11 +65,9 @@ Xswitchp up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 Xswitchn dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 up8 up7 up6 up5 up4 up3 up2 up1 up0
 + bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vrefp vcm vrefn vdd vss dac_switch
 
-* comparator on the top plates, latch held in reset
-* The tail mirror is biased from one 2/1 um diode at an eighth of the 55 uA design tail current.
+* comparator on the top plates with its own bias, latch held in reset
 Xcomp top_p top_n clk comp pre_p pre_n nbias vdd vdd vss comparator
-Ibias vdd nbias 6.9u
-XMbias nbias nbias vss vss sg13_lv_nmos w=2u l=1u
+Xbias nbias vdd vss bias
 
 * charge step for the capacitance measurement, zero in the linearity runs
 Iinjp 0 top_p PULSE(0 {qinj/5n} {tinj} 0.1n 0.1n 4.9n 1)

@@ -146,6 +146,9 @@ Threshold that did not follow a new offset
 Model 0.75 LSB from the transistors at the ends of the range
    ``signoff sim signoff/asatrim.toml adc --corner tt_1p20V_27C`` gave ``model_error_lsb = 0.7500``: the model's mean codes ran from 0.75 LSB below the transistors' at -0.752 V to 0.5 LSB above at +0.752 V, a span 1.25 LSB wider. The model took alpha from a small-signal AC run (0.98246) and sampled the input with a gain of one, with only the table's bend from the end-point line. The sampling bench's own MSB move gives alpha 0.98129, because the comparator's input capacitance changes with the top-plate voltage, and its sampled value, residue plus ideal code, is 0.26 % below the input at the ends (-0.75006 V for -0.752 V). The model now takes the sampling bench's alpha for the arrays and the whole error of the sampled value as its table, offset and gain included. Run on that adc run's inputs, word and parameter files with these two changes, the model came within 0.5 LSB of the transistors at every input.
 
+Model 1.0 LSB from the transistors at ff_1p26V_85C
+   In the CI run of cf06d0d the adc bench gave ``model_error_lsb = 1.0000`` at ff_1p26V_85C, at its limit, against 0.5000 at tt_1p20V_27C: the model's mean codes ran from 0.75 LSB above the transistors' at -0.752 V to 1.0 LSB below at +0.752 V, a span 1.75 LSB narrower. The off-state leakage of a sampling switch was ruled out (5.7 pA at ff_1p26V_85C with 0.376 V across it, about 4 aC over a conversion). The sampling bench, whose circuit the model's block runs reuse, biased the comparator's tail from an ideal 6.9 uA current into a diode, where the converter biases it from its constant-gm ``bias`` block, which gives more current at ff_1p26V_85C, and the input pair's capacitance follows the current. A copy of that run's sampling deck at ff_1p26V_85C with the ``bias`` block in place of the ideal current gave alpha 0.977939 instead of 0.979478, and 0.977941 with the trim DAC and trim reference added as well, so the trim DAC plays no part. With that alpha and that copy's table, the model came within 0.25 LSB of the transistors at ff_1p26V_85C, on the run's inputs, word and parameter files. The sampling bench now biases the comparator from the ``bias`` block, which also removes an ideal source standing in for a block of the converter.
+
 Flow hold repair at its buffer limit
    A clock uncertainty of 0.2 ns applied to hold as well as setup made hold repair stop at its buffer limit. The SDC now gives 0.2 ns to setup and 0.05 ns to hold.
 
@@ -284,3 +287,13 @@ Trim step sweep at 1 mV
 
 Tracking run with 0.1 ns steps
    The step run that measures the tracking time constant was a 120 ns transient with 0.02 ns steps, 64 s. It is now 60 ns with steps of up to 0.1 ns, 23 s with ten simulations on the cores, and gives 8.2450 ns against 8.2457 ns.
+
+Noise draws skipped far from the threshold
+   The model drew the comparator's noise at every decision, which took a quarter of its time in Icarus. A decision more than eight sigma from the threshold is now taken without a draw. On seed 1's arrays at tt_1p20V_27C (parameters of the CI run of cf06d0d) the ramp and sine of one seed took 7.2 s of CPU instead of 9.0 s. The draws left out change the noise sequence, so the figures move within their spread over noise seeds: on noise seeds 1 to 9 the worst DNL was 0.122 to 0.247 LSB before and 0.189 to 0.252 LSB after, and the worst INL 0.214 to 0.333 LSB before and 0.260 to 0.337 LSB after.
+
+Model bench run one step after another
+   In the CI run of cf06d0d the model bench took 9.4 to 10.3 minutes a corner in the spec stage, and its planted fault took 13.5 minutes, because signoff runs a fault's corners two at a time and the bench ran its block runs and its 20 seeds one after another. The noise, comparator and sampling runs now go side by side, each group in its own process, and the seeds four at a time. ``signoff sim signoff/asatrim.toml model --corner ff_1p26V_85C`` then took 2.9 minutes and 6.4 CPU-minutes on a machine that ran one other simulation, with the same parameters as that CI run's (threshold +1.230 mV, tracking 7.06 ns, noise 173.4 uV) but alpha 0.97794 from the sampling bench's new bias.
+
+CI run of cf06d0d over its budget
+   ``.ci/run`` on a clean clone of cf06d0d with an empty HOME passed, both configurations ended ``SIGNOFF PASS``, and every fault was caught, but ``make check`` took 75.5 minutes (4531 s) and 515.5 CPU-minutes (30839 s user, 92 s system), against 60 minutes and 400 CPU-minutes. The spec stage took 61.6 minutes and the faults 13.5. The CI run of 528d604 had taken 41.6 minutes and 310.2 CPU-minutes, and the parts added since (the model bench and its fault at three corners, the adc bench's parameter runs, the flow and the engine benches) come to about 60 CPU-minutes by their own run times. A copy of the power deck from this run took 1392 s of CPU on a machine that ran the model bench beside it for a few minutes, against 1262 s in the last session, so the machine was not much slower. The rest is the cost of sharing the cores: the load average stood at 15 to 20 on 8 cores while the adc bench's 24 conversion parts ran beside the power deck and the model bench, and the power deck took 32.4 minutes where it takes 23 alone. signoff starts the calibrate bench's 31 runs first, because its rows lead the specification, so the adc bench and the power deck, the two longest chains, started 18 to 24 minutes into the run.
+

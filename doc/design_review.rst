@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases through it and reported faults they could show. A second set of cases came later from reading the plan again. Each finding below is kept with the fix that the plan now carries and the test or run that covers it. Where that test belongs to a part not built yet, the part is named, and its row stands in ``signoff/pending``.
+The plan was reviewed before design work began, by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases through it and reported faults they could show. A second set of cases came later from reading the plan again. Each finding below is kept with the fix that the plan now carries and the test or run that covers it. 
 
 First review
 ------------
@@ -19,12 +19,12 @@ First review
      - A 10 um2 input pair loses 60 to 80 fF of gate capacitance when it is steered, so the sampled top-plate charge bends by 1.5 to 2 LSB and the DC error row fails at typical.
      - serious
      - Input pair of 2 um2 per device (4 x 0.5 um). The top-node charge must stay within 0.25 LSB of a straight line over +-0.8 V.
-     - ``sampling`` bench, project row ``sampling_error_lsb`` at every corner. Then ``adc`` rows ``dc_error_typical`` and ``dc_error``. The model's sampling table and ``model_agreement`` come with the model.
+     - ``sampling`` bench, project row ``sampling_error_lsb`` at every corner. Then ``adc`` rows ``dc_error_typical`` and ``dc_error``. The model bench runs the sampling bench's circuit again at its corner and takes the sampled value's whole error at the 8 inputs as the model's table, and ``model_agreement`` holds the model to the transistors' mean codes.
    * - R2
      - ``code`` and ``done`` changed on the same edge, so a reader capturing at the rising edge of ``done`` could read any mix of old and new bits.
      - serious
      - ``code`` is loaded at the edge that captures D0, and ``done`` rises one clock later for one clock.
-     - ``adc`` bench reads ``code`` at the rising edge of ``done`` on steps between DC inputs. The engine bench check that ``code`` is stable one clock before every ``done`` comes with the engine bench (pending).
+     - ``adc`` bench reads ``code`` at the rising edge of ``done`` on steps between DC inputs. ``engine_bench`` checks that ``code`` is stable from one clock before every rising edge of ``done`` to the end of the frame (row ``logic_bench``), and the planted fault ``done_with_code`` raises ``done`` at the edge that loads ``code``, which that bench must catch.
    * - R3
      - A slip that leaves the trim DAC on a misspelled net lets calibration run to the full code with no effect, and every whole-circuit row still passes on nominal devices.
      - serious
@@ -49,7 +49,7 @@ First review
      - The quantization term used 1.6 V / 1024 instead of the converter's own LSB of 2 x span x alpha / 1024.
      - minor
      - The noise table uses 1.62 mV.
-     - ``model_sndr`` at every corner, with the model (pending).
+     - ``model_sndr`` at every corner. The model quantizes by itself, and its LSB of 2 x span x alpha / 1024 sets the ramp, the dBFS level and the full scale of ENOB.
    * - R8
      - The trim range falls to about 27 mV at ss_1p14V_0C.
      - minor
@@ -64,7 +64,7 @@ First review
      - A controller that drops ``trim_load`` with ``rst_n`` gets a fresh calibration instead of its stored word.
      - minor
      - ``trim_load`` and ``trim_in`` are read at the second falling edge after ``rst_n`` rises, and must be stable from one clock before ``rst_n`` rises until ``ready`` is high.
-     - The ``adc`` bench loads its word this way. Engine bench cases with ``trim_load`` falling 0, 1 and 3 clocks after ``rst_n`` rises come with the engine bench (pending).
+     - The ``adc`` bench loads its word this way. ``engine_bench`` drops ``trim_load`` 0, 1 and 3 clocks after ``rst_n`` rises and checks the outcome and the clock at which ``ready`` rises in each case (row ``logic_bench``).
 
 Second review
 -------------
@@ -86,8 +86,8 @@ Second review
    * - S2
      - The model would take nominal capacitor weights, which are exactly binary at every corner, so its DNL row could not see unit mismatch. The code next to mid-scale has a DNL sigma of about 16 times the unit mismatch.
      - serious
-     - Held for the plan. ``cdac_array`` already draws every unit as its own instance, so mismatch runs of the array give independent units. The model is not built yet. Its description in ``signoff/pending`` requires weights from fixed-seed mismatch runs of ``cdac_array`` at each corner and the worst DNL and missing codes over the seeds.
-     - The model and its rows ``model_dnl`` and ``model_missing_codes`` (pending).
+     - Held for the plan. ``cdac_array`` draws every unit as its own instance, so mismatch runs of the array give independent units. The model bench runs both arrays with the kit's capacitor mismatch section on 20 seeds at each corner, stops if two seeds give the same MSB capacitance, and prints the worst DNL and the most missing codes over the seeds.
+     - Rows ``model_dnl`` and ``model_missing_codes`` of the ``model`` bench, and the planted fault ``array_plate_unit_missing`` (the weight-2 plate built from one unit), aimed at ``model_missing_codes``.
 
 Review of the first landing
 ---------------------------

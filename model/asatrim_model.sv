@@ -256,16 +256,25 @@ module asatrim_model (
     threshold_now = threshold_v(trim);
 
   // Decide at the rising clock edge, the top plates tied together while cal is high
+  //
+  // A decision more than eight sigma of noise from the threshold is taken without a draw,
+  // because a draw would change it with a probability below 1e-15, and the draws took a
+  // quarter of the model's time.
   always @(posedge clk) begin
-    real difference;
+    real margin;
     if (cal)
-      difference = 0.0;
+      margin = -threshold_now;
     else if (sample) begin
       advance();
-      difference = track_p - track_n;
+      margin = track_p - track_n - threshold_now;
     end else
-      difference = hold_p - hold_n + shift_now;
-    comp <= difference + noise_rms_v * gaussian() > threshold_now;
+      margin = hold_p - hold_n + shift_now - threshold_now;
+    if (margin > 8.0 * noise_rms_v)
+      comp <= 1'b1;
+    else if (margin < -8.0 * noise_rms_v)
+      comp <= 1'b0;
+    else
+      comp <= margin + noise_rms_v * gaussian() > 0.0;
   end
 
   // Start from the cal state

@@ -273,21 +273,35 @@ proc model_parameters::write {path values} {
 # Measure every parameter at a corner and write the parameter files
 #
 # Returns the common parameter file and one capacitor file a seed, or one file of the
-# nominal arrays when no seed is given. prefix starts each progress line.
+# nominal arrays when no seed is given. prefix starts each progress line. The noise, the
+# comparator and the sampling runs go side by side, each group in its own process whose
+# ngspice runs at a lower priority, and the arrays follow, because they need the sampling
+# bench's alpha.
 proc model_parameters::measure {corner root folder seeds prefix} {
-    set vdd [dict get $corner vdd]
-    set common [list model_parameters::top $corner $root [dict get $corner header]]
-
-    puts "$prefix: comparator noise at [dict get $corner corner]"
-    set noise [comparator_noise::estimate $common $folder $vdd]
+    set script [file join $root tcl model_block.tcl]
+    puts "$prefix: comparator noise, threshold and trim steps, tracking and sampling table at [dict get $corner corner], side by side"
+    set runs {}
+    foreach group {noise comparator sampling} {
+        set out [file join $folder block_$group.txt]
+        file delete $out
+        lappend runs $group $out [open [list | tclsh $script $group $out 2>@1] r]
+    }
+    foreach {group out channel} $runs {
+        set text [read $channel]
+        if {[catch {close $channel}] || ![file readable $out]} {
+            error "model_parameters: the $group runs failed: [string trim $text]"
+        }
+        set handle [open $out]
+        set result($group) [string trim [read $handle]]
+        close $handle
+        if {[catch {dict size $result($group)}]} {
+            error "model_parameters: $out holds no parameters of the $group runs"
+        }
+    }
+    set noise $result(noise)
+    set parameters [dict merge $result(comparator) $result(sampling)]
     puts "$prefix: comparator [format %.1f [dict get $noise noise_uv]] uV rms (preamplifier [format %.1f [dict get $noise preamp_uv]], latch [format %.1f [dict get $noise latch_uv]]), a .noise estimate"
-
-    puts "$prefix: comparator threshold and trim steps"
-    set parameters [comparator $common $folder $vdd]
     puts "$prefix: threshold at word zero [format %+.3f [expr {[dict get $parameters threshold_zero_v] * 1e3}]] mV, coarse MSB step [format %+.3f [expr {[dict get $parameters step_0_10] * 1e3}]] mV, fine LSB step [format %+.4f [expr {[dict get $parameters step_0_0] * 1e3}]] mV"
-
-    puts "$prefix: tracking time constant and sampling-charge table"
-    set parameters [dict merge $parameters [sampling $corner $root $folder]]
     puts "$prefix: tracking time constant [format %.2f [expr {[dict get $parameters tau_track_s] * 1e9}]] ns, alpha [format %.5f [dict get $parameters alpha]]"
 
     puts "$prefix: capacitor arrays, [expr {[llength $seeds] > 0 ? "[llength $seeds] mismatch seeds" : "nominal"}]"

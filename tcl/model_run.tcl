@@ -40,7 +40,18 @@ proc model_run::compile {root folder {name model} {sources ""} {top ""}} {
 
 # Run the compiled model with plusargs and return its output
 proc model_run::run {program log arguments} {
-    set status [catch {exec vvp -n $program {*}$arguments > $log 2>@1} message]
+    return [finish [start $program $log $arguments]]
+}
+
+# Start the compiled model at a lower priority, its output going to a log
+proc model_run::start {program log arguments} {
+    return [list [open [list | nice -n 10 vvp -n $program {*}$arguments >& $log] w] $log]
+}
+
+# Wait for a started model run and return its output
+proc model_run::finish {run} {
+    lassign $run channel log
+    set status [catch {close $channel} message]
     set handle [open $log]
     set text [read $handle]
     close $handle

@@ -155,7 +155,7 @@ Signoff runs the benches of `signoff/asatrim.toml` at tt_1p20V_27C, ss_1p14V_0C 
 |---|---|---|---|---|
 | calibrate | command (`tcl/calibrate.tcl`) | Comparator with its trim (both extracted), bias, trim reference, cal switch, clock buffer and both capacitor arrays, with the engine in d_cosim. Two `.noise` estimates (preamplifier, and latch in its integration phase), the engine's search with that noise at the input, then input thresholds found one decision a run | offset_after_mv, offset_before_mv, calibrated, noise_uv, noise_preamp_uv, noise_latch_uv, latch_integration_ps, trim_range_mv, and on mismatch samples offset_hot_mv and calibrated_hot | 4.3 to 8.9 min: noise 0.2 to 0.3 min, search 3.2 to 5.0 min (sample 13 with one rerun), thresholds 0.8 to 1.7 min, and 3.8 min at 85 C and 1.14 V |
 | adc | command (`tcl/adc.tcl`) | Whole circuit with the engine in d_cosim. Run 1 calibrates. Run 2 loads the word and converts 8 inputs over 94 % of full scale, each at offsets of -3/8, -1/8, +1/8 and +3/8 LSB, in eight parts side by side, one input a part | ready_cycles, dc_error_lsb | 20.0 min at tt_1p20V_27C (calibration run 7.5 min, conversions 12.5 min), 22.1 min at ff_1p26V_85C (8.7 and 13.5 min, two parts run again) and 23.8 min at ss_1p14V_0C (11.3 and 12.5 min), with up to 25 simulations on the cores. Not measured on an idle machine |
-| sampling | deck | Bootstrap switches, arrays, bottom-plate switches and the comparator (extracted) with its input pair. Residue of the 8 inputs after the ideal code | sampling_error_lsb, alpha | 1.4 to 1.5 min |
+| sampling | deck | Bootstrap switches, arrays, bottom-plate switches and the comparator (extracted) with its input pair and its own bias. Residue of the 8 inputs after the ideal code | sampling_error_lsb, alpha | 1.4 to 1.5 min |
 | power | deck | Whole circuit with the engine as its synthesised sg13g2 netlist in transistors, word loaded, averaged over one conversion after a warm-up conversion, with the trapezoidal rule (xmu=0.49) and steps of up to 1 ns, each supply group through its own ammeter | power_uw, power_pre_uw, power_latch_uw, power_dac_uw, power_engine_uw, printed only while converting | 22.2 min; 21.0 min (1262 s of CPU) for a copy run alone but for `make demo` in its first half |
 | startup | deck | Bias and trim reference on supply ramps of 1 us and 1 ms, against a forced copy, with the comparator as load | settle_us | 0.9 to 1.0 min a ramp |
 | stability | deck | Trim reference loop opened at the OTA output | phase_margin_deg | about 1 s |
