@@ -150,14 +150,14 @@ Trim word
 
 The trim word has the format {polarity, coarse<4:0>, fine<5:0>}. Read it from ``trim<11:0>`` once ``ready`` is high, and store it if you want to skip calibration at a later reset. To load it, drive the word on ``trim_in<11:0>`` and set ``trim_load`` high. Both must be stable from one clock before ``rst_n`` rises until ``ready`` is high. The engine reads them at the second falling clock edge after ``rst_n`` rises, and ``ready`` rises at that same edge. ``trim_load`` is ignored afterwards.
 
-The adc testbench converts with the word loaded this way, holding ``trim_load`` and ``trim_in`` static through the run. The engine testbench that checks other placements of ``trim_load`` around reset release is not built yet.
+The adc testbench converts with the word loaded this way, holding ``trim_load`` and ``trim_in`` static through the run. The engine testbench drops ``trim_load`` 0, 1 and 3 clocks after ``rst_n`` rises. Dropped 0 or 1 clock after, it is low when the engine reads it, so the engine calibrates and ``ready`` rises at the 124th falling edge. Dropped 3 clocks after, it is read high, the word is loaded and ``ready`` rises at the second falling edge.
 
 The trim step follows the ratio of the bias and trim resistors, so a stored word holds over temperature. On 20 mismatch samples calibrated at ss_1p14V_0C, the same words kept every offset within 1.56 mV at 85 C, at most 1.387 mV. A stored word was not tested at another supply voltage. The word 1_01101_000000 (polarity 1, coarse 13) moves the input threshold by +15.60 mV at ss_1p14V_0C.
 
 References
 ----------
 
-The top-plate parasitics attenuate the DAC by alpha = C_array / (C_array + C_parasitic), while the input is sampled unattenuated. The reference span is therefore widened by 1/alpha, as in section II.A of "Design Considerations and Experimental Verification of a 10.5mW 1GS/s Hybrid ADC for Portable Wireless Devices" (Zahrai, Zlochisti, Le Dortz, Onabajo). The sampling testbench measures alpha from a charge-division move. In the CI run of 528d604 it gave 0.9813 at tt_1p20V_27C, 0.9827 at ss_1p14V_0C (wcs capacitors) and 0.9795 at ff_1p26V_85C (bcs capacitors), with the comparator extracted and the arrays schematic.
+The top-plate parasitics attenuate the DAC by alpha = C_array / (C_array + C_parasitic), while the input is sampled unattenuated. The reference span is therefore widened by 1/alpha, as in section II.A of "Design Considerations and Experimental Verification of a 10.5mW 1GS/s Hybrid ADC for Portable Wireless Devices" (Zahrai, Zlochisti, Le Dortz, Onabajo). The sampling testbench measures alpha from a charge-division move, with the comparator biased from its own bias block. In the CI run of d2c311c it gave 0.9809 at tt_1p20V_27C, 0.9832 at ss_1p14V_0C (wcs capacitors) and 0.9779 at ff_1p26V_85C (bcs capacitors), with the comparator extracted and the arrays schematic. The comparator's input capacitance grows with its tail current, so alpha is lowest where the bias gives the most current.
 
 The span must let 1.6 Vpp fill at most 98 % of the code range where alpha is lowest (span at least 0.8334 V), and keep the code range 2 x span x alpha below 1.68 V where alpha is highest (span at most 0.8547 V), so that a histogram ramp reaches every code. Set vcm = 0.70 V, vrefp = 1.1200 V and vrefn = 0.2800 V (span 0.840 V), each from a source of 10 ohm or less. The LSB is then 2 x 0.840 V x alpha / 1024, 1.610 mV at tt_1p20V_27C. The specification counts 1.56 mV as one LSB of offset.
 
@@ -168,7 +168,7 @@ Figures
 
 Each figure below with a limit is a row that ``signoff run signoff/asatrim.toml`` holds to it, and the offset after calibration is held by ``signoff run signoff/comparator.toml`` as well. Figures marked reported are printed and gate nothing. The limits on the trim range, the threshold shift, the threshold with a trim word, the top-plate residue and the offset at 85 C are the project's own, and the other limits are the specification's. The Source column says what was simulated. Extracted layout means that the comparator and the trim DAC were simulated from their extracted netlists (capacitance only), and every other block from its schematic with estimated wire loads. Note that signoff's own table calls these figures "on the schematic" in the converter's configuration, because its other blocks are schematic. A dash marks a corner at which the row is not run. Rows at 85 C and 1.14 V use the process and passives of the column's corner at that temperature and supply.
 
-The transistor figures come from the CI run of commit 528d604. The figures of the real-number model and of the logic flow do not exist yet, because those parts are not built. They are listed as to be measured, and their rows stand in ``signoff/pending``.
+Every figure comes from the CI run of commit d2c311c. The model's figures are the worst over 20 seeds of capacitor mismatch at each corner, with the model's parameters measured at that corner on the extracted comparator and trim DAC and the other blocks' schematics, as described under Real-number model below.
 
 .. list-table::
    :header-rows: 1
@@ -187,224 +187,224 @@ The transistor figures come from the CI run of commit 528d604. The figures of th
      - 0.0586
      - 0.4492
      - extracted layout
-     - CI 528d604, both configurations
+     - CI d2c311c, both configurations
    * - Mismatch samples calibrated to within 1.56 mV
      - at least 19 of 20
      - --
      - 20 of 20
      - --
      - extracted layout
-     - CI 528d604
+     - CI d2c311c
    * - Offset after calibration, worst of 20 mismatch samples (mV)
      - stretch, at most 0.78
      - --
      - 0.1367
      - --
      - extracted layout
-     - CI 528d604
+     - CI d2c311c
    * - Mismatch samples within 1.56 mV at 85 C with the word found at 0 C
      - at least 19 of 20
      - --
      - 20 of 20, at most 1.387 mV
      - --
      - extracted layout
-     - CI 528d604
+     - CI d2c311c
    * - Offset before trim, nominal devices (mV)
      - reported
      - 1.0352
      - 0.8789
      - 1.1133
      - extracted layout
-     - CI 528d604
+     - CI d2c311c
    * - Offset before trim, 20 mismatch samples, sigma (mV)
      - reported
      - --
      - 4.45 (-12.25 to +7.44)
      - --
      - extracted layout
-     - CI 528d604
+     - CI d2c311c
    * - Comparator noise, rms, a ``.noise`` estimate of preamplifier and latch (uV)
      - reported
      - 151.5
      - 140.3
      - 173.4
      - extracted layout
-     - CI 528d604
+     - CI d2c311c
    * - Latch part of that estimate, referred to the input (uV)
      - reported
      - 47.8
      - 42.9
      - 60.4
      - extracted layout
-     - CI 528d604
+     - CI d2c311c
    * - Trim range, the smaller polarity (mV)
      - at least 30
      - 36.25
      - 38.32
      - 33.75
      - extracted layout
-     - CI 528d604
+     - CI d2c311c
    * - Trim range at 85 C and 1.14 V (mV)
      - at least 30
      - --
      - 34.73
      - --
      - extracted layout
-     - CI 528d604
+     - CI d2c311c
    * - Threshold with the trim word 1_01101_000000 (mV)
      - at least 10
      - --
      - 15.60
      - --
      - extracted layout
-     - CI 528d604
+     - CI d2c311c
    * - Threshold shift after a full-scale decision (mV)
      - at most 0.78
      - --
      - 0.0537
      - --
      - extracted layout
-     - CI 528d604
+     - CI d2c311c
    * - Threshold shift after a full-scale decision at 85 C and 1.14 V (mV)
      - at most 0.78
      - --
      - 0.1709
      - 0.2783
      - extracted layout
-     - CI 528d604
+     - CI d2c311c
    * - Clock cycles from reset release to ``ready``
      - at most 160
      - 123.77
      - 123.77
      - 123.77
      - extracted layout
-     - CI 528d604
+     - CI d2c311c
    * - Worst of 8 DC inputs from the end-point line, word loaded (LSB)
      - at most 1 at tt, 2 elsewhere
      - 0.1429
      - 0.1786
      - 0.1071
      - extracted layout
-     - CI 528d604
+     - CI d2c311c
    * - Top-plate residue of the 8 DC inputs from a straight line (LSB)
      - at most 0.25
-     - 0.1117
-     - 0.1342
-     - 0.0662
+     - 0.0909
+     - 0.1386
+     - 0.0459
      - extracted layout
-     - CI 528d604
+     - CI d2c311c
    * - Power at 1 MS/s, logic included (uW)
      - at most 400
      - 144.41
      - --
      - --
      - extracted layout
-     - CI 528d604
+     - CI d2c311c
    * - Bias settling after a 1 us supply ramp (us)
      - at most 5
      - 0.038
      - 0.032
      - 0.011
      - extracted layout
-     - CI 528d604
+     - CI d2c311c
    * - Bias settling after a 1 ms supply ramp (us)
      - at most 5
      - 0, settled within the ramp
      - 0, settled within the ramp
      - 0, settled within the ramp
      - extracted layout
-     - CI 528d604
+     - CI d2c311c
    * - Phase margin of the trim reference loop (deg)
      - at least 60
      - 69.3
      - 71.6
      - 68.2
      - schematic
-     - CI 528d604
+     - CI d2c311c
    * - DNL, histogram, magnitude (LSB)
      - at most 0.5 at the worst corner
-     - to be measured
-     - to be measured
-     - to be measured
+     - 0.2519
+     - 0.2518
+     - 0.2779
      - model
-     - not run yet
+     - CI d2c311c
    * - Missing codes
      - 0
-     - to be measured
-     - to be measured
-     - to be measured
+     - 0
+     - 0
+     - 0
      - model
-     - not run yet
+     - CI d2c311c
    * - SNDR at 490 kHz and 1 MS/s, sine fit (dB)
      - at least 57 at the worst corner, stretch 60
-     - to be measured
-     - to be measured
-     - to be measured
+     - 60.27
+     - 60.16
+     - 60.27
      - model
-     - not run yet
+     - CI d2c311c
    * - INL, magnitude (LSB)
      - reported
-     - to be measured
-     - to be measured
-     - to be measured
+     - 0.4112
+     - 0.4580
+     - 0.3475
      - model
-     - not run yet
+     - CI d2c311c
    * - ENOB at 490 kHz (bits)
      - reported
-     - to be measured
-     - to be measured
-     - to be measured
+     - 9.720
+     - 9.701
+     - 9.719
      - model
-     - not run yet
+     - CI d2c311c
    * - SFDR at 490 kHz (dB)
      - reported
-     - to be measured
-     - to be measured
-     - to be measured
+     - 72.25
+     - 69.06
+     - 72.16
      - model
-     - not run yet
+     - CI d2c311c
    * - Model against transistors on the 8 DC codes (LSB)
      - at most 1
-     - to be measured
-     - to be measured
-     - to be measured
+     - 0.25
+     - 0.25
+     - 0.25
      - model and extracted layout
-     - not run yet
+     - CI d2c311c
    * - Failures of the self-checking engine testbench
      - 0
-     - to be measured
+     - 0
      - --
      - --
      - RTL around the model
-     - not run yet
+     - CI d2c311c
    * - Unknown outputs after reset, Icarus
      - 0
-     - to be measured
+     - 0
      - --
      - --
      - RTL
-     - not run yet
+     - CI d2c311c
    * - Worst setup slack of the routed engine, slow and fast Liberty, 5 % derate (ns)
      - at least 0
-     - to be measured
+     - 8.446
      - --
      - --
      - routed engine
-     - not run yet
+     - CI d2c311c
    * - Worst hold slack of the routed engine, slow and fast Liberty, 5 % derate (ns)
      - at least 0
-     - to be measured
+     - 0.124
      - --
      - --
      - routed engine
-     - not run yet
+     - CI d2c311c
    * - Detailed-route violations of the engine
      - 0
-     - to be measured
+     - 0
      - --
      - --
      - routed engine
-     - not run yet
+     - CI d2c311c
 
 The logic rows do not depend on a process corner, so they are listed under tt_1p20V_27C alone. The noise figures are ``.noise`` estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. A measured threshold carries a numerical uncertainty of about 0.2 mV, from the path by which ngspice finds the operating point before each decision.
 
@@ -436,24 +436,42 @@ The power deck simulates the whole circuit with the engine as its synthesised sg
      -
      - 144.41 (limit 400)
 
-These figures come from the extracted layout (as defined above) in the CI run of 528d604. The synthesised engine drives its 64 flip-flop clocks from one inverter, so its figure may change once the logic flow builds a clock tree.
+These figures come from the extracted layout (as defined above) in the CI run of d2c311c. The power deck simulates the engine as its Yosys netlist, which drives its 64 flip-flop clocks from one inverter. The routed engine has a clock tree of 21 buffers, whose power is not in these figures.
 
 Offset of the mismatch samples
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The plot below shows the comparator offset of the 20 mismatch samples at ss_1p14V_0C before trim (signed) and after calibration (magnitude), with the band of one LSB. It is drawn from the calibrate testbench's sample runs in the CI run of 528d604, with the comparator and the trim DAC extracted.
+The plot below shows the comparator offset of the 20 mismatch samples at ss_1p14V_0C before trim (signed) and after calibration (magnitude), with the band of one LSB. It is drawn from the calibrate testbench's sample runs in the CI run of d2c311c, with the comparator and the trim DAC extracted.
 
 .. figure:: datasheet_offsets.png
    :alt: Comparator offset of 20 mismatch samples before trim and after calibration
 
-   Comparator offset of 20 mismatch samples at ss_1p14V_0C, CI run 528d604.
+   Comparator offset of 20 mismatch samples at ss_1p14V_0C, CI run d2c311c.
 
-The model's DNL and INL at the corner of the worst DNL (``datasheet_linearity.png``) and its output spectrum at 490 kHz at the corner of the worst SNDR (``datasheet_spectrum.png``) will be drawn from the first CI run that includes the model.
+Linearity and spectrum
+~~~~~~~~~~~~~~~~~~~~~~
+
+The plots below come from the real-number model in the CI run of d2c311c. The first shows DNL and INL against code for the seed of capacitor mismatch with the worst DNL, at the corner with the worst DNL. The second shows the output spectrum of the seed with the worst SNDR, at the corner with the worst SNDR, for a 490.0 kHz input at -0.5 dBFS, 4096 samples at 1 MS/s with no window.
+
+.. figure:: datasheet_linearity.png
+   :alt: DNL and INL against code, model
+
+   DNL and INL of the model, worst seed and corner, CI run d2c311c.
+
+.. figure:: datasheet_spectrum.png
+   :alt: Output spectrum at 490 kHz, model
+
+   Output spectrum of the model at 490 kHz, worst seed and corner, CI run d2c311c.
+
+Real-number model
+-----------------
+
+The linearity and the spectrum come from a real-number SystemVerilog model of the analog core (``model/asatrim_model.sv``) with the engine ``rtl/sar_engine.sv`` around it, run in Icarus Verilog, so calibration and conversion in the model are the engine's own. At each corner the model bench first measures the model's parameters on the transistors: the comparator's threshold at word zero and the step of every trim bit, its noise as a ``.noise`` estimate of preamplifier and latch, the tracking time constant of the sampling switches with their 2 kOhm sources, the sampled value's error at the sampling testbench's 8 inputs together with its alpha, and the capacitance of every plate of both arrays on 20 seeds of capacitor mismatch, each unit with its own draw. It then runs calibration, a ramp with 32 conversions a code and a 490 kHz sine on each seed, and reports the worst seed. The adc testbench runs the same model at its own corner on its own 8 DC inputs and trim word, and the model's mean codes came within 0.25 LSB of the transistors' at every corner.
 
 Layout
 ------
 
-The comparator and the trim DAC are drawn in Magic from the kit's device generators. In the CI run of 528d604 both cells were clean in DRC, and LVS matched 40 devices and 10 ports in the comparator and 246 devices and 18 ports in the trim DAC.
+The comparator and the trim DAC are drawn in Magic from the kit's device generators. In the CI run of d2c311c both cells were clean in DRC, and LVS matched 40 devices and 10 ports in the comparator and 246 devices and 18 ports in the trim DAC.
 
 .. list-table::
    :header-rows: 1
@@ -492,11 +510,11 @@ The other blocks are not drawn yet. When you place them, note that the devices o
 Sign-off
 --------
 
-The sign-off command is ``signoff``. Run ``signoff run signoff/asatrim.toml`` for the converter and ``signoff run signoff/comparator.toml`` for the drawn cells, from the root of the project. Only a last line of ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` means that every failure is listed in ``signoff/pending``. In the CI run of 528d604 the drawn cells' configuration ended ``SIGNOFF PASS`` and the converter's ended ``SIGNOFF OPEN``, because the rows of the model and of the logic flow are not measured yet. ASATRIM is therefore not signed off as a whole.
+The sign-off command is ``signoff``. Run ``signoff run signoff/asatrim.toml`` for the converter and ``signoff run signoff/comparator.toml`` for the drawn cells, from the root of the project. Only a last line of ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` means that every failure is listed in ``signoff/pending``. In the CI run of d2c311c both configurations ended ``SIGNOFF PASS``, with every planted fault caught.
 
 Plots
 -----
 
-``make datasheet`` draws the plots of this page into ``doc/`` with gnuplot, from the folder of a finished sign-off run (``build/signoff/asatrim`` after ``make signoff``). Set ``DATASHEET_RUN`` to read another run's folder, ``DATASHEET_LABEL`` to name that run in the plot titles, and ``DATASHEET_PLOTS`` to draw some of ``linearity``, ``spectrum`` and ``offsets``. The target stops if gnuplot is missing, which the Debian package ``gnuplot-nox`` provides. The generator stops on a missing file or a line it cannot read, and names both. The offset plot above was drawn with::
+``make datasheet`` draws the plots of this page into ``doc/`` with gnuplot, from the folder of a finished sign-off run (``build/signoff/asatrim`` after ``make signoff``). Set ``DATASHEET_RUN`` to read another run's folder, ``DATASHEET_LABEL`` to name that run in the plot titles, and ``DATASHEET_PLOTS`` to draw some of ``linearity``, ``spectrum`` and ``offsets``. The target stops if gnuplot is missing, which the Debian package ``gnuplot-nox`` provides. The generator stops on a missing file or a line it cannot read, and names both. The plots above were drawn with::
 
-   make datasheet DATASHEET_PLOTS=offsets DATASHEET_RUN=<sign-off folder of the CI run> DATASHEET_LABEL="CI run 528d604"
+   make datasheet DATASHEET_RUN=<sign-off folder of the CI run> DATASHEET_LABEL="CI run d2c311c"

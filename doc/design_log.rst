@@ -297,3 +297,6 @@ Model bench run one step after another
 CI run of cf06d0d over its budget
    ``.ci/run`` on a clean clone of cf06d0d with an empty HOME passed, both configurations ended ``SIGNOFF PASS``, and every fault was caught, but ``make check`` took 75.5 minutes (4531 s) and 515.5 CPU-minutes (30839 s user, 92 s system), against 60 minutes and 400 CPU-minutes. The spec stage took 61.6 minutes and the faults 13.5. The CI run of 528d604 had taken 41.6 minutes and 310.2 CPU-minutes, and the parts added since (the model bench and its fault at three corners, the adc bench's parameter runs, the flow and the engine benches) come to about 60 CPU-minutes by their own run times. A copy of the power deck from this run took 1392 s of CPU on a machine that ran the model bench beside it for a few minutes, against 1262 s in the last session, so the machine was not much slower. The rest is the cost of sharing the cores: the load average stood at 15 to 20 on 8 cores while the adc bench's 24 conversion parts ran beside the power deck and the model bench, and the power deck took 32.4 minutes where it takes 23 alone. signoff starts the calibrate bench's 31 runs first, because its rows lead the specification, so the adc bench and the power deck, the two longest chains, started 18 to 24 minutes into the run.
 
+CI run of d2c311c at its wall budget
+   With the model bench's steps side by side, the noise shortcut and the sampling bench's own bias, ``.ci/run`` on a clean clone of d2c311c with an empty HOME passed with ``SIGNOFF PASS`` on both configurations and every fault caught. ``make check`` took 60.0 minutes (3599 s) and 442.2 CPU-minutes (26460 s user, 74 s system). The spec stage took 52.2 minutes and the faults 7.4 minutes (13.5 before). The model bench took 4.2 to 4.5 minutes a corner. The adc bench took 28.2 to 33.5 minutes and the power deck 27.4 minutes, both over a third of their 60-minute time-out, and both started 16 to 19 minutes into the run, behind the calibrate runs. The CPU budget of 400 minutes is missed, and the wall budget is met by one second, so a slower machine will miss it.
+

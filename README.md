@@ -18,29 +18,39 @@ engine --> sample, cal, up<8:0>, dn<8:0>, trim<11:0>, code<9:0>, done, ready
 
 ## Results
 
-The comparator and the trim DAC are drawn, and every figure below is simulated with their extracted netlists (capacitance only), the other blocks being schematic. The figures come from the CI run of commit 528d604 (`.ci/run` on a clean clone with an empty HOME, 41.6 minutes for `make check`), which ended `SIGNOFF OPEN` on the converter's configuration, every failure being on the pending list, and `SIGNOFF PASS` on the analog configuration. Three of its whole-circuit transients stopped on a time step and went through when run again with the step limit at 1.9 ns (two conversion parts of the adc bench at ff_1p26V_85C and the search of mismatch sample 13).
+The comparator and the trim DAC are drawn, and every transistor figure below is simulated with their extracted netlists (capacitance only), the other blocks being schematic. The model's figures come from the real-number model, whose parameters the model bench measures at each corner on those same netlists. The figures come from the CI run of commit d2c311c (`.ci/run` on a clean clone with an empty HOME), which ended `SIGNOFF PASS` on both configurations, with every planted fault caught.
 
-| Row | Limit | Figure | Where | Run |
+| Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| Offset after calibration, nominal devices, both configurations | at most 1.56 mV | 0.0586 to 0.4492 mV | worst at ff_1p26V_85C | CI run 528d604 |
-| Offset after calibration, mismatch samples | at least 19 of 20 within 1.56 mV | 20 of 20, at most 0.137 mV | ss_1p14V_0C | CI run 528d604 |
-| Same samples and words at 85 C | at least 19 of 20 within 1.56 mV | 20 of 20, at most 1.387 mV | ss_1p14V_0C | CI run 528d604 |
-| Offset before trim, mismatch samples, reported | no limit | -12.25 to +7.44 mV, sigma 4.45 mV | ss_1p14V_0C | CI run 528d604 |
-| Offset before trim, nominal devices, reported | no limit | 0.88 to 1.11 mV | all three corners | CI run 528d604 |
-| Comparator noise, a .noise estimate of preamplifier and latch | no limit | 140.3 to 173.4 uV rms (latch part 42.9 to 60.4 uV) | all three corners | CI run 528d604 |
-| Trim range, the smaller polarity | at least 30 mV | 33.75 mV | ff_1p26V_85C | CI run 528d604 |
-| Trim range, slow at 85 C and 1.14 V (project row) | at least 30 mV | 34.73 mV | ss_1p14V_0C at 85 C, 1.14 V | CI run 528d604 |
-| Top-plate residue of the 8 DC inputs | at most 0.25 LSB | 0.134 LSB | ss_1p14V_0C | CI run 528d604 |
-| Bias settling after the supply ramp | at most 5 us | 0.038 us | tt_1p20V_27C, 1 us ramp | CI run 528d604 |
-| Phase margin of the trim reference loop | at least 60 deg | 68.2 deg | ff_1p26V_85C | CI run 528d604 |
-| Threshold shift after a full-scale decision | at most 0.78 mV | 0.054 mV | ss_1p14V_0C | CI run 528d604 |
-| Same, slow and fast at 85 C and 1.14 V (project row) | at most 0.78 mV | 0.171 and 0.278 mV | ss_1p14V_0C and ff_1p26V_85C at 85 C, 1.14 V | CI run 528d604 |
-| Threshold with the trim word 1_01101_000000 | at least 10 mV | 15.60 mV | ss_1p14V_0C | CI run 528d604 |
-| Clock cycles from reset release to ready | at most 160 | 123.77 | all three corners | CI run 528d604 |
-| Worst of 8 DC inputs from the end-point line | at most 1 LSB at tt, 2 LSB elsewhere | 0.1429 LSB at tt, 0.1786 LSB at ss, 0.1071 LSB at ff | all three corners | CI run 528d604 |
-| Power at 1 MS/s, logic included | at most 400 uW | 144.41 uW | tt_1p20V_27C | CI run 528d604 |
+| Offset after calibration, nominal devices, both configurations | at most 1.56 mV | 0.0586 to 0.4492 mV | worst at ff_1p26V_85C | transistors |
+| Offset after calibration, mismatch samples | at least 19 of 20 within 1.56 mV | 20 of 20, at most 0.137 mV | ss_1p14V_0C | transistors |
+| Same samples and words at 85 C | at least 19 of 20 within 1.56 mV | 20 of 20, at most 1.387 mV | ss_1p14V_0C | transistors |
+| Offset before trim, mismatch samples, reported | no limit | -12.25 to +7.44 mV, sigma 4.45 mV | ss_1p14V_0C | transistors |
+| Offset before trim, nominal devices, reported | no limit | 0.88 to 1.11 mV | all three corners | transistors |
+| Comparator noise, a .noise estimate of preamplifier and latch | no limit | 140.3 to 173.4 uV rms (latch part 42.9 to 60.4 uV) | all three corners | transistors |
+| Trim range, the smaller polarity | at least 30 mV | 33.75 mV | ff_1p26V_85C | transistors |
+| Trim range, slow at 85 C and 1.14 V (project row) | at least 30 mV | 34.73 mV | ss_1p14V_0C at 85 C, 1.14 V | transistors |
+| Top-plate residue of the 8 DC inputs | at most 0.25 LSB | 0.139 LSB | ss_1p14V_0C | transistors |
+| Bias settling after the supply ramp | at most 5 us | 0.038 us | tt_1p20V_27C, 1 us ramp | transistors |
+| Phase margin of the trim reference loop | at least 60 deg | 68.2 deg | ff_1p26V_85C | transistors |
+| Threshold shift after a full-scale decision | at most 0.78 mV | 0.054 mV | ss_1p14V_0C | transistors |
+| Same, slow and fast at 85 C and 1.14 V (project row) | at most 0.78 mV | 0.171 and 0.278 mV | ss_1p14V_0C and ff_1p26V_85C at 85 C, 1.14 V | transistors |
+| Threshold with the trim word 1_01101_000000 | at least 10 mV | 15.60 mV | ss_1p14V_0C | transistors |
+| Clock cycles from reset release to ready | at most 160 | 123.77 | all three corners | transistors |
+| Worst of 8 DC inputs from the end-point line | at most 1 LSB at tt, 2 LSB elsewhere | 0.1429 LSB at tt, 0.1786 LSB at ss, 0.1071 LSB at ff | all three corners | transistors |
+| Power at 1 MS/s, logic included | at most 400 uW | 144.41 uW | tt_1p20V_27C | transistors |
+| Histogram DNL, worst of 20 mismatch seeds | at most 0.5 LSB | 0.2779 LSB (0.2519 at tt, 0.2518 at ss) | ff_1p26V_85C | model |
+| Missing codes, most over 20 seeds | none | 0 | all three corners | model |
+| SNDR at 490 kHz, worst of 20 seeds | at least 57 dB, stretch 60 dB | 60.16 dB (60.27 at tt and ff) | ss_1p14V_0C | model |
+| INL from the end-point line, worst of 20 seeds, reported | no limit | 0.458 LSB (0.411 at tt, 0.348 at ff) | ss_1p14V_0C | model |
+| ENOB and SFDR at 490 kHz, worst of 20 seeds, reported | no limit | 9.70 bits and 69.1 dB (9.72 bits and 72.2 to 72.3 dB at tt and ff) | ss_1p14V_0C | model |
+| Model against the transistors on the 8 DC codes | at most 1 LSB | 0.25 LSB | all three corners | model and transistors |
+| Failures of the self-checking engine bench | none | 0 | no corner | RTL around the model |
+| Outputs unknown after reset | none | 0 | no corner | RTL in Icarus |
+| Worst setup and hold slack of the routed engine, slow and fast Liberty, 5 % derate | at least 0 ns | 8.446 ns and 0.124 ns | no corner | routed engine |
+| Detailed-route violations of the engine | none | 0 | no corner | routed engine |
 
-The power splits by supply group into 104.80 uW for the preamplifier loads, bias, trim reference and trim DAC (vdd_pre), 2.89 uW for the latch and clock buffers (vdd_latch), 2.31 uW for the DAC switching with its references (vdd_dac and the reference sources), and 34.41 uW for the engine in transistors. The extracted comparator carries about 1 mV of offset before trim at nominal devices, from the asymmetry of its wiring, where the schematic had 0.02 mV. In the same CI run both planted circuit faults were caught (`trim_direction` and `bias_startup`), and the layout fault by LVS. The rows of the real-number model and of the logic flow are not measured, because those parts are not built yet, and they stand in `signoff/pending`.
+The power splits by supply group into 104.80 uW for the preamplifier loads, bias, trim reference and trim DAC (vdd_pre), 2.89 uW for the latch and clock buffers (vdd_latch), 2.31 uW for the DAC switching with its references (vdd_dac and the reference sources), and 34.41 uW for the engine in transistors. The extracted comparator carries about 1 mV of offset before trim at nominal devices, from the asymmetry of its wiring, where the schematic had 0.02 mV. `doc/datasheet.rst` holds every figure by corner, with DNL, INL and the spectrum plotted.
 
 ## Getting started
 
@@ -58,7 +68,13 @@ To run everything that CI runs (build, measurement-code tests, `signoff run` on 
 make check
 ```
 
-`.ci/run` installs the Debian packages it needs, checks the tools and calls `make check` under `/usr/bin/time`. Each make target stops with a message naming the tool, PDK or file that is missing. The CI run of commit 528d604 took 41.6 minutes of wall time for `make check` on an 8-core machine, and 310.2 CPU-minutes (18575 s user and 38 s system), against a budget of 50 minutes and 300 CPU-minutes, so it misses the CPU budget. Expect three quarters of an hour, and about twice that on the machine of the earlier CI runs (85.3 minutes for commit bcbb261). `make demo` took 10.3 minutes (617 s) on the same machine, with the build already made and one other simulation running, and printed the codes 264, 511 and 759 with `ready` after 123.77 clocks.
+`.ci/run` installs the Debian packages it needs (tcllib among them), checks the tools and calls `make check` under `/usr/bin/time`. Each make target stops with a message naming the tool, PDK or file that is missing. The CI run of commit d2c311c took 60.0 minutes of wall time for `make check` on an 8-core machine (3599 s), and 442.2 CPU-minutes (26460 s user and 74 s system), against a budget of 60 minutes and 400 CPU-minutes, so it misses the CPU budget and meets the wall budget by one second. Expect an hour, and more on a slower machine. `make demo` took 10.3 minutes (617 s) on the tree of 528d604, with the build already made and one other simulation running, and printed the codes 264, 511 and 759 with `ready` after 123.77 clocks; it was not run again on this tree.
+
+To draw the datasheet's plots in `doc/` from a finished sign-off run (by default `build/signoff/asatrim`, after `make check`), with gnuplot:
+
+```
+make datasheet
+```
 
 To run each block's shortest benches at the crossings of process, supply, temperature and passives beyond the locked corners, and rewrite `doc/corners.rst` from the results, failures included:
 
@@ -128,6 +144,18 @@ The model quantizes by itself. The converter's LSB, 2 x (vrefp - vrefn) x alpha 
 
 The adc bench runs the model at its own corner, with parameters from its own block runs and nominal arrays, on the same 8 inputs, dithers and trim word as its transistor conversions, and prints `model_error_lsb`, the largest distance between the model's mean code and the transistors' at any of the 8 inputs.
 
+## Engine sign-off
+
+The engine has three benches of its own, each a command bench that no process corner bears on, so each runs once.
+
+| Bench | What it runs | Figure |
+|---|---|---|
+| engine_bench | `benches/engine_bench_tb.sv`, a self-checking Icarus testbench of `rtl/sar_engine.sv` around the real-number model. Calibration of offsets across the whole trim range of both polarities, the range ends, zero and beyond the ends, with `ready` within 160 clocks; `code` stable from one clock before `done` rises to the next load; no `done` before `ready`; the trim word held until reset; `trim_load` falling 0, 1 and 3 clocks after `rst_n` rises; `rst_n` asserted in the middle of calibration and of a conversion; DC inputs at known codes | `failures`, and a line for each failure |
+| engine_reset | `benches/engine_reset_tb.sv`, which starts the engine from unknown registers with the clock running and asserts `rst_n` | `unknown_outputs`, the count of output bits that are X or Z after reset |
+| flow | `benches/flow.tcl`, the stock OpenROAD-flow-scripts flow of `$FLOW_HOME` on platform ihp-sg13g2 with the configuration and SDC of `flow/`, in the bench's own run folder | `setup_slack_ns` and `hold_slack_ns` from the final metrics, each checked against the final report, and `route_violations` from the detailed router's report, checked against its log |
+
+The flow repairs and times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) sg13g2_stdcell Liberty corners together, with a derate of 5 % on both edges (`set_timing_derate -early 0.95 -late 1.05`), the 14 MHz clock on `clk` and the engine's falling-edge registers. `comp` and the trim inputs arrive 10 ns after the rising clock edge at the latest, `rst_n` is bounded to 10 ns, and every output must reach its pin 25 ns before the next falling edge, so that the DAC can settle before the comparator decides. Following the kit's limits, clock-tree leaves hold at most 8 sinks and the root is buffered every 50 um. In the flow run of the CI run of cf06d0d the routed engine held 483 cells (64 flip-flops, 21 clock buffers, 64 clock inverters and 89 repair buffers) in 6987 um2 of cells on a 26,691 um2 die.
+
 ## Layout
 
 The comparator and the trim DAC are drawn in Magic by `layout/comparator.tcl` and `layout/trim_dac.tcl`, which place the kit's device generators and wire them. `make layout` writes both GDS files into `build/layout/`, and `make pictures` redraws the pictures below with KLayout. Signoff's analog configuration `signoff/comparator.toml` checks both cells for DRC and LVS, extracts their capacitance, and runs the calibrate bench on the extracted netlists. `signoff/asatrim.toml` simulates the same extracted netlists in every bench of the converter.
@@ -149,17 +177,21 @@ The sizes, areas, device counts and wiring capacitances above come from `signoff
 
 ## Benches
 
-Signoff runs the benches of `signoff/asatrim.toml` at tt_1p20V_27C, ss_1p14V_0C and ff_1p26V_85C, the calibrate bench also on 20 mismatch samples at ss_1p14V_0C and once at ss_1p14V_0C at 85 C and 1.14 V, the trim_recovery deck also at ss_1p14V_0C and ff_1p26V_85C at 85 C and 1.14 V, and the calibrate bench of `signoff/comparator.toml` at the same three corners. The wall times below are read from the file times of the CI run of commit 528d604, in which 8 to 25 simulations shared the 8 cores for most of the run, so they are longer than on an idle machine. That machine ran the same decks about twice as fast as the one of the earlier CI runs (the power deck took 42.3 minutes in the CI run of bcbb261 and 22.2 minutes in this one).
+Signoff runs the benches of `signoff/asatrim.toml` at tt_1p20V_27C, ss_1p14V_0C and ff_1p26V_85C, the calibrate bench also on 20 mismatch samples at ss_1p14V_0C and once at ss_1p14V_0C at 85 C and 1.14 V, the trim_recovery deck also at ss_1p14V_0C and ff_1p26V_85C at 85 C and 1.14 V, the three logic benches once, and the calibrate bench of `signoff/comparator.toml` at the same three corners. The wall times below are read from the file times of the CI run of commit d2c311c, in which 8 to 25 simulations shared the 8 cores for most of the run, so they are longer than on an idle machine. signoff starts the calibrate bench's 31 runs first, because its rows lead the specification, so the adc bench and the power deck started about 16 to 19 minutes into the run.
 
 | Bench | Kind | What it simulates | Figures | Wall time of one run |
 |---|---|---|---|---|
-| calibrate | command (`tcl/calibrate.tcl`) | Comparator with its trim (both extracted), bias, trim reference, cal switch, clock buffer and both capacitor arrays, with the engine in d_cosim. Two `.noise` estimates (preamplifier, and latch in its integration phase), the engine's search with that noise at the input, then input thresholds found one decision a run | offset_after_mv, offset_before_mv, calibrated, noise_uv, noise_preamp_uv, noise_latch_uv, latch_integration_ps, trim_range_mv, and on mismatch samples offset_hot_mv and calibrated_hot | 4.3 to 8.9 min: noise 0.2 to 0.3 min, search 3.2 to 5.0 min (sample 13 with one rerun), thresholds 0.8 to 1.7 min, and 3.8 min at 85 C and 1.14 V |
-| adc | command (`tcl/adc.tcl`) | Whole circuit with the engine in d_cosim. Run 1 calibrates. Run 2 loads the word and converts 8 inputs over 94 % of full scale, each at offsets of -3/8, -1/8, +1/8 and +3/8 LSB, in eight parts side by side, one input a part | ready_cycles, dc_error_lsb | 20.0 min at tt_1p20V_27C (calibration run 7.5 min, conversions 12.5 min), 22.1 min at ff_1p26V_85C (8.7 and 13.5 min, two parts run again) and 23.8 min at ss_1p14V_0C (11.3 and 12.5 min), with up to 25 simulations on the cores. Not measured on an idle machine |
-| sampling | deck | Bootstrap switches, arrays, bottom-plate switches and the comparator (extracted) with its input pair and its own bias. Residue of the 8 inputs after the ideal code | sampling_error_lsb, alpha | 1.4 to 1.5 min |
-| power | deck | Whole circuit with the engine as its synthesised sg13g2 netlist in transistors, word loaded, averaged over one conversion after a warm-up conversion, with the trapezoidal rule (xmu=0.49) and steps of up to 1 ns, each supply group through its own ammeter | power_uw, power_pre_uw, power_latch_uw, power_dac_uw, power_engine_uw, printed only while converting | 22.2 min; 21.0 min (1262 s of CPU) for a copy run alone but for `make demo` in its first half |
-| startup | deck | Bias and trim reference on supply ramps of 1 us and 1 ms, against a forced copy, with the comparator as load | settle_us | 0.9 to 1.0 min a ramp |
+| calibrate | command (`benches/calibrate.tcl`) | Comparator with its trim (both extracted), bias, trim reference, cal switch, clock buffer and both capacitor arrays, with the engine in d_cosim. Two `.noise` estimates (preamplifier, and latch in its integration phase), the engine's search with that noise at the input, then input thresholds found one decision a run | offset_after_mv, offset_before_mv, calibrated, noise_uv, noise_preamp_uv, noise_latch_uv, latch_integration_ps, trim_range_mv, and on mismatch samples offset_hot_mv and calibrated_hot | 6.7 to 9.1 min (sample 13 with one rerun), and 16.9 min at 85 C and 1.14 V |
+| adc | command (`benches/adc.tcl`) | Whole circuit with the engine in d_cosim. Run 1 calibrates, while the model's parameters are measured beside it. Run 2 loads the word and converts 8 inputs over 94 % of full scale, each at offsets of -3/8, -1/8, +1/8 and +3/8 LSB, in eight parts side by side, one input a part. The real-number model then converts the same 32 inputs with the same word | ready_cycles, dc_error_lsb, model_error_lsb | 28.2 min at tt_1p20V_27C, 33.5 min at ss_1p14V_0C and 30.4 min at ff_1p26V_85C (two parts run again), with up to 25 simulations on the cores |
+| model | command (`benches/model.tcl`) | The model's block runs at the corner (comparator noise, threshold and trim steps, tracking and sampling table, both arrays on 20 mismatch seeds), then the model in Icarus on each seed: calibration, a ramp of 32 conversions a code and 4096 conversions of a 490 kHz sine | dnl_lsb, missing_codes, sndr_db, inl_lsb, enob_bits, sfdr_db, noise_uv, tau_track_ns | 4.2 to 4.5 min |
+| engine_bench | command (`benches/engine_bench.tcl`) | The engine around the model in Icarus, self-checking | failures | about 1 s |
+| engine_reset | command (`benches/engine_reset.tcl`) | The engine in Icarus from unknown registers | unknown_outputs | about 1 s |
+| flow | command (`benches/flow.tcl`) | The engine through the stock OpenROAD flow on ihp-sg13g2 | setup_slack_ns, hold_slack_ns, route_violations | 1.8 min |
+| sampling | deck | Bootstrap switches, arrays, bottom-plate switches and the comparator (extracted) with its input pair and its own bias. Residue of the 8 inputs after the ideal code | sampling_error_lsb, alpha | 1.4 to 1.7 min |
+| power | deck | Whole circuit with the engine as its synthesised sg13g2 netlist in transistors, word loaded, averaged over one conversion after a warm-up conversion, with the trapezoidal rule (xmu=0.49) and steps of up to 1 ns, each supply group through its own ammeter | power_uw, power_pre_uw, power_latch_uw, power_dac_uw, power_engine_uw, printed only while converting | 27.4 min; 23.2 min (1392 s of CPU) for a copy run with a few minutes of other simulations beside it |
+| startup | deck | Bias and trim reference on supply ramps of 1 us and 1 ms, against a forced copy, with the comparator as load | settle_us | 0.8 to 1.2 min a ramp |
 | stability | deck | Trim reference loop opened at the OTA output | phase_margin_deg | about 1 s |
-| trim_recovery | deck | Comparator with about 15 mV of trim, threshold after a rest and after a full-scale decision | trim_recovery_mv, trim_rest_mv | 2.2 to 2.8 min |
+| trim_recovery | deck | Comparator with about 15 mV of trim, threshold after a rest and after a full-scale decision | trim_recovery_mv, trim_rest_mv | 2.2 to 2.4 min |
 
 The whole-circuit benches start from the operating point and hold reset for 3 clocks, because the `startup` bench covers the bias. Noise figures are `.noise` estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The calibrate bench estimates the preamplifier's noise over its whole band, and the latch's noise over its integration phase, referred to the input through the preamplifier gain. It turns the sum into a seeded `trrandom` source at the comparator input during the engine's search.
 
@@ -167,11 +199,11 @@ The command benches run their whole-circuit transients (the calibrate bench's se
 
 ## Crossed corners
 
-`make crossed` runs each block's shortest benches (calibrate, trim_recovery, sampling, startup and stability) with nominal devices at eight crossings that the specification's ranges allow: ss_1p14V_0C, ss_1p14V_85C, ff_1p14V_85C, ff_1p26V_0C, sf_1p14V_27C, fs_1p14V_27C, and the passives against the transistors (ss_1p14V_0C with bcs resistors and capacitors, ff_1p26V_85C with wcs). Its configuration is `sweeps/crossed.toml`, which CI does not run; it includes the converter's configuration less the rows that hold a locked corner at 85 C and 1.14 V, which make writes to `build/crossed-converter.toml`, since those points are crossings of the list already. `doc/corners.rst` holds the table of its last run, on the tree of commit e2b1756 with the comparator and trim DAC extracted (12.9 minutes on 8 cores, beside one other simulation). Every row was met at every crossing: offset after calibration at most 0.41 mV, sampling error at most 0.134 LSB, bias settling at most 0.169 us, phase margin at least 65.2 degrees, trim range at least 33.05 mV, threshold shift after a full-scale decision at most 0.3125 mV (ff_1p26V_85C with wcs passives), and threshold with the trim word 1_01101_000000 at least 13.36 mV. Two cases had failed before and were mended (design log). The threshold shift after a full-scale decision was 1.094 mV at ff_1p14V_85C, 0.879 mV at ff_1p26V_85C with wcs passives and 0.850 mV at ss_1p14V_85C on the tree of a843cb1: a full-scale decision coupled charge into the trim DAC's gate lines, and each line now has 3.76 pF of cap_cmim in the trim reference in place of 38 fF. The trim range was 28.4 mV at ss_1p14V_85C, because the threshold search read each decision 3.5 ns after the clock edge, before the latch had resolved at the full trim code; it now reads at 8.5 ns. The rows `trim_recovery_hot` (slow and fast at 85 C and 1.14 V) and `trim_range_hot` (slow at 85 C and 1.14 V) in `signoff/asatrim.toml` now hold those crossings in CI. The fast corner with wcs passives is no locked corner, so only `make crossed` holds it, and `signoff/pending` says so.
+`make crossed` runs each block's shortest benches (calibrate, trim_recovery, sampling, startup and stability) with nominal devices at eight crossings that the specification's ranges allow: ss_1p14V_0C, ss_1p14V_85C, ff_1p14V_85C, ff_1p26V_0C, sf_1p14V_27C, fs_1p14V_27C, and the passives against the transistors (ss_1p14V_0C with bcs resistors and capacitors, ff_1p26V_85C with wcs). Its configuration is `sweeps/crossed.toml`, which CI does not run; it includes the converter's configuration less the rows that hold a locked corner at 85 C and 1.14 V, which make writes to `build/crossed-converter.toml`, since those points are crossings of the list already. `doc/corners.rst` holds the table of its last run, on the tree of commit e2b1756 with the comparator and trim DAC extracted (12.9 minutes on 8 cores, beside one other simulation). Every row was met at every crossing: offset after calibration at most 0.41 mV, sampling error at most 0.134 LSB, bias settling at most 0.169 us, phase margin at least 65.2 degrees, trim range at least 33.05 mV, threshold shift after a full-scale decision at most 0.3125 mV (ff_1p26V_85C with wcs passives), and threshold with the trim word 1_01101_000000 at least 13.36 mV. Two cases had failed before and were mended (design log). The threshold shift after a full-scale decision was 1.094 mV at ff_1p14V_85C, 0.879 mV at ff_1p26V_85C with wcs passives and 0.850 mV at ss_1p14V_85C on the tree of a843cb1: a full-scale decision coupled charge into the trim DAC's gate lines, and each line now has 3.76 pF of cap_cmim in the trim reference in place of 38 fF. The trim range was 28.4 mV at ss_1p14V_85C, because the threshold search read each decision 3.5 ns after the clock edge, before the latch had resolved at the full trim code; it now reads at 8.5 ns. The rows `trim_recovery_hot` (slow and fast at 85 C and 1.14 V) and `trim_range_hot` (slow at 85 C and 1.14 V) in `signoff/asatrim.toml` now hold those crossings in CI. The fast corner with wcs passives is no locked corner, so only `make crossed` holds it, and `signoff/pending` says so. The sampling bench has since biased the comparator from its own bias block instead of an ideal current (design log), and `make crossed` has not been run again since.
 
 ## Known limitations
 
-- CI is over its CPU budget. The last whole run (commit 528d604) took 41.6 minutes, within its 50, and 310.2 CPU-minutes, over its 300. The 27 calibrate runs of the converter and the 3 of the analog configuration (the converter's took 4.3 to 8.9 minutes each in that run), the adc bench (three corners of a calibration run and eight conversion parts) and the power deck (22.2 minutes) take the time. The power deck (21.0 minutes on a nearly idle machine), and perhaps the adc bench (20.0 to 23.8 minutes in that run, not measured idle), run longer than a third of their 60-minute time-out. About one whole-circuit transient in eight or ten stops on "timestep too small" at or just after a rising clock edge and is run again, for a cause not found (design log, current tolerance); three did in that run.
+- CI is over its CPU budget. The last whole run (commit d2c311c) took 60.0 minutes, at its 60, and 442.2 CPU-minutes, over its 400. The 31 calibrate runs of the converter and the 3 of the analog configuration (6.7 to 9.1 minutes each in that run), the adc bench (three corners of a calibration run, the model's block runs and eight conversion parts) and the power deck take most of the time. The adc bench (28.2 to 33.5 minutes) and the power deck (27.4 minutes in that run, 23.2 minutes with little else on the machine) run longer than a third of their 60-minute time-out. The cores are oversubscribed while the adc bench's 24 conversion parts run beside the power deck, and the run before (commit cf06d0d, whose model bench ran its steps one after another) took 75.5 minutes and 515.5 CPU-minutes (design log). About one whole-circuit transient in eight or ten stops on "timestep too small" at or just after a rising clock edge and is run again, for a cause not found (design log, current tolerance); three did in the run of d2c311c.
 - A measured threshold carries a numerical uncertainty of about 0.2 mV, because the decision near the threshold depends on the path by which ngspice found the operating point before it (design log, threshold search).
 - The threshold shift after a full-scale decision at ff, 1.26 V, 85 C with wcs passives (0.3125 mV in `make crossed` on the tree of e2b1756, comparator and trim DAC extracted, the other blocks schematic) is held only by that target, outside CI, because no locked corner reaches that crossing.
 - The 3.76 pF on each trim gate line takes 5000 um2 of cap_cmim, about 60 % of the trim DAC's area, which the trim reference's layout will have to find.
@@ -180,8 +212,9 @@ The command benches run their whole-circuit transients (the calibrate bench's se
 - The preamplifier gain is 4.99 at ff_1p26V_85C, just under its design target of 5 to 8 (a `signoff sim` of a scratch `.noise` deck that is not in the repository, schematic). No specification row depends on it, and the offset and noise rows are met there.
 - Without its start-up branch the bias stays dead at ss_1p14V_0C on both ramps and at tt_1p20V_27C on the 1 ms ramp, but starts from leakage at ff_1p26V_85C (`signoff sim` of the start-up bench on a patched copy, schematic). The planted fault is caught at the slow corner.
 - Devices of the bootstrap switch whose bulk sits on an internal node need isolated p-wells in the layout, whose junctions are not in the schematic.
-- In transistors the synthesised engine drives its 64 flip-flop clocks from one inverter, so the clock is weak until the logic goes through a flow with a clock tree.
-- The real-number model, the engine bench, the reset test, the logic flow and the datasheet are not built yet. `signoff/pending` lists them.
+- The power deck simulates the engine as its Yosys netlist in transistors, which drives its 64 flip-flop clocks from one inverter. The routed engine has a clock tree of 21 buffers, whose power the deck does not hold.
+- The model's sampling table holds the sampling bench's 8 inputs over +-0.752 V and is extended linearly beyond them, to the ramp's ends at about +-0.86 V. Its comparator noise is the `.noise` estimate, drawn afresh at each decision, and its threshold at word zero carries the threshold search's numerical uncertainty of about 0.2 mV.
+- The model's histogram has 32 conversions a code, so its DNL carries the ramp's own spread of a few hundredths of an LSB and the comparator noise. Over noise seeds alone the worst DNL of one seed's arrays moved between 0.12 and 0.25 LSB (design log).
 
 ## Planted faults
 
