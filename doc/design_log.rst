@@ -144,7 +144,7 @@ Threshold that did not follow a new offset
    The engine bench set the model's offset during reset, with the trim word zero before and after, and the polarity vote still saw the old threshold, because the model took the threshold again only when the word changed. It now takes it again when the offset or the polarity step changes.
 
 Model 0.75 LSB from the transistors at the ends of the range
-   ``signoff sim signoff/asatrim.toml adc --corner tt_1p20V_27C`` gave ``model_error_lsb = 0.7500``: the model's mean codes ran from 0.75 LSB below the transistors' at -0.752 V to 0.5 LSB above at +0.752 V, a span 1.25 LSB wider. The model took alpha from a small-signal AC run (0.98246) and sampled the input with a gain of one, with only the table's bend from the end-point line. The sampling bench's own MSB move gives alpha 0.98129, because the comparator's input capacitance changes with the top-plate voltage, and its sampled value, residue plus ideal code, is 0.26 % below the input at the ends (-0.75006 V for -0.752 V). The model now takes the sampling bench's alpha for the arrays and the whole error of the sampled value as its table, offset and gain included. Run on that adc run's inputs, word and parameter files with these two changes, the model came within 0.5 LSB of the transistors at every input.
+   ``signoff sim signoff/asatrim.toml adc --corner tt_1p20V_27C`` gave ``model_error_lsb = 0.7500``: the model's mean codes ran from 0.75 LSB below the transistors' at -0.752 V to 0.5 LSB above at +0.752 V, a span 1.25 LSB wider. The model took alpha from a small-signal AC run (0.98246) and sampled the input with a gain of one, with only the table's bend from the end-point line. The sampling bench's own move of every plate from vcm to a reference gives alpha 0.98129, because the comparator's input capacitance changes with the top-plate voltage, and its sampled value, residue plus ideal code, is 0.26 % below the input at the ends (-0.75006 V for -0.752 V). The model now takes the sampling bench's alpha for the arrays and the whole error of the sampled value as its table, offset and gain included. Run on that adc run's inputs, word and parameter files with these two changes, the model came within 0.5 LSB of the transistors at every input.
 
 Model 1.0 LSB from the transistors at ff_1p26V_85C
    In the CI run of cf06d0d the adc bench gave ``model_error_lsb = 1.0000`` at ff_1p26V_85C, at its limit, against 0.5000 at tt_1p20V_27C: the model's mean codes ran from 0.75 LSB above the transistors' at -0.752 V to 1.0 LSB below at +0.752 V, a span 1.75 LSB narrower. The off-state leakage of a sampling switch was ruled out (5.7 pA at ff_1p26V_85C with 0.376 V across it, about 4 aC over a conversion). The sampling bench, whose circuit the model's block runs reuse, biased the comparator's tail from an ideal 6.9 uA current into a diode, where the converter biases it from its constant-gm ``bias`` block, which gives more current at ff_1p26V_85C, and the input pair's capacitance follows the current. A copy of that run's sampling deck at ff_1p26V_85C with the ``bias`` block in place of the ideal current gave alpha 0.977939 instead of 0.979478, and 0.977941 with the trim DAC and trim reference added as well, so the trim DAC plays no part. With that alpha and that copy's table, the model came within 0.25 LSB of the transistors at ff_1p26V_85C, on the run's inputs, word and parameter files. The sampling bench now biases the comparator from the ``bias`` block, which also removes an ideal source standing in for a block of the converter.
@@ -274,13 +274,13 @@ Faster power deck settings tried again with the damped rule
    Copies of the power deck of the CI run of 528d604 (trapezoidal rule with ``xmu=0.49``, 1 ns steps, ``reltol=1e-4``, 1 pA, 1262 s of CPU alone) were run with one change each, five side by side. ``reltol=1e-3`` stopped on a time step at node vdd at 0.86 us, ``abstol=1e-10`` at 0.57 us, both together at 0.86 us, and steps of up to 2 ns at 0.29 us. Steps of up to 1.5 ns went through, 144.446 uW against 144.414 uW, but in 1268 s of CPU, because the error control, not the step limit, sets the steps. None was kept, and the power deck stays over a third of its time-out.
 
 Model runs four times slower than the engine
-   A ramp of 2000 conversions took 1.95 s in Icarus, where the engine alone took 0.13 s for as many clocks, because the model summed nine plates in a loop at every change of ``up`` or ``dn`` and the trim bits at every decision. The plate shifts are now worked out once per parameter file and summed in one written-out expression, and the threshold only when the word changes, which brought the same ramp to 0.36 s with the same codes.
+   A ramp of 2000 conversions took 1.95 s in Icarus, where the engine alone took 0.13 s for as many clocks, because the model summed nine plates in a loop at every change of ``up`` or ``dn`` and the trim bits at every decision. The plate shifts are now worked out once per parameter file and summed in one written-out expression, and the threshold only when the word changes, which brought the same ramp to 0.36 s. The codes of the two versions were not compared.
 
 Sine stepped over the end of tracking only
    The sine bench stepped the input every 2 ns through the whole 214 ns of tracking. It now steps it over the last 80 ns, about ten time constants, because the plate forgets what came before. On seed 7 at tt_1p20V_27C (parameters of the model bench's run) the whole window gave 60.13 dB and 71.1 dB SFDR in 5.5 s of CPU, and the last 80 ns gave 60.24 dB and 72.0 dB in 3.2 s. About a quarter of the codes differ by one, because the last input step lies 1.0 ns before the hold instead of 1.3 ns, a fixed delay of a few picoseconds that the fit's phase takes up. The two SNDR figures differ by no more than the fit's own spread over 4096 samples (about 0.1 dB).
 
 Array runs without the top-plate loads
-   An AC run of both arrays with the sampling switches, cal switch and comparator on the top plates took 5.7 s of CPU a seed, almost all of it loading the transistor models, and 0.3 s without them. Each seed now runs the arrays alone, and the loads are measured once with nominal capacitors and added to every seed's parasitic.
+   An AC run of both arrays with the sampling switches, cal switch and comparator on the top plates took 5.7 s of CPU a seed, almost all of it loading the transistor models, and 0.3 s without them. Each seed now runs the arrays alone. The loads were first measured once in such a run with nominal capacitors and added to every seed's parasitic, and now come from the sampling bench's alpha (see the entries on the model's distance from the transistors).
 
 Trim step sweep at 1 mV
    The DC sweep that finds the preamplifier crossing of each trim word moved from 0.5 mV to 1 mV points. At tt_1p20V_27C the crossings of the zero word, the polarity bit, the fine LSB, the coarse MSB and the fine MSB with polarity 1 agree to within 1 nV (for example -40.2317 and -40.2323 uV for the fine LSB), The deck at 0.5 mV took 46 s with two other simulations on the cores and the one at 1 mV 69 s with ten, so the time saved was not measured. The sweep has half the points.

@@ -239,7 +239,7 @@ module asatrim_model (
 
   // Follow the bottom plates between decisions
   //
-  // The sum is written out, because a loop here ran at half the speed of the whole model
+  // The sum is written out, because a loop here took almost half of the whole model's time
   // in Icarus.
   always @(up or dn)
     shift_now = (up[0] ? shift_up[0] : dn[0] ? shift_down[0] : 0.0) +

@@ -177,9 +177,10 @@ proc model_parameters::sampling {corner root folder} {
 # sits on its own source at vcm, whose current is its plate's capacitance. The arrays
 # run alone, once with nominal capacitors and once a seed. The rest of the top-plate
 # capacitance, from the sampling switches, cal switch and comparator, is taken from
-# the attenuation alpha that the sampling bench's circuit shows for a move of the MSB
-# plates, because the comparator's input capacitance changes with the top-plate
-# voltage: a small-signal run put alpha 0.12 % higher, about one LSB over full scale.
+# the attenuation alpha that the sampling bench's circuit shows when every plate moves
+# from vcm to a reference, because the comparator's input capacitance changes with the
+# top-plate voltage: a small-signal run put alpha 0.12 % higher, about one LSB over full
+# scale.
 proc model_parameters::array_lines {title header netlist} {
     set lines [list $title ".include $header" ".include $netlist" \
         "Vcm vcm 0 $stimulus::vcm" \

@@ -137,7 +137,7 @@ The top-plate parasitics attenuate the DAC by alpha = C_array / (C_array + C_par
 |---|---|---|
 | Tracking | While `sample` is high each top plate follows its input through one pole, dv/dt = (vin - v) / tau, solved exactly for an input that is linear between its steps | tau from the 63 % and 86 % points of a 0.4 V step through the sampling switches, 2 kOhm sources, arrays and comparator |
 | Hold | At the falling edge of `sample` each plate keeps its value plus a Gaussian draw of sqrt(kT / C_total), and the difference gets the sampling error e(v) | e(v) is the sampled difference as the DAC sees it (residue plus ideal code) less the input, at the sampling bench's 8 inputs, run again by the model bench and interpolated linearly. It holds the offset, the gain and the bend of the gate charge |
-| Arrays | The top-plate difference moves by C_k / C_total x (v_bottom - vcm) on each side for every plate k that the engine switches | C_k of every plate of both arrays from an AC run, each unit with its own mismatch draw. C_total makes up the attenuation alpha that the sampling bench's circuit shows for a move of the MSB plates, because the comparator's input capacitance changes with the top-plate voltage |
+| Arrays | The top-plate difference moves by C_k / C_total x (v_bottom - vcm) on each side for every plate k that the engine switches | C_k of every plate of both arrays from an AC run, each unit with its own mismatch draw. C_total makes up the attenuation alpha that the sampling bench's circuit shows when every plate moves from vcm to a reference, because the comparator's input capacitance changes with the top-plate voltage |
 | Comparator | At the rising clock edge, `comp` = 1 when the difference plus a Gaussian draw of sigma_n is above V_th = V_0 + p dV_p + sum of b_i dV_(p,i) | V_0 from the transient threshold search at word zero, each bit's step dV_(p,i) from the preamplifier crossing in a DC sweep of that word, sigma_n the comparator's whole `.noise` estimate (preamplifier and latch) |
 
 The model quantizes by itself. The converter's LSB, 2 x (vrefp - vrefn) x alpha / 1024 with alpha = sum C_k / C_total, sets the ramp, the dBFS level and the full scale. The capacitor weights come from runs whose header carries the kit's capacitor mismatch section in place of its nominal one, with `.option seed` set to each of 20 seeds, and the bench stops if two seeds give the same MSB capacitance. The model bench runs the calibration, a ramp from 2 % below code 0 to 2 % above code 1023 with 32 conversions a code, and 4096 conversions of a 2007/4096 MHz (490.0 kHz) sine at -0.5 dBFS on every seed's arrays. It prints the worst DNL, the most missing codes and the worst SNDR over the seeds for the specification's rows, and INL, ENOB and SFDR as reported figures. Histogram DNL and INL (`tcl/histogram.tcl`) leave out the two end codes and take INL from the end-point line. The sine fit (`tcl/sinefit.tcl`) is a three-parameter least-squares fit at the known frequency, and SFDR comes from a DFT of the same record. Both have tests in `tests/`.
