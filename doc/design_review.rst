@@ -59,7 +59,7 @@ First review
      - The CI estimate left out the faults, the start-up runs and the build, and a power run holding reset for 10 us would take over an hour.
      - minor
      - Whole-circuit benches start from the operating point and hold reset for 3 clocks. Faults aim at short rows.
-     - The table of bench times in the README. A whole CI run took 50 minutes on 8 cores, against the aim of 30, with the power bench alone at 31 minutes.
+     - The table of bench times in the README. A whole CI run took 50 minutes on 8 cores, against the aim of 30, with the power bench alone at 31 minutes. With the model, its fault and the flow, the CI run of d2c311c took 60.0 minutes and 442.2 CPU-minutes, against a budget of 60 minutes and 400 CPU-minutes, and the adc bench and the power deck ran longer than a third of their time-out (``ci_budget`` in ``signoff/pending``).
    * - R10
      - A controller that drops ``trim_load`` with ``rst_n`` gets a fresh calibration instead of its stored word.
      - minor
