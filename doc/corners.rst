@@ -73,11 +73,11 @@ Each row is held to its limit at every crossing. Worst names the crossing of the
      - met on the schematic
    * - Top-plate residue of the 8 DC inputs from a straight line, gate charge of the comparator included
      - at most 0.25
-     - 0.13423
+     - 0.1386
      - LSB
      - ss_1p14V_0C
-     - 0.053997
-     - 0.13423
+     - 0.03892
+     - 0.1386
      - met on the schematic
    * - Input-referred threshold shift at the full trim code, the smaller polarity
      - at least 30
@@ -192,14 +192,14 @@ Figures by corner
      - 71.92
    * - ``sampling_error``
      - LSB
-     - 0.1342
-     - 0.1173
-     - 0.054
-     - 0.08195
-     - 0.1085
-     - 0.08327
-     - 0.08674
-     - 0.1173
+     - 0.1386
+     - 0.123
+     - 0.03892
+     - 0.04456
+     - 0.09329
+     - 0.09235
+     - 0.09805
+     - 0.1014
    * - ``trim_range``
      - mV
      - 38.32

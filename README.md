@@ -199,7 +199,7 @@ The command benches run their whole-circuit transients (the calibrate bench's se
 
 ## Crossed corners
 
-`make crossed` runs each block's shortest benches (calibrate, trim_recovery, sampling, startup and stability) with nominal devices at eight crossings that the specification's ranges allow: ss_1p14V_0C, ss_1p14V_85C, ff_1p14V_85C, ff_1p26V_0C, sf_1p14V_27C, fs_1p14V_27C, and the passives against the transistors (ss_1p14V_0C with bcs resistors and capacitors, ff_1p26V_85C with wcs). Its configuration is `sweeps/crossed.toml`, which CI does not run; it includes the converter's configuration less the rows that hold a locked corner at 85 C and 1.14 V, which make writes to `build/crossed-converter.toml`, since those points are crossings of the list already. `doc/corners.rst` holds the table of its last run, on the tree of commit e2b1756 with the comparator and trim DAC extracted (12.9 minutes on 8 cores, beside one other simulation). Every row was met at every crossing: offset after calibration at most 0.41 mV, sampling error at most 0.134 LSB, bias settling at most 0.169 us, phase margin at least 65.2 degrees, trim range at least 33.05 mV, threshold shift after a full-scale decision at most 0.3125 mV (ff_1p26V_85C with wcs passives), and threshold with the trim word 1_01101_000000 at least 13.36 mV. Two cases had failed before and were mended (design log). The threshold shift after a full-scale decision was 1.094 mV at ff_1p14V_85C, 0.879 mV at ff_1p26V_85C with wcs passives and 0.850 mV at ss_1p14V_85C on the tree of a843cb1: a full-scale decision coupled charge into the trim DAC's gate lines, and each line now has 3.76 pF of cap_cmim in the trim reference in place of 38 fF. The trim range was 28.4 mV at ss_1p14V_85C, because the threshold search read each decision 3.5 ns after the clock edge, before the latch had resolved at the full trim code; it now reads at 8.5 ns. The rows `trim_recovery_hot` (slow and fast at 85 C and 1.14 V) and `trim_range_hot` (slow at 85 C and 1.14 V) in `signoff/asatrim.toml` now hold those crossings in CI. The fast corner with wcs passives is no locked corner, so only `make crossed` holds it, and `signoff/pending` says so. The sampling bench has since biased the comparator from its own bias block instead of an ideal current (design log), and `make crossed` has not been run again since.
+`make crossed` runs each block's shortest benches (calibrate, trim_recovery, sampling, startup and stability) with nominal devices at eight crossings that the specification's ranges allow: ss_1p14V_0C, ss_1p14V_85C, ff_1p14V_85C, ff_1p26V_0C, sf_1p14V_27C, fs_1p14V_27C, and the passives against the transistors (ss_1p14V_0C with bcs resistors and capacitors, ff_1p26V_85C with wcs). Its configuration is `sweeps/crossed.toml`, which CI does not run; it includes the converter's configuration less the rows that hold a locked corner at 85 C and 1.14 V, which make writes to `build/crossed-converter.toml`, since those points are crossings of the list already. `doc/corners.rst` holds the table of its last run, on the tree of commit e03cfe7 with the comparator and trim DAC extracted (15.1 minutes on 8 cores, with nothing else running). Every row was met at every crossing: offset after calibration at most 0.41 mV, sampling error at most 0.139 LSB, bias settling at most 0.169 us, phase margin at least 65.2 degrees, trim range at least 33.05 mV, threshold shift after a full-scale decision at most 0.3125 mV (ff_1p26V_85C with wcs passives), and threshold with the trim word 1_01101_000000 at least 13.36 mV. Two cases had failed before and were mended (design log). The threshold shift after a full-scale decision was 1.094 mV at ff_1p14V_85C, 0.879 mV at ff_1p26V_85C with wcs passives and 0.850 mV at ss_1p14V_85C on the tree of a843cb1: a full-scale decision coupled charge into the trim DAC's gate lines, and each line now has 3.76 pF of cap_cmim in the trim reference in place of 38 fF. The trim range was 28.4 mV at ss_1p14V_85C, because the threshold search read each decision 3.5 ns after the clock edge, before the latch had resolved at the full trim code; it now reads at 8.5 ns. The rows `trim_recovery_hot` (slow and fast at 85 C and 1.14 V) and `trim_range_hot` (slow at 85 C and 1.14 V) in `signoff/asatrim.toml` now hold those crossings in CI. The fast corner with wcs passives is no locked corner, so only `make crossed` holds it, and `signoff/pending` says so. The run before, on the tree of e2b1756, had given the same figures but for the sampling error (at most 0.134 LSB), because the sampling bench then biased the comparator from an ideal current instead of its own bias block (design log).
 
 ## Known limitations
 
