@@ -154,7 +154,7 @@ The engine has three benches of its own, each a command bench that no process co
 | engine_reset | `benches/engine_reset_tb.sv`, which starts the engine from unknown registers with the clock running and asserts `rst_n` | `unknown_outputs`, the count of output bits that are X or Z after reset |
 | flow | `benches/flow.tcl`, the stock OpenROAD-flow-scripts flow of `$FLOW_HOME` on platform ihp-sg13g2 with the configuration and SDC of `flow/`, in the bench's own run folder | `setup_slack_ns` and `hold_slack_ns` from the final metrics, each checked against the final report, and `route_violations` from the detailed router's report, checked against its log |
 
-The flow repairs and times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) sg13g2_stdcell Liberty corners together, with a derate of 5 % on both edges (`set_timing_derate -early 0.95 -late 1.05`), the 14 MHz clock on `clk` and the engine's falling-edge registers. `comp` and the trim inputs arrive 10 ns after the rising clock edge at the latest, `rst_n` is bounded to 10 ns, and every output must reach its pin 25 ns before the next falling edge, so that the DAC can settle before the comparator decides. Following the kit's limits, clock-tree leaves hold at most 8 sinks and the root is buffered every 50 um. In the flow run of the CI run of cf06d0d the routed engine held 483 cells (64 flip-flops, 21 clock buffers, 64 clock inverters and 89 repair buffers) in 6987 um2 of cells on a 26,691 um2 die.
+The flow repairs and times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) sg13g2_stdcell Liberty corners together, with a derate of 5 % on both edges (`set_timing_derate -early 0.95 -late 1.05`), the 14 MHz clock on `clk` and the engine's falling-edge registers. `comp` and the trim inputs arrive 10 ns after the rising clock edge at the latest, `rst_n` is bounded to 10 ns, and every output must reach its pin within 10.7 ns of the falling edge that launches it, 25 ns before the next rising edge, so that the DAC can settle before the comparator decides. Following the kit's limits, clock-tree leaves hold at most 8 sinks and the root is buffered every 50 um. In the flow run of the CI run of cf06d0d the routed engine held 483 cells (64 flip-flops, 21 clock buffers, 64 clock inverters and 89 repair buffers) in 6987 um2 of cells on a 26,691 um2 die.
 
 ## Layout
 
