@@ -161,7 +161,7 @@ The top-plate parasitics attenuate the DAC by alpha = C_array / (C_array + C_par
 
 The span must let 1.6 Vpp fill at most 98 % of the code range where alpha is lowest (span at least 0.8334 V), and keep the code range 2 x span x alpha below 1.68 V where alpha is highest (span at most 0.8547 V), so that a histogram ramp reaches every code. Set vcm = 0.70 V, vrefp = 1.1200 V and vrefn = 0.2800 V (span 0.840 V), each from a source of 10 ohm or less. The LSB is then 2 x 0.840 V x alpha / 1024, 1.610 mV at tt_1p20V_27C. The specification counts 1.56 mV as one LSB of offset.
 
-In ``make demo`` on the tree of 528d604 (tt_1p20V_27C, word loaded, comparator and trim DAC extracted), the differential inputs -0.4 V, 0 V and +0.4 V converted to the codes 264, 511 and 759.
+In ``make demo`` on the tree of 0ee1cc3 (tt_1p20V_27C, word loaded, comparator and trim DAC extracted), the differential inputs -0.4 V, 0 V and +0.4 V converted to the codes 264, 511 and 759.
 
 Figures
 -------

@@ -68,7 +68,7 @@ To run everything that CI runs (build, measurement-code tests, `signoff run` on 
 make check
 ```
 
-`.ci/run` installs the Debian packages it needs (tcllib among them), checks the tools and calls `make check` under `/usr/bin/time`. Each make target stops with a message naming the tool, PDK or file that is missing. The CI run of commit d2c311c took 60.0 minutes of wall time for `make check` on an 8-core machine (3599 s), and 442.2 CPU-minutes (26460 s user and 74 s system), against a budget of 60 minutes and 400 CPU-minutes, so it misses the CPU budget and meets the wall budget by one second. Expect an hour, and more on a slower machine. `make demo` took 10.3 minutes (617 s) on the tree of 528d604, with the build already made and one other simulation running, and printed the codes 264, 511 and 759 with `ready` after 123.77 clocks; it was not run again on this tree.
+`.ci/run` installs the Debian packages it needs (tcllib among them), checks the tools and calls `make check` under `/usr/bin/time`. Each make target stops with a message naming the tool, PDK or file that is missing. The CI run of commit d2c311c took 60.0 minutes of wall time for `make check` on an 8-core machine (3599 s), and 442.2 CPU-minutes (26460 s user and 74 s system), against a budget of 60 minutes and 400 CPU-minutes, so it misses the CPU budget and meets the wall budget by one second. Expect an hour, and more on a slower machine. `make demo` on the tree of 0ee1cc3 took 14.8 minutes (891 s of CPU) with the build already made and nothing else running, and printed the codes 264, 511 and 759 with `ready` after 123.77 clocks, as it had on the tree of 528d604 in 10.3 minutes beside one other simulation.
 
 To draw the datasheet's plots in `doc/` from a finished sign-off run (by default `build/signoff/asatrim`, after `make check`), with gnuplot:
 
