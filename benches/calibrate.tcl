@@ -55,19 +55,6 @@ proc common {title} {
     return $lines
 }
 
-# Return the comparator, its references and the top-plate load
-proc comparator_section {inp} {
-    return [join [list \
-        "* comparator, references and top-plate load" \
-        "Xbias nbias vdd 0 bias" \
-        "Xtrim_reference vcm tcoarse tfine vdd 0 trim_reference" \
-        "Xcomparator $inp top_n clk_comp comp [join $::trim_nodes] nbias tcoarse tfine vdd vdd 0 comparator_trim" \
-        "Xarray_p top_p vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 cdac_array" \
-        "Xarray_n top_n vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 cdac_array" \
-        "Xclock clk clk_comp clk_logic vdd 0 clock_buffer" \
-        [stimulus::latch_start]] \n]
-}
-
 # Estimate the comparator noise, preamplifier and latch
 puts "calibrate: .noise estimates of the preamplifier and the latch at [dict get $corner corner]"
 set noise [comparator_noise::estimate common $folder $vdd]
@@ -89,7 +76,7 @@ foreach node [stimulus::bus trim_in 11] {
 lappend lines [stimulus::engine $root $vdd] \
     "* noise acts between the top plate and the comparator, one draw a clock" \
     "Vnoise noisy_p top_p dc 0 trrandom(2 $period [expr {0.25 * $period}] $noise_v 0)" \
-    [comparator_section noisy_p] \
+    [stimulus::comparator_section noisy_p $trim_nodes] \
     "Xcal top_p top_n vcm cal vdd 0 cal_switch" \
     "* engine outputs that this bench leaves unused" \
     "Cunused_sample sample 0 10f"
@@ -124,7 +111,7 @@ if {$sample} {
 set lines [common "* calibrate bench, input thresholds"]
 set short_period 20e-9
 lappend lines {*}[stimulus::threshold_sources $vdd $short_period] \
-    [comparator_section top_p] \
+    [stimulus::comparator_section top_p $trim_nodes] \
     "Cload comp 0 10f" "Cload_logic clk_logic 0 10f"
 foreach node $trim_nodes {
     lappend lines "V$node $node 0 0"

@@ -10,7 +10,7 @@ set corner [ngspice::corner]
 set root [pwd]
 set folder [dict get $corner dir]
 set vdd [dict get $corner vdd]
-set common [list model_parameters::top $corner $root [dict get $corner header]]
+set common [list model_parameters::top $corner $root]
 
 switch -- $group {
     noise {set result [comparator_noise::estimate $common $folder $vdd]}

@@ -1,14 +1,14 @@
 # Parameters of the real-number model from block runs
 
 namespace eval model_parameters {
-    # Trim words whose threshold steps are measured, and the input sweep that finds them
+    # Input sweep that finds each trim word's preamplifier crossing, and the trim bits
     variable sweep {dc Vdiff -0.045 0.045 0.001}
     variable bits 11
 }
 
-# Return a deck's first lines for a title, with a header of choice
-proc model_parameters::top {corner root header title} {
-    return [list $title ".include $header" ".include [dict get $corner netlist]" \
+# Return a deck's first lines for a title
+proc model_parameters::top {corner root title} {
+    return [list $title ".include [dict get $corner header]" ".include [dict get $corner netlist]" \
         ".include $root/cells/comparator_trim.spice"]
 }
 
@@ -44,13 +44,7 @@ proc model_parameters::comparator {common folder vdd} {
     set lines [{*}$common "* model parameters, comparator threshold at word zero"]
     set short_period 20e-9
     lappend lines {*}[stimulus::threshold_sources $vdd $short_period] \
-        "Xbias nbias vdd 0 bias" \
-        "Xtrim_reference vcm tcoarse tfine vdd 0 trim_reference" \
-        "Xcomparator top_p top_n clk_comp comp [join [lrepeat 12 0]] nbias tcoarse tfine vdd vdd 0 comparator_trim" \
-        "Xarray_p top_p vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 cdac_array" \
-        "Xarray_n top_n vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 cdac_array" \
-        "Xclock clk clk_comp clk_logic vdd 0 clock_buffer" \
-        [stimulus::latch_start] "Cload comp 0 10f" "Cload_logic clk_logic 0 10f" \
+        [stimulus::comparator_section top_p [lrepeat 12 0]] "Cload comp 0 10f" "Cload_logic clk_logic 0 10f" \
         ".control" {*}[threshold::search zero 0 64 $stimulus::vcm [expr {$vdd / 2}]] ".endc" ".end"
     ngspice::write [file join $folder threshold.sp] [join $lines \n]
     set log [ngspice::run [file join $folder threshold.sp] [file join $folder threshold.log]]

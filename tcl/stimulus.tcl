@@ -50,6 +50,20 @@ proc stimulus::threshold_sources {vdd period} {
         "Vinn inn_source 0 $vcm" "Rinn inn_source top_n 1k"]
 }
 
+# The comparator with its trim, bias and trim reference, both arrays with their plates
+# at vcm as its top-plate load, and the clock buffer
+proc stimulus::comparator_section {inp trim} {
+    return [join [list \
+        "* comparator, references and top-plate load" \
+        "Xbias nbias vdd 0 bias" \
+        "Xtrim_reference vcm tcoarse tfine vdd 0 trim_reference" \
+        "Xcomparator $inp top_n clk_comp comp [join $trim] nbias tcoarse tfine vdd vdd 0 comparator_trim" \
+        "Xarray_p top_p vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 cdac_array" \
+        "Xarray_n top_n vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 cdac_array" \
+        "Xclock clk clk_comp clk_logic vdd 0 clock_buffer" \
+        [latch_start]] \n]
+}
+
 # A digital control driven from the bench through a resistor, as a level or PWL
 proc stimulus::control {name value} {
     return "V$name ${name}_source 0 $value\nR$name ${name}_source $name 100"
