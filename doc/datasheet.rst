@@ -466,7 +466,7 @@ The plots below come from the real-number model in the CI run of d2c311c. The fi
 Real-number model
 -----------------
 
-The linearity and the spectrum come from a real-number SystemVerilog model of the analog core (``model/asatrim_model.sv``) with the engine ``rtl/sar_engine.sv`` around it, run in Icarus Verilog, so calibration and conversion in the model are the engine's own. At each corner the model bench first measures the model's parameters on the transistors: the comparator's threshold at word zero and the step of every trim bit, its noise as a ``.noise`` estimate of preamplifier and latch, the tracking time constant of the sampling switches with their 2 kOhm sources, the sampled value's error at the sampling testbench's 8 inputs together with its alpha, and the capacitance of every plate of both arrays on 20 seeds of capacitor mismatch, each unit with its own draw. It then runs calibration, a ramp with 32 conversions a code and a 490 kHz sine on each seed, and reports the worst seed. The adc testbench runs the same model at its own corner on its own 8 DC inputs and trim word, and the model's mean codes came within 0.25 LSB of the transistors' at every corner.
+The linearity and the spectrum come from a real-number SystemVerilog model of the analog core (``model/asatrim_model.sv``) with the engine ``rtl/sar_engine.sv`` around it, run in Icarus Verilog, so calibration and conversion in the model are the engine's own. At each corner the model bench first measures the model's parameters on the transistors: the comparator's threshold at word zero and the step of every trim bit, its noise as a ``.noise`` estimate of preamplifier and latch, the tracking time constant of the sampling switches with their 2 kOhm sources, the sampled value's error at the sampling testbench's 8 inputs together with its alpha, and the capacitance of every plate of both arrays on 20 seeds of capacitor mismatch, each unit with its own draw. It then runs calibration, a ramp with 32 conversions a code and a 490 kHz sine on each seed, and reports the worst seed. The adc testbench runs the same model at its own corner on its own 8 DC inputs and trim word, and in the CI run of d2c311c the model's mean codes came within 0.25 LSB of the transistors' (extracted layout) at every corner.
 
 Layout
 ------

@@ -214,7 +214,7 @@ The command benches run their whole-circuit transients (the calibrate bench's se
 - Devices of the bootstrap switch whose bulk sits on an internal node need isolated p-wells in the layout, whose junctions are not in the schematic.
 - The power deck simulates the engine as its Yosys netlist in transistors, which drives its 64 flip-flop clocks from one inverter. The routed engine has a clock tree of 21 buffers, whose power the deck does not hold.
 - The model's sampling table holds the sampling bench's 8 inputs over +-0.752 V and is extended linearly beyond them, to the ramp's ends at about +-0.86 V. Its comparator noise is the `.noise` estimate, drawn afresh at each decision, and its threshold at word zero carries the threshold search's numerical uncertainty of about 0.2 mV.
-- The model's histogram has 32 conversions a code, so its DNL carries the ramp's own spread of a few hundredths of an LSB and the comparator noise. Over noise seeds alone the worst DNL of one seed's arrays moved between 0.12 and 0.25 LSB (design log).
+- The model's histogram has 32 conversions a code, so its DNL carries the ramp's own spread of a few hundredths of an LSB and the comparator noise. Over noise seeds 1 to 9 alone, the model's worst DNL on seed 1's arrays moved between 0.12 and 0.25 LSB (Icarus runs of the model at tt_1p20V_27C with the parameters of the CI run of cf06d0d, design log).
 
 ## Planted faults
 
