@@ -48,6 +48,7 @@ demo: all
 # The analog configuration is small, so it runs on two cores beside the converter's, which
 # takes every core, and both logs are printed once both have ended.
 SIGNOFF_CORES_comparator := -j 2
+SIGNOFF_CONFIGS = $(filter-out %.limits,$(basename $(notdir $(wildcard signoff/*.toml))))
 
 signoff: all
 	@mkdir -p $(BUILD); configs=""; \
@@ -63,7 +64,11 @@ signoff: all
 	    cat $(BUILD)/signoff-$$name.log; \
 	    tail -n 1 $(BUILD)/signoff-$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; \
-	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+	echo "Open items (signoff/pending):"; cat signoff/pending; \
+	echo "CPU time of every simulation (tcl/run_times.tcl):"; \
+	tclsh tcl/run_times.tcl $(addprefix $(BUILD)/signoff/,$(SIGNOFF_CONFIGS)) \
+	    || echo "error: the CPU time table could not be made; it gates nothing"; \
+	exit $$status
 
 # Draw the layout pictures in doc/ with KLayout's Python module
 LYP = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp

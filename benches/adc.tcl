@@ -50,9 +50,7 @@ proc steps {times values} {
 
 # Calibrate from reset release
 puts "adc: calibrating at [dict get $corner corner]"
-# ready rises at clock 127, 124 clocks after reset release, and the word is read two
-# clocks later; a run whose ready has not risen by then fails on the missing measure
-set stop [expr {130 * $period}]
+set stop [expr {$reset_release + 162 * $period}]
 set lines [list [deck_top "* adc bench, calibration run"] \
     "Vinp vinp_source 0 $stimulus::vcm" "Rinp vinp_source vinp 2k" \
     "Vinn vinn_source 0 $stimulus::vcm" "Rinn vinn_source vinn 2k" \

@@ -63,8 +63,7 @@ puts "calibrate: preamplifier [format %.1f $preamp_uv] uV, latch [format %.1f $l
 
 # Search the trim word with the engine, noise at the comparator input
 puts "calibrate: engine search with [format %.0f $noise_uv] uV rms of seeded noise"
-# ready rises at clock 127, 124 clocks after reset release
-set stop [expr {130 * $period}]
+set stop [expr {$reset_release + 162 * $period}]
 set noise_v [expr {$noise_uv * 1e-6}]
 set lines [common "* calibrate bench, engine search"]
 lappend lines [stimulus::sources $vdd] \

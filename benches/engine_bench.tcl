@@ -21,12 +21,21 @@ if {[catch {model_run::compile [pwd] $folder engine_bench $sources engine_bench_
     fail $binary
 }
 
+# Find the model's typical parameters
+set parameters [file join [pwd] tests cases engine_parameters.txt]
+set capacitors [file join [pwd] tests cases engine_capacitors.txt]
+foreach path [list $parameters $capacitors] {
+    if {![file readable $path]} {
+        fail "$path is missing; run the bench from the project's root"
+    }
+}
+
 # Simulate, passing on each case and failure as it comes
 set log [file join $folder engine_bench.log]
 puts "engine_bench: simulating, log in $log"
 set output [open $log w]
-set parameters [file join $folder comparator.txt]
-set input [open [list | vvp -n $binary +parameters=$parameters 2>@1] r]
+set comparator [file join $folder comparator.txt]
+set input [open [list | vvp -n $binary +parameters=$parameters +capacitors=$capacitors +comparator=$comparator 2>@1] r]
 set failed {}
 set summary ""
 set number 0
@@ -36,7 +45,7 @@ while {[gets $input line] >= 0} {
     if {[regexp {^FAIL (.+)$} $line -> text]} {
         lappend failed $text
         puts "engine_bench: failed, $text"
-    } elseif {[regexp {^(case|model|result): } $line]} {
+    } elseif {[regexp {^(case|model|result): } $line] || [regexp {^(FATAL|ERROR)} $line]} {
         puts "engine_bench: $line"
     } elseif {[regexp {^summary: (\d+) checks, (\d+) failures, } $line -> checks failures]} {
         if {$summary ne ""} {

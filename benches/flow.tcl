@@ -52,6 +52,106 @@ proc flow::section_slack {path section} {
     error "$path line $number: section '$section' ends without a slack line"
 }
 
+# Read the body of one section of a report, without its rule
+proc flow::section_body {path section} {
+    set lines [split [contents $path] \n]
+    set start [lsearch -exact $lines $section]
+    if {$start < 0} {
+        error "$path: no section '$section'"
+    }
+    set body {}
+    set number [expr {$start + 1}]
+    foreach line [lrange $lines [expr {$start + 1}] end] {
+        incr number
+        if {[string match =====* $line]} {
+            break
+        }
+        if {$number == $start + 2 && [regexp {^-+$} $line]} {
+            continue
+        }
+        lappend body $number $line
+    }
+    return $body
+}
+
+# Read the slack of one electrical check, exactly zero being met
+proc flow::check_slack {path section} {
+    set value ""
+    foreach {number line} [section_body $path $section] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {$value ne "" || ![regexp {^\s*(-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?)\s*$} $line -> value]} {
+            error "$path line $number: expected one number under '$section', got '$line'"
+        }
+    }
+    if {$value eq ""} {
+        error "$path: section '$section' holds no number"
+    }
+
+    # A slack of 1e30 or more is what the timer returns when no pin has a limit
+    if {abs($value) >= 1e29} {
+        error "$path: '$section' is $value, so no limit was checked"
+    }
+    if {$value < 0} {
+        error "$path: '$section' is $value, below zero"
+    }
+    return $value
+}
+
+# Check that the list of slew, capacitance and fanout violators is empty
+proc flow::violators {path section} {
+    set listed {}
+    set first ""
+    foreach {number line} [section_body $path $section] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {[regexp {^(\S+)\s+\S+\s+\S+\s+\S+ \(VIOLATED\)$} $line -> pin]} {
+            lappend listed $pin
+        } elseif {$first eq ""} {
+            set first "$path line $number: '$line'"
+        }
+    }
+    if {[llength $listed] > 0} {
+        error "$path: [llength $listed] violators under '$section', first [lindex $listed 0]"
+    }
+    if {$first ne ""} {
+        error "$first under '$section', expected no line"
+    }
+}
+
+# Read the last antenna check after the last detailed routing
+proc flow::antenna_violations {log} {
+    set lines [split [contents $log] \n]
+    set complete [lsearch -all -regexp $lines {^\[INFO DRT-0198\] Complete detail routing}]
+    if {[llength $complete] == 0} {
+        error "$log: the detailed router did not complete"
+    }
+    set nets ""
+    set pins ""
+    set number [expr {[lindex $complete end] + 1}]
+    foreach line [lrange $lines $number end] {
+        incr number
+        if {[string match {\[INFO ANT-0002\]*} $line]} {
+            if {![regexp {^\[INFO ANT-0002\] Found ([0-9]+) net violations\.$} $line -> nets]} {
+                error "$log line $number: expected '\[INFO ANT-0002\] Found N net violations.', got '$line'"
+            }
+        } elseif {[string match {\[INFO ANT-0001\]*} $line]} {
+            if {![regexp {^\[INFO ANT-0001\] Found ([0-9]+) pin violations\.$} $line -> pins]} {
+                error "$log line $number: expected '\[INFO ANT-0001\] Found N pin violations.', got '$line'"
+            }
+        }
+    }
+    if {$nets eq "" || $pins eq ""} {
+        error "$log: no antenna check after the last detailed routing"
+    }
+    if {$nets > 0 || $pins > 0} {
+        error "$log: the last antenna check finds $nets net and $pins pin violations"
+    }
+    return $nets
+}
+
 # Count the detailed router's violations in its report and check the count against its log
 proc flow::route_violations {report log} {
     set count 0
@@ -79,7 +179,7 @@ proc flow::route_violations {report log} {
     return $count
 }
 
-# Read the three figures of a finished run
+# Read the figures of a finished run
 proc flow::figures {work} {
     set logs [file join $work logs ihp-sg13g2 sar_engine base]
     set reports [file join $work reports ihp-sg13g2 sar_engine base]
@@ -96,8 +196,18 @@ proc flow::figures {work} {
             error "$name slack $value in $metrics, but $printed in $final"
         }
     }
-    set violations [route_violations [file join $reports 5_route_drc.rpt] [file join $logs 5_2_route.log]]
-    return [list setup_slack_ns $setup hold_slack_ns $hold route_violations $violations]
+    set route_log [file join $logs 5_2_route.log]
+    set violations [route_violations [file join $reports 5_route_drc.rpt] $route_log]
+
+    # Fail on any slew, capacitance, fanout or antenna violation
+    violators $final "finish report_check_types -max_slew -max_cap -max_fanout -violators"
+    set slew [check_slack $final "finish max_slew_check_slack"]
+    set capacitance [check_slack $final "finish max_capacitance_check_slack"]
+    set fanout [check_slack $final "finish max_fanout_check_slack"]
+    set antenna [antenna_violations $route_log]
+    return [list setup_slack_ns $setup hold_slack_ns $hold route_violations $violations \
+                slew_slack_ns $slew capacitance_slack_pf $capacitance fanout_slack $fanout \
+                antenna_violations $antenna]
 }
 
 # Run the stock flow in the bench's own folder

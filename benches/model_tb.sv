@@ -80,9 +80,11 @@ module model_tb;
     // Load the measured parameters
     if (!$value$plusargs("parameters=%s", parameters))
       $fatal(1, "model_tb: +parameters=FILE is missing");
+    if (!$value$plusargs("capacitors=%s", capacitors))
+      $fatal(1, "model_tb: +capacitors=FILE is missing");
     top.analog.load_parameters(parameters);
-    if ($value$plusargs("capacitors=%s", capacitors))
-      top.analog.load_parameters(capacitors);
+    top.analog.load_parameters(capacitors);
+    top.analog.check_parameters();
     if (!$value$plusargs("seed=%d", top.analog.seed))
       top.analog.seed = 1;
     lsb = top.analog.lsb_v;
@@ -100,8 +102,10 @@ module model_tb;
     rst_n = 1'b1;
     released = $realtime;
     cycles = 0;
+    // Read ready 1 ns after each falling edge, once the edge's own update has landed
     while (!ready && cycles < 200) begin
       @(negedge clk);
+      #1;
       cycles++;
     end
     if (!ready)

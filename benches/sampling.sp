@@ -150,6 +150,7 @@ foreach ev $elist
   let index = index + 1
 end
 echo "sampling_error_lsb = $&worst"
+shell tclsh $ROOT/tcl/cpu_time.tcl
 .endc
 
 .end

@@ -32,5 +32,6 @@ meas ac ugf_hz when loop_db=0
 meas ac phase_ugf find loop_deg at=ugf_hz
 let phase_margin = 180 + phase_ugf
 echo "phase_margin_deg = $&phase_margin"
+shell tclsh $ROOT/tcl/cpu_time.tcl
 .endc
 .end

@@ -88,5 +88,6 @@ if end_worst < 0.02
 else
   echo "current outside the band at the end of the run"
 end
+shell tclsh $ROOT/tcl/cpu_time.tcl
 .endc
 .end

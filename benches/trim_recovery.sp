@@ -142,5 +142,6 @@ if after_positive gt after_negative
   let worst = after_positive
 end
 echo "trim_recovery_mv = $&worst"
+shell tclsh $ROOT/tcl/cpu_time.tcl
 .endc
 .end

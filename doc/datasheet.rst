@@ -22,7 +22,7 @@ The input is sampled on the top plates of a binary-weighted cap_cmim array throu
    * - Temperature
      - 0 to 85 C
    * - Offset calibration
-     - 124 clocks after reset release, or a stored trim word loaded in 2 clocks
+     - 76 to 124 clocks after reset release (about 87 with the comparator's noise), or a stored trim word loaded in 2 clocks
    * - Power at 1 MS/s, tt_1p20V_27C
      - 144.41 uW, logic included
    * - Drawn cells
@@ -104,7 +104,7 @@ Operation
 Start-up and calibration
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Hold ``rst_n`` low for 10 us after the supply is valid, so that the bias and the trim reference have settled. Keep ``trim_load`` low and release ``rst_n`` with the clock running. The engine then holds ``cal`` high, which ties both top plates to vcm and to each other, so the comparator sees zero input. It first decides the polarity with the trim at zero, then tries each coarse and each fine bit from the MSB down. Each step takes one settling clock and nine decisions, and is decided by a majority of five. ``ready`` rises at the 124th falling clock edge after ``rst_n`` rises.
+Hold ``rst_n`` low for 10 us after the supply is valid, so that the bias and the trim reference have settled. Keep ``trim_load`` low and release ``rst_n`` with the clock running. The engine then holds ``cal`` high, which ties both top plates to vcm and to each other, so the comparator sees zero input. It first decides the polarity with the trim at zero, then tries each coarse and each fine bit from the MSB down. Each step takes one settling clock, whose decision is never counted, and then decisions until one side holds five votes. The majority of nine is then decided, so the word is exactly the one that all nine votes would give. A clear step ends after five decisions, and only a threshold inside the comparator's noise takes all nine. ``ready`` rises between the 76th and the 124th falling clock edge after ``rst_n`` rises.
 
 .. list-table::
    :header-rows: 1
@@ -115,15 +115,17 @@ Hold ``rst_n`` low for 10 us after the supply is valid, so that the bias and the
    * - Reset synchroniser
      - 2
    * - Polarity, trim at zero
-     - 10
+     - 6 to 10
    * - Coarse, 5 bits
-     - 50
+     - 30 to 50
    * - Fine, 6 bits
-     - 60
+     - 36 to 60
    * - Finish, ``ready`` rises
      - 2
    * - Total
-     - 124 (limit 160)
+     - 76 to 124 (limit 160)
+
+DATASHEET_READY
 
 Conversion frame
 ~~~~~~~~~~~~~~~~
@@ -150,7 +152,7 @@ Trim word
 
 The trim word has the format {polarity, coarse<4:0>, fine<5:0>}. Read it from ``trim<11:0>`` once ``ready`` is high, and store it if you want to skip calibration at a later reset. To load it, drive the word on ``trim_in<11:0>`` and set ``trim_load`` high. Both must be stable from one clock before ``rst_n`` rises until ``ready`` is high. The engine reads them at the second falling clock edge after ``rst_n`` rises, and ``ready`` rises at that same edge. ``trim_load`` is ignored afterwards.
 
-The adc testbench converts with the word loaded this way, holding ``trim_load`` and ``trim_in`` static through the run. The engine testbench drops ``trim_load`` 0, 1 and 3 clocks after ``rst_n`` rises. Dropped 0 or 1 clock after, it is low when the engine reads it, so the engine calibrates and ``ready`` rises at the 124th falling edge. Dropped 3 clocks after, it is read high, the word is loaded and ``ready`` rises at the second falling edge.
+The adc testbench converts with the word loaded this way, holding ``trim_load`` and ``trim_in`` static through the run. The engine testbench drops ``trim_load`` 0, 1 and 3 clocks after ``rst_n`` rises. Dropped 0 or 1 clock after, it is low when the engine reads it, so the engine calibrates and ``ready`` rises at the edge that the testbench's reference search gives for the decisions the engine read. Dropped 3 clocks after, it is read high, the word is loaded and ``ready`` rises at the second falling edge.
 
 The trim step follows the ratio of the bias and trim resistors, so a stored word holds over temperature. On 20 mismatch samples calibrated at ss_1p14V_0C, the same words kept every offset within 1.56 mV at 85 C, at most 1.387 mV. A stored word was not tested at another supply voltage. The word 1_01101_000000 (polarity 1, coarse 13) moves the input threshold by +15.60 mV at ss_1p14V_0C.
 

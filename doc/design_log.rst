@@ -153,7 +153,22 @@ Flow hold repair at its buffer limit
    A clock uncertainty of 0.2 ns applied to hold as well as setup made hold repair stop at its buffer limit. The SDC now gives 0.2 ns to setup and 0.05 ns to hold.
 
 Clock root over the fanout limit
-   With ``CTS_BUF_DISTANCE`` at 100 the root clock buffer drove 16 loads against the Liberty limit of 8. At 50 the routed engine has no slew, capacitance or fanout violation.
+   With ``CTS_BUF_DISTANCE`` at 100 the root clock buffer drove 16 loads against the Liberty limit of 8. At 50 the routed engine has no slew, capacitance or fanout violation. The flow bench met its setup, hold and route figures in that state, so it now also fails on any listed violator, a negative slew, capacitance or fanout slack, or an antenna violation after detailed routing. A copy of the tree with ``CTS_BUF_DISTANCE`` at 100 gave ``clkbuf_0_clk/X`` with 16 loads against 8 (fanout slack -8), and the bench stopped with no figure on that violator.
+
+Cut parameter file ran on built-in values
+   A parameter file cut from 46 to 17 lines, given without ``+capacitors``, ran through calibration and conversion on the model's built-in typical values (``tests/test_model.tcl`` against the earlier model). The model now holds no values of its own. ``check_parameters`` stops with ``$fatal`` naming every parameter that no file gave, the model bench stops without ``+capacitors``, and the model stops at its first decision if the check has not passed. The engine bench loads the typical parameter and capacitor files of ``tests/cases/``.
+
+Loaded names kept in a queue of strings
+   The first completeness check kept the names read in a queue of strings. Icarus 13 printed "get_word(vvp_vector4_t) not implemented for 16vvp_queue_string", compared nothing, and let a cut file run. Each parameter now has its own flag.
+
+Model bench counted one clock too many to ready
+   The model bench read ``ready`` in the time step of the falling edge that sets it, before the update, and printed 125 for a ``ready`` that rose at the 124th edge. It now reads 1 ns after each edge.
+
+Engine bench blind to the vote
+   A copy of the engine whose majority was one vote passed every offset check of the engine bench, with residues of at most 0.479 mV, because the model's 151.5 uV of noise is small beside the 1.56 mV limit. The bench now also drives a second engine from scripted decisions and checks each calibration edge by edge against a reference search, and that copy fails 1202 checks (first: "settling decision never counted: four then five, arrangement 0: ready rose at falling edge 28, the reference search at 124").
+
+Model's worst DNL moved with the shorter calibration
+   With calibration decided at the fifth vote, the model's worst DNL at tt_1p20V_27C rose from 0.2519 LSB (CI run of d2c311c) to 0.3141 LSB on seed 12 (``signoff sim signoff/asatrim.toml model --corner tt_1p20V_27C`` on a copy of the changed tree). The shorter calibration takes fewer noise draws, so every later draw of the histogram's comparator noise moves. With the same parameter files the nine-vote engine gave seed 12 0.2207 LSB and seed 7 0.2468 LSB, where the new engine gives 0.3141 and 0.1895. Only those two seeds were compared. This is the noise realization's spread that the README's known limitations describe, and the row's limit is 0.5 LSB.
 
 Layout
 ------
@@ -300,3 +315,24 @@ CI run of cf06d0d over its budget
 CI run of d2c311c at its wall budget
    With the model bench's steps side by side, the noise shortcut and the sampling bench's own bias, ``.ci/run`` on a clean clone of d2c311c with an empty HOME passed with ``SIGNOFF PASS`` on both configurations and every fault caught. ``make check`` took 60.0 minutes (3599 s) and 442.2 CPU-minutes (26460 s user, 74 s system). The spec stage took 52.2 minutes and the faults 7.4 minutes (13.5 before). The model bench took 4.2 to 4.5 minutes a corner. The adc bench took 28.2 to 33.5 minutes and the power deck 27.4 minutes, both over a third of their 60-minute time-out, and both started 16 to 19 minutes into the run, behind the calibrate runs. The CPU budget of 400 minutes is missed, and the wall budget is met by one second, so a slower machine will miss it.
 
+
+Calibration decided at the fifth vote
+   Every calibration step counted nine votes, so calibration took 124 clocks whatever the decisions. Each step now ends at the vote that brings either count to five, which gives the same word from the same decisions. On the calibrate bench's search at tt_1p20V_27C (``signoff sim signoff/asatrim.toml calibrate --corner tt_1p20V_27C --samples 0``, comparator and trim DAC extracted, the other blocks schematic), the nine-vote engine reached ``ready`` after 123.8 clocks with the word 0_00000_010101 in 366 s of CPU, and a copy of the same deck run by ``ngspice -b`` with the new engine after 86.8 clocks with 0_00000_011000 in 294 s, with other simulations on the machine in both runs. The words differ by three fine steps, 0.1 mV, because the seeded noise source draws once a clock, so a shorter step moves every later draw. The same bench on a copy of the changed tree gave an offset after calibration of 0.137 mV, against 0.2539 mV before. The adc bench's calibration run at tt_1p20V_27C, whose transistors are silent, now reaches ``ready`` after 77.77 clocks instead of 123.77, and its conversions gave the DC error of 0.1429 LSB and the model error of 0.25 LSB of the CI run of d2c311c.
+
+Calibration runs ran to a fixed clock
+   The search and the adc bench's calibration run both ran to clock 130. They now stop at the first time point after ``ready`` crosses half the supply (ngspice ``stop when``), and the word is read at that crossing, two clocks after the engine set its last bit. The latest end is 162 clocks after reset release, past the 160 that ``ready`` may take, so a run whose ``ready`` never rises still fails on its missing measure. The adc run at tt_1p20V_27C above stopped at 5.787 us and read 0_00000_010110.
+
+Damped trapezoidal rule on the search
+   The search deck at tt_1p20V_27C with the new engine ran with ``method=trap xmu=0.49``, the setting of the power deck, in 259 s of CPU against 294 s for gear, and found the same word after 80.8 clocks instead of 86.8, its noise votes having fallen otherwise. It was not kept, because the trapezoidal settings tried earlier (above) stopped on a time step on three of eight mismatch samples, and one rerun costs more than the 12 % saved.
+
+Capacitor fault ran the model three times
+   The planted fault ``array_plate_unit_missing`` was aimed at ``model_missing_codes``, so signoff ran the model bench at all three corners for it, each about 12 CPU-minutes (12.2 at tt_1p20V_27C, 5.5 minutes of wall time). The project row ``model_missing_codes_typical`` holds the same figure at tt_1p20V_27C only, and the fault is aimed at it, so one model run shows the fault.
+
+Conversion parts side by side
+   The adc bench starts eight conversion parts at once and the model bench four seeds, beside signoff's own runs, so the cores carry more simulations than they have. Part 0 of the conversions at tt_1p20V_27C took 560 s of CPU beside up to eleven other simulations and 528 s alone, so the crowding costs about 6 % of CPU time, not the run time it once did: the decks that signoff starts run at normal priority while the command benches run at ``nice -n 10``, so the power deck keeps its core, and the locked rows now lead with the adc bench and the power deck, so the longest chains start first. signoff's slots and the benches' own parts were left as they are. No whole run was made with fewer slots.
+
+Model's sampling run failed on the deck's CPU time line
+   Each deck now ends with ``shell tclsh $ROOT/tcl/cpu_time.tcl``, which prints the CPU time of its ngspice, because ngspice's ``rusage`` reports the wall time only. The model's block runs reuse the sampling deck in a command bench, where signoff does not put in ``$ROOT``, and ngspice stopped with "ROOT: no such variable" (``signoff sim signoff/asatrim.toml adc --corner tt_1p20V_27C``). The model's parameter runs now put in the project's root themselves.
+
+Flow bench over a third of its time-out
+   With other simulations on the machine the flow bench took 4.1 to 5.3 minutes, over a third of its 15-minute time-out. Its time-out is now 30 minutes.

@@ -116,3 +116,36 @@ Review of the first landing
      - minor
      - Part 0 of the ``adc`` bench at ss_1p14V_0C (schematic, eight conversions of -0.752 V and -0.537 V with the word 1_00000_000000) gave 46 46 47 47 179 179 180 180 at both ``reltol=1e-3`` and ``1e-4``, and the same codes with the step allowed to grow to 2 ns, which the conversions now use. With the comparator and trim DAC extracted and the word 0_00000_010101, the same part at ``reltol=1e-3`` gave the same eight codes again. The tolerance stays at ``1e-3``. With the current tolerance raised to 100 pA, part 0 at tt_1p20V_27C gave the codes of the CI run of 0d77a53 (45 45 46 46 178 178 179 179).
      - ``ngspice -b`` on copies of that part's deck, written by ``signoff sim signoff/asatrim.toml adc --corner ss_1p14V_0C``.
+
+Review of the built converter
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The engine bench passed an engine whose vote was broken. With the majority threshold at one vote, with only the last vote counted, or with the settling decision counted as a tenth vote, its 465 checks all passed (worst calibrated offset 0.434, 0.235 and 0.148 mV), because it judged only the word's residue against 1.56 mV and the model's noise is 150 uV.
+     - serious
+     - The engine bench drives ``comp`` from scripted decision patterns during calibration and compares the engine with a reference majority-of-nine search in the testbench on seeded random decision sequences.
+     - ``engine_bench`` (row ``logic_bench``): scripted cases for the settling decision, four and five votes of nine and five equal votes, and 200 seeded random sequences against the reference search. A copy of the engine with a majority of one vote failed 1202 checks. The planted fault ``vote_settling_counted`` (the settling decision loaded into the count) is aimed at ``logic_bench``, and a copy with it failed 1237 checks.
+   * - E2
+     - The flow bench read the setup and hold slack and the route DRC count only, so a routed engine with slew, capacitance, fanout or antenna violations passed. The design log records one such state, the clock root driving 16 loads against a limit of 8.
+     - serious
+     - The bench reads the final report's violator list and its slew, capacitance and fanout slack, and the detailed router's last antenna check, and stops with no figure on any violation or on a missing or garbled section.
+     - ``tests/test_flow.tcl`` (35 tests: each check met, at exactly zero, negative, garbled, missing and with no limit, listed violators, antenna counts before and after the last routing) and the ``flow`` bench. A copy of the tree with the clock root at 16 loads stopped the bench with no figure on ``clkbuf_0_clk/X``.
+   * - E4
+     - The model ran on built-in typical values when a parameter or the capacitor file was missing. A parameter file cut from 46 to 17 lines, with no ``+capacitors``, gave 60.98 dB and exit 0.
+     - serious
+     - Every parameter and ``+capacitors`` are mandatory, and the model stops with ``$fatal`` naming the first missing one.
+     - ``tests/test_model.tcl``: a file cut to 17 lines names the 17 missing parameters, a run without ``+capacitors`` and a missing capacitor file stop, and the full files run. The engine bench loads full typical files from ``tests/cases/``.
+   * - E7
+     - CI took 60.0 minutes and 442.2 CPU-minutes on the developers' machine, and 102.7 minutes and 750.5 CPU-minutes on a clean clone of the same tree on another machine of this kind with nothing else running, 86 % of CI's limit of 120 minutes. The drawn blocks still to come, or a slower machine, would pass that limit.
+     - serious
+     - Calibration steps end at the fifth vote of either side, calibration transients stop when ``ready`` rises, the capacitor fault is aimed at a model row held at the typical corner, and the power deck is shortened. Budget of 45 minutes and 360 CPU-minutes, then 35 and 300.
+     - E7_COVER

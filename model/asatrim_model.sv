@@ -20,29 +20,40 @@ module asatrim_model (
   localparam integer TABLE_POINTS = 16;
 
   // References
-  real vcm   = 0.70;
-  real vrefp = 1.12;
-  real vrefn = 0.28;
+  real vcm;
+  real vrefp;
+  real vrefn;
 
   // Plate and parasitic capacitance of each side, farads
   real cap_p [PLATES];
   real cap_n [PLATES];
-  real parasitic_p = 0.07e-12;
-  real parasitic_n = 0.07e-12;
+  real parasitic_p;
+  real parasitic_n;
 
   // Sampling
-  real tau_track_s = 7.0e-9;
-  real temperature_c = 27.0;
+  real tau_track_s;
+  real temperature_c;
   integer table_points = 0;
   real table_input [TABLE_POINTS];
   real table_error [TABLE_POINTS];
 
   // Comparator
-  real threshold_zero_v = 0.0;
-  real step_polarity_v = 0.0;
+  real threshold_zero_v;
+  real step_polarity_v;
   real step_v [2][11];
-  real noise_rms_v = 150e-6;
+  real noise_rms_v;
   integer seed = 1;
+
+  // Parameters given so far, and whether the set is complete
+  localparam integer SCALARS = 10;
+  string scalar_name [SCALARS] = '{"vcm", "vrefp", "vrefn", "parasitic_p", "parasitic_n", "tau_track_s",
+                                   "temperature_c", "threshold_zero_v", "step_polarity_v", "noise_rms_v"};
+  bit scalar_given [SCALARS];
+  bit cap_given [2][PLATES];
+  bit step_given [2][11];
+  bit input_given [TABLE_POINTS];
+  bit error_given [TABLE_POINTS];
+  bit complete = 1'b0;
 
   // Derived
   real total_p, total_n;
@@ -58,25 +69,6 @@ module asatrim_model (
   real shift_down [9];
   real shift_now;
   real threshold_now;
-
-  // Set typical values
-  initial begin
-    for (int i = 0; i < PLATES; i++) begin
-      cap_p[i] = 6.3e-15 * ((i == PLATES - 1) ? 1 : (1 << i));
-      cap_n[i] = cap_p[i];
-    end
-    for (int bit_index = 0; bit_index < 11; bit_index++) begin
-      step_v[0][bit_index] = -1.1e-3 * ((bit_index >= 6) ? (1 << (bit_index - 6)) : (1.0 / 32) * (1 << bit_index));
-      step_v[1][bit_index] = -step_v[0][bit_index];
-    end
-    hold_p  = vcm;
-    hold_n  = vcm;
-    track_p = vcm;
-    track_n = vcm;
-    derive();
-    shift_now     = 0.0;
-    threshold_now = threshold_zero_v;
-  end
 
   // Derive the attenuation and the converter's LSB
   task automatic derive();
@@ -101,6 +93,9 @@ module asatrim_model (
   endtask
 
   // Read "name value" lines, # for comments
+  //
+  // A file may hold any part of the parameters, and a later file overrides an earlier
+  // one. check_parameters must follow the last file.
   task automatic load_parameters(input string path);
     integer handle, count, line_number;
     reg [8*256:1] line;
@@ -123,9 +118,38 @@ module asatrim_model (
       set_parameter(name, value, path, line_number);
     end
     $fclose(handle);
+    complete = 1'b0;
+  endtask
+
+  // Stop on any parameter that no file gave, then derive and start from vcm
+  task automatic check_parameters();
+    string missing;
+    missing = "";
+    for (int i = 0; i < SCALARS; i++)
+      if (!scalar_given[i])
+        missing = {missing, " ", scalar_name[i]};
+    for (int side = 0; side < 2; side++)
+      for (int i = 0; i < PLATES; i++)
+        if (!cap_given[side][i])
+          missing = {missing, $sformatf(" cap_%0s_%0d", side ? "n" : "p", i)};
+    for (int polarity = 0; polarity < 2; polarity++)
+      for (int bit_index = 0; bit_index < 11; bit_index++)
+        if (!step_given[polarity][bit_index])
+          missing = {missing, $sformatf(" step_%0d_%0d", polarity, bit_index)};
+
+    // The table needs two points at least, and both columns of each
+    for (int i = 0; i < ((table_points > 2) ? table_points : 2); i++) begin
+      if (!input_given[i])
+        missing = {missing, $sformatf(" table_input_%0d", i)};
+      if (!error_given[i])
+        missing = {missing, $sformatf(" table_error_%0d", i)};
+    end
+    if (missing != "")
+      $fatal(1, "asatrim_model: no value loaded for%0s", missing);
+
     for (int i = 1; i < table_points; i++)
       if (table_input[i] <= table_input[i - 1])
-        $fatal(1, "asatrim_model: %0s holds a sampling table whose inputs do not rise", path);
+        $fatal(1, "asatrim_model: the sampling table's inputs do not rise at table_input_%0d", i);
     derive();
     shift_now     = 0.0;
     threshold_now = threshold_v(trim);
@@ -133,6 +157,7 @@ module asatrim_model (
     hold_n  = vcm;
     track_p = vcm;
     track_n = vcm;
+    complete = 1'b1;
   endtask
 
   // Set one parameter by name
@@ -149,17 +174,38 @@ module asatrim_model (
     else if (name == "threshold_zero_v") threshold_zero_v = value;
     else if (name == "step_polarity_v") step_polarity_v = value;
     else if (name == "noise_rms_v") noise_rms_v = value;
-    else if ($sscanf(name, "cap_p_%d", index) == 1 && index >= 0 && index < PLATES) cap_p[index] = value;
-    else if ($sscanf(name, "cap_n_%d", index) == 1 && index >= 0 && index < PLATES) cap_n[index] = value;
-    else if ($sscanf(name, "step_0_%d", index) == 1 && index >= 0 && index < 11) step_v[0][index] = value;
-    else if ($sscanf(name, "step_1_%d", index) == 1 && index >= 0 && index < 11) step_v[1][index] = value;
+    else if ($sscanf(name, "cap_p_%d", index) == 1 && index >= 0 && index < PLATES) begin
+      cap_p[index] = value;
+      cap_given[0][index] = 1'b1;
+    end
+    else if ($sscanf(name, "cap_n_%d", index) == 1 && index >= 0 && index < PLATES) begin
+      cap_n[index] = value;
+      cap_given[1][index] = 1'b1;
+    end
+    else if ($sscanf(name, "step_0_%d", index) == 1 && index >= 0 && index < 11) begin
+      step_v[0][index] = value;
+      step_given[0][index] = 1'b1;
+    end
+    else if ($sscanf(name, "step_1_%d", index) == 1 && index >= 0 && index < 11) begin
+      step_v[1][index] = value;
+      step_given[1][index] = 1'b1;
+    end
     else if ($sscanf(name, "table_input_%d", index) == 1 && index >= 0 && index < TABLE_POINTS) begin
       table_input[index] = value;
+      input_given[index] = 1'b1;
       if (index + 1 > table_points) table_points = index + 1;
     end
-    else if ($sscanf(name, "table_error_%d", index) == 1 && index >= 0 && index < TABLE_POINTS) table_error[index] = value;
+    else if ($sscanf(name, "table_error_%d", index) == 1 && index >= 0 && index < TABLE_POINTS) begin
+      table_error[index] = value;
+      error_given[index] = 1'b1;
+      if (index + 1 > table_points) table_points = index + 1;
+    end
     else
       $fatal(1, "asatrim_model: %0s line %0d names no parameter '%0s'", path, line_number, name);
+
+    for (int i = 0; i < SCALARS; i++)
+      if (name == scalar_name[i])
+        scalar_given[i] = 1'b1;
   endtask
 
   // Threshold of a trim word, input referred
@@ -180,8 +226,6 @@ module asatrim_model (
   // Return the sampling-charge error of a held difference, interpolated
   function real charge_error(input real difference);
     integer i;
-    if (table_points < 2)
-      return 0.0;
     i = 0;
     while (i < table_points - 2 && difference > table_input[i + 1])
       i++;
@@ -262,6 +306,8 @@ module asatrim_model (
   // quarter of the model's time.
   always @(posedge clk) begin
     real margin;
+    if (!complete)
+      $fatal(1, "asatrim_model: a decision was asked for before check_parameters passed");
     if (cal)
       margin = -threshold_now;
     else if (sample) begin

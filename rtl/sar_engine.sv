@@ -16,7 +16,6 @@ module sar_engine (
     output logic        ready
 );
 
-  localparam logic [3:0] VOTES      = 4'd9;
   localparam logic [3:0] MAJORITY   = 4'd5;
   localparam logic [3:0] LAST_STEP  = 4'd11;
   localparam logic [3:0] FINISH     = 4'd12;
@@ -43,14 +42,19 @@ module sar_engine (
   logic [3:0] state;
 
   logic [3:0] ones_next;
+  logic [3:0] zeros_next;
   logic       majority;
+  logic       decided;
   logic       keep;
   logic [3:0] tested_bit;
   logic [3:0] plate;
 
-  assign ones_next = ones + {3'b000, comp};
-  assign majority  = (ones_next >= MAJORITY);
-  assign keep      = (majority == polarity);
+  // Tally this vote, cycle being its number
+  assign ones_next  = ones + {3'b000, comp};
+  assign zeros_next = cycle - ones_next;
+  assign majority   = (ones_next >= MAJORITY);
+  assign decided    = majority || (zeros_next >= MAJORITY);
+  assign keep       = (majority == polarity);
 
   assign tested_bit = LAST_STEP - step;
   assign plate      = FRAME_LAST - 4'd1 - state;
@@ -100,8 +104,8 @@ module sar_engine (
         cycle <= 4'd1;
         ones  <= '0;
 
-      // Count votes
-      end else if (cycle != VOTES) begin
+      // Count votes until one side holds five
+      end else if (!decided) begin
         cycle <= cycle + 4'd1;
         ones  <= ones_next;
 

@@ -106,7 +106,8 @@ proc model_parameters::comparator {common folder vdd} {
 # result also holds the bench's alpha.
 proc model_parameters::sampling {corner root folder} {
     set handle [open [file join $root benches sampling.sp]]
-    set deck [read $handle]
+    # Put in the project's root where signoff would, for the deck's CPU time line
+    set deck [string map [list {$ROOT} $root] [read $handle]]
     close $handle
     set control [string first "\n.control" $deck]
     if {$control < 0} {

@@ -45,7 +45,11 @@ proc model_run::run {program log arguments} {
 
 # Start the compiled model at a lower priority, its output going to a log
 proc model_run::start {program log arguments} {
-    return [list [open [list | nice -n 10 vvp -n $program {*}$arguments >& $log] w] $log]
+    if {[auto_execok /usr/bin/time] eq ""} {
+        error "model_run: /usr/bin/time is not installed"
+    }
+    set times [file rootname $log].time
+    return [list [open [list | /usr/bin/time -f "cpu_seconds %U %S %e" -o $times nice -n 10 vvp -n $program {*}$arguments >& $log] w] $log]
 }
 
 # Wait for a started model run and return its output

@@ -37,13 +37,17 @@ proc ngspice::write {path text} {
 # parts side by side, which oversubscribes the machine, and the decks that signoff starts
 # itself, the power deck above all, would otherwise lose their cores and run into their
 # time-outs.
+#
+# /usr/bin/time writes the run's CPU time beside its log (search.log, search.time), from
+# which tcl/run_times.tcl tabulates a whole sign-off run.
 proc ngspice::start {deck log} {
-    foreach tool {ngspice nice} {
+    foreach tool {ngspice nice /usr/bin/time} {
         if {[auto_execok $tool] eq ""} {
             error "ngspice: $tool is not installed"
         }
     }
-    return [list [open [list | nice -n 10 ngspice -b $deck >& $log] w] $deck $log]
+    set times [file rootname $log].time
+    return [list [open [list | /usr/bin/time -f "cpu_seconds %U %S %e" -o $times nice -n 10 ngspice -b $deck >& $log] w] $deck $log]
 }
 
 # Wait for a started deck and return its log, failing on any simulator error

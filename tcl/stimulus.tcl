@@ -109,13 +109,19 @@ proc stimulus::transient {step stop saved} {
 }
 
 # Return the deck's end for a calibration run, which reads ready and the trim word
+#
+# The run stops as soon as ready has risen, because the engine sets the last trim bit two
+# clocks earlier, and the word is read at the rising edge of ready. stop is the latest
+# end, past the 160 clocks that ready may take, so a run whose ready never rises fails on
+# the missing measure.
 proc stimulus::calibration_run {stop vdd} {
-    variable period
     set trim [bus trim 11]
+    set half [expr {$vdd / 2}]
     set lines [transient 2n $stop [concat v(ready) [lmap node $trim {string cat v( $node )}]]]
-    lappend lines "meas tran ready_at when v(ready)=[expr {$vdd / 2}] rise=1"
+    set lines [linsert $lines end-1 "stop when v(ready) > $half"]
+    lappend lines "meas tran ready_at when v(ready)=$half rise=1"
     foreach node $trim {
-        lappend lines "meas tran level_$node find v($node) at=[expr {$stop - $period}]"
+        lappend lines "meas tran level_$node find v($node) at=\$&ready_at"
     }
     lappend lines ".endc" ".end"
     return $lines

@@ -1,0 +1,1 @@
+cd /project/build/spec/stability/tt_1p20V_27C && stdbuf -oL ngspice -b /project/build/spec/stability/tt_1p20V_27C/run.sp

@@ -115,15 +115,18 @@ A conversion takes 14 clocks. The comparator decides while `clk` is high, and th
 
 Capture `code` at the rising edge of `done`. The first frame after `ready` gives no `done`, because no code has been loaded yet.
 
-`cal` is high through reset and calibration, so both top plates sit at vcm, tied to each other, and the comparator sees zero input. The engine first decides the polarity with the trim at zero, then tries each coarse and each fine bit from the MSB down. Each step takes one settling clock and nine decisions, and is decided by a majority of five. `ready` rises at the 124th falling clock edge after `rst_n` rises.
+`cal` is high through reset and calibration, so both top plates sit at vcm, tied to each other, and the comparator sees zero input. The engine first decides the polarity with the trim at zero, then tries each coarse and each fine bit from the MSB down. Each step takes one settling clock, whose decision is never counted, and then decisions until one side holds five votes. The majority of nine is decided at that moment, so the word is exactly the one that a count of all nine votes would give from the same decisions. A clear step ends after five decisions, and only a threshold inside the comparator's noise takes all nine. `ready` rises between the 76th and the 124th falling clock edge after `rst_n` rises.
 
 | Phase | Clocks |
 |---|---|
 | Reset synchroniser | 2 |
-| Polarity, trim at zero | 10 |
-| Coarse, 5 bits | 50 |
-| Fine, 6 bits | 60 |
+| Polarity, trim at zero | 6 to 10 |
+| Coarse, 5 bits | 30 to 50 |
+| Fine, 6 bits | 36 to 60 |
 | Finish | 2 |
+| Total (limit 160) | 76 to 124 |
+
+READY_FIGURES
 
 ## References
 
@@ -140,7 +143,7 @@ The top-plate parasitics attenuate the DAC by alpha = C_array / (C_array + C_par
 | Arrays | The top-plate difference moves by C_k / C_total x (v_bottom - vcm) on each side for every plate k that the engine switches | C_k of every plate of both arrays from an AC run, each unit with its own mismatch draw. C_total makes up the attenuation alpha that the sampling bench's circuit shows when every plate moves from vcm to a reference, because the comparator's input capacitance changes with the top-plate voltage |
 | Comparator | At the rising clock edge, `comp` = 1 when the difference plus a Gaussian draw of sigma_n is above V_th = V_0 + p dV_p + sum of b_i dV_(p,i) | V_0 from the transient threshold search at word zero, each bit's step dV_(p,i) from the preamplifier crossing in a DC sweep of that word, sigma_n the comparator's whole `.noise` estimate (preamplifier and latch) |
 
-The model quantizes by itself. The converter's LSB, 2 x (vrefp - vrefn) x alpha / 1024 with alpha = sum C_k / C_total, sets the ramp, the dBFS level and the full scale. The capacitor weights come from runs whose header carries the kit's capacitor mismatch section in place of its nominal one, with `.option seed` set to each of 20 seeds, and the bench stops if two seeds give the same MSB capacitance. The model bench runs the calibration, a ramp from 2 % below code 0 to 2 % above code 1023 with 32 conversions a code, and 4096 conversions of a 2007/4096 MHz (490.0 kHz) sine at -0.5 dBFS on every seed's arrays. It prints the worst DNL, the most missing codes and the worst SNDR over the seeds for the specification's rows, and INL, ENOB and SFDR as reported figures. Histogram DNL and INL (`tcl/histogram.tcl`) leave out the two end codes and take INL from the end-point line. The sine fit (`tcl/sinefit.tcl`) is a three-parameter least-squares fit at the known frequency, and SFDR comes from a DFT of the same record. Both have tests in `tests/`.
+Every parameter is mandatory. The model stops with `$fatal`, naming each missing name, when the parameter file (`+parameters`) or the capacitor file (`+capacitors`) leaves one out, and `tests/test_model.tcl` holds a cut parameter file and a missing capacitor file. The model quantizes by itself. The converter's LSB, 2 x (vrefp - vrefn) x alpha / 1024 with alpha = sum C_k / C_total, sets the ramp, the dBFS level and the full scale. The capacitor weights come from runs whose header carries the kit's capacitor mismatch section in place of its nominal one, with `.option seed` set to each of 20 seeds, and the bench stops if two seeds give the same MSB capacitance. The model bench runs the calibration, a ramp from 2 % below code 0 to 2 % above code 1023 with 32 conversions a code, and 4096 conversions of a 2007/4096 MHz (490.0 kHz) sine at -0.5 dBFS on every seed's arrays. It prints the worst DNL, the most missing codes and the worst SNDR over the seeds for the specification's rows, and INL, ENOB and SFDR as reported figures. Histogram DNL and INL (`tcl/histogram.tcl`) leave out the two end codes and take INL from the end-point line. The sine fit (`tcl/sinefit.tcl`) is a three-parameter least-squares fit at the known frequency, and SFDR comes from a DFT of the same record. Both have tests in `tests/`.
 
 The adc bench runs the model at its own corner, with parameters from its own block runs and nominal arrays, on the same 8 inputs, dithers and trim word as its transistor conversions, and prints `model_error_lsb`, the largest distance between the model's mean code and the transistors' at any of the 8 inputs.
 
@@ -150,9 +153,9 @@ The engine has three benches of its own, each a command bench that no process co
 
 | Bench | What it runs | Figure |
 |---|---|---|
-| engine_bench | `benches/engine_bench_tb.sv`, a self-checking Icarus testbench of `rtl/sar_engine.sv` around the real-number model. Calibration of offsets across the whole trim range of both polarities, the range ends, zero and beyond the ends, with `ready` within 160 clocks; `code` stable from one clock before `done` rises to the next load; no `done` before `ready`; the trim word held until reset; `trim_load` falling 0, 1 and 3 clocks after `rst_n` rises; `rst_n` asserted in the middle of calibration and of a conversion; DC inputs at known codes | `failures`, and a line for each failure |
+| engine_bench | `benches/engine_bench_tb.sv`, a self-checking Icarus testbench of `rtl/sar_engine.sv` around the real-number model, with the typical parameter and capacitor files of `tests/cases/`. Calibration of offsets across the whole trim range of both polarities, the range ends, zero and beyond the ends, with `ready` within 160 clocks and the residue within one fine step where the model's noise is off; `code` zero until `ready` and stable from one clock before `done` rises to the next load; no `done` before `ready`; the trim word held until reset; `trim_load` falling 0, 1 and 3 clocks after `rst_n` rises; `rst_n` asserted in the middle of calibration and of a conversion; DC inputs at known codes. A second engine is driven from scripted decisions: the settling decision is never counted, four votes of nine never win and five always do, wherever they fall, and five equal votes end a step after five decisions. On 200 seeded random decision sequences, and on the decisions of every case above, the word after each clock and the `ready` edge equal those of a reference search written in the testbench, which ends each step at the fifth vote of either side | `failures`, and a line for each failure |
 | engine_reset | `benches/engine_reset_tb.sv`, which starts the engine from unknown registers with the clock running and asserts `rst_n` | `unknown_outputs`, the count of output bits that are X or Z after reset |
-| flow | `benches/flow.tcl`, the stock OpenROAD-flow-scripts flow of `$FLOW_HOME` on platform ihp-sg13g2 with the configuration and SDC of `flow/`, in the bench's own run folder | `setup_slack_ns` and `hold_slack_ns` from the final metrics, each checked against the final report, and `route_violations` from the detailed router's report, checked against its log |
+| flow | `benches/flow.tcl`, the stock OpenROAD-flow-scripts flow of `$FLOW_HOME` on platform ihp-sg13g2 with the configuration and SDC of `flow/`, in the bench's own run folder | `setup_slack_ns` and `hold_slack_ns` from the final metrics, each checked against the final report, `route_violations` from the detailed router's report, checked against its log, `slew_slack_ns`, `capacitance_slack_pf` and `fanout_slack` from the final report's checks, and `antenna_violations` from the router's last antenna check. The bench stops with no figure on a listed slew, capacitance or fanout violator, a negative slack, an antenna violation, or a missing or garbled section |
 
 The flow repairs and times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) sg13g2_stdcell Liberty corners together, with a derate of 5 % on both edges (`set_timing_derate -early 0.95 -late 1.05`), the 14 MHz clock on `clk` and the engine's falling-edge registers. `comp` and the trim inputs arrive 10 ns after the rising clock edge at the latest, `rst_n` is bounded to 10 ns, and every output must reach its pin within 10.7 ns of the falling edge that launches it, 25 ns before the next rising edge, so that the DAC can settle before the comparator decides. Following the kit's limits, clock-tree leaves hold at most 8 sinks and the root is buffered every 50 um. In the flow run of the CI run of cf06d0d the routed engine held 483 cells (64 flip-flops, 21 clock buffers, 64 clock inverters and 89 repair buffers) in 6987 um2 of cells on a 26,691 um2 die.
 
@@ -195,7 +198,7 @@ Signoff runs the benches of `signoff/asatrim.toml` at tt_1p20V_27C, ss_1p14V_0C 
 
 The whole-circuit benches start from the operating point and hold reset for 3 clocks, because the `startup` bench covers the bias. Noise figures are `.noise` estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The calibrate bench estimates the preamplifier's noise over its whole band, and the latch's noise over its integration phase, referred to the input through the preamplifier gain. It turns the sum into a seeded `trrandom` source at the comparator input during the engine's search.
 
-The command benches run their whole-circuit transients (the calibrate bench's search, the adc bench's calibration run and conversions) at `reltol=1e-3` and `abstol=1e-10` with steps of up to 2 ns, and a run that stops on a time step is run again with the step limit at 1.9 ns, which changes the sequence of steps at the same tolerance, then at `reltol=1e-4`, and then with the step held to 0.2 ns. The thresholds run at the full tolerance with steps of up to 200 ps. Each threshold search (`tcl/threshold.tcl`, and its copy in the trim recovery deck) tests the grid point nearest the expected threshold, steps away with a doubling step until the decision changes, and bisects that bracket down to one cell of the grid (39 uV in the calibrate bench, 4.9 uV in the trim recovery deck). The calibrate bench reads each decision 8.5 ns after the clock edge, in a 10 ns run, because at the full trim code the latch can take 7 ns to resolve when hot; the trim recovery deck reads 32 ns after it. A threshold carries a numerical uncertainty of about 0.2 mV, because the operating point before each decision is converged only to within about 70 uV. The design log records the check of each setting against the one it replaced.
+The calibrate bench's search and the adc bench's calibration run stop at the first time point after `ready` has risen (ngspice `stop when`) and read the word there, two clocks after the engine set its last bit; a run whose `ready` never rises fails, 162 clocks after reset release. The command benches run their whole-circuit transients (the calibrate bench's search, the adc bench's calibration run and conversions) at `reltol=1e-3` and `abstol=1e-10` with steps of up to 2 ns, and a run that stops on a time step is run again with the step limit at 1.9 ns, which changes the sequence of steps at the same tolerance, then at `reltol=1e-4`, and then with the step held to 0.2 ns. The thresholds run at the full tolerance with steps of up to 200 ps. Each threshold search (`tcl/threshold.tcl`, and its copy in the trim recovery deck) tests the grid point nearest the expected threshold, steps away with a doubling step until the decision changes, and bisects that bracket down to one cell of the grid (39 uV in the calibrate bench, 4.9 uV in the trim recovery deck). The calibrate bench reads each decision 8.5 ns after the clock edge, in a 10 ns run, because at the full trim code the latch can take 7 ns to resolve when hot; the trim recovery deck reads 32 ns after it. A threshold carries a numerical uncertainty of about 0.2 mV, because the operating point before each decision is converged only to within about 70 uV. The design log records the check of each setting against the one it replaced.
 
 ## Crossed corners
 
@@ -225,8 +228,9 @@ Each fault is a patch that signoff applies to a copy of the project. The first l
 | Trim DAC wired to the preamplifier outputs the wrong way round | `tests/faults/trim_polarity_swapped.patch` | `trim_direction` |
 | Start-up branch of the bias left out | `tests/faults/bias_startup_removed.patch` | `bias_startup` |
 | One half of the input quad's XMin_p wired to pre_p instead of pre_n in the layout script | `tests/faults/layout_quad_drain.patch` | `lvs` of the comparator, in `signoff/comparator.toml` |
-| Weight-2 plate of the capacitor array built from one unit | `tests/faults/array_plate_unit_missing.patch` | `model_missing_codes` |
+| Weight-2 plate of the capacitor array built from one unit | `tests/faults/array_plate_unit_missing.patch` | `model_missing_codes_typical`, the model's missing codes at tt_1p20V_27C, so that one model run shows the fault |
 | `done` raised at the edge that loads `code` | `tests/faults/done_with_code.patch` | `logic_bench` |
+| Settling decision after each trim change counted as a vote | `tests/faults/vote_settling_counted.patch` | `logic_bench` |
 
 ## Repository
 
