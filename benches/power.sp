@@ -126,5 +126,6 @@ if converting
 else
   echo "power: not converting, so no figure"
 end
+rusage all
 .endc
 .end

@@ -126,7 +126,7 @@ Capture `code` at the rising edge of `done`. The first frame after `ready` gives
 | Finish | 2 |
 | Total (limit 160) | 76 to 124 |
 
-READY_FIGURES
+Transient devices are silent, so the whole-circuit calibration of the adc bench sees only clear votes: its `ready_cycles` reads 77.77 clocks, five decisions a step, whatever the design (`signoff sim signoff/asatrim.toml adc --corner tt_1p20V_27C`, extracted comparator and trim DAC). The calibrate bench's search carries a seeded noise source sized from the comparator's `.noise` estimate, so its `search_cycles` is the figure you will meet: 86.8 clocks at tt_1p20V_27C in `signoff sim signoff/asatrim.toml calibrate --corner tt_1p20V_27C --samples 0`. The rows `search_cycles` and `search_cycles_mismatch` hold it to 160 clocks at every corner and on the 20 mismatch samples.
 
 ## References
 
