@@ -34,8 +34,10 @@ Rinp vinp_source vinp 2k
 Vinn vinn_source 0 {vcm_level-input_v/2}
 Rinn vinn_source vinn 2k
 
-* reset for 3 clocks, then the word found at tt_1p20V_27C is loaded
-Vrst rst_source 0 pwl(0 0 {3.25*period} 0 {3.25*period+100p} {vdd})
+* Reset is released a quarter clock after the operating point, which already holds every
+* register of the engine in reset. The synchroniser then releases the engine at the second
+* falling edge, and the word found at tt_1p20V_27C is loaded.
+Vrst rst_source 0 pwl(0 0 {0.25*period} 0 {0.25*period+100p} {vdd})
 Rrst rst_source rst_n 100
 Vload load_source 0 {vdd}
 Rload load_source trim_load 100
@@ -86,8 +88,8 @@ Cload_ready ready 0 10f
 save v(done) v(ready) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + i(Vdd_pre) i(Vdd_latch) i(Vdd_dac) i(Vdd_engine) i(Vrefp) i(Vrefn) i(Vcm)
 + v(vdd_source) v(vrefp_source) v(vrefn_source) v(vcm_source)
-* The second done comes at clock 34, 2.43 us
-tran 1n 2.5u
+* The second done comes at clock 31, 2.22 us
+tran 1n 2.25u
 
 * The first done ends the warm-up conversion, so the frame up to the second one is measured.
 meas tran first_edge when v(done)=0.6 rise=1
@@ -126,6 +128,6 @@ if converting
 else
   echo "power: not converting, so no figure"
 end
-rusage all
+shell tclsh $ROOT/tcl/cpu_time.tcl
 .endc
 .end

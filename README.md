@@ -196,7 +196,7 @@ Signoff runs the benches of `signoff/asatrim.toml` at tt_1p20V_27C, ss_1p14V_0C 
 | stability | deck | Trim reference loop opened at the OTA output | phase_margin_deg | about 1 s |
 | trim_recovery | deck | Comparator with about 15 mV of trim, threshold after a rest and after a full-scale decision | trim_recovery_mv, trim_rest_mv | 2.2 to 2.4 min |
 
-The whole-circuit benches start from the operating point and hold reset for 3 clocks, because the `startup` bench covers the bias. Noise figures are `.noise` estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The calibrate bench estimates the preamplifier's noise over its whole band, and the latch's noise over its integration phase, referred to the input through the preamplifier gain. It turns the sum into a seeded `trrandom` source at the comparator input during the engine's search.
+The whole-circuit benches start from the operating point, because the `startup` bench covers the bias, and hold reset for 3 clocks. The power deck releases reset a quarter clock after the operating point, whose reset already holds every register of the engine, so its warm-up is 3 clocks shorter. Noise figures are `.noise` estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The calibrate bench estimates the preamplifier's noise over its whole band, and the latch's noise over its integration phase, referred to the input through the preamplifier gain. It turns the sum into a seeded `trrandom` source at the comparator input during the engine's search.
 
 The calibrate bench's search and the adc bench's calibration run stop at the first time point after `ready` has risen (ngspice `stop when`) and read the word there, two clocks after the engine set its last bit; a run whose `ready` never rises fails, 162 clocks after reset release. The command benches run their whole-circuit transients (the calibrate bench's search, the adc bench's calibration run and conversions) at `reltol=1e-3` and `abstol=1e-10` with steps of up to 2 ns, and a run that stops on a time step is run again with the step limit at 1.9 ns, which changes the sequence of steps at the same tolerance, then at `reltol=1e-4`, and then with the step held to 0.2 ns. The thresholds run at the full tolerance with steps of up to 200 ps. Each threshold search (`tcl/threshold.tcl`, and its copy in the trim recovery deck) tests the grid point nearest the expected threshold, steps away with a doubling step until the decision changes, and bisects that bracket down to one cell of the grid (39 uV in the calibrate bench, 4.9 uV in the trim recovery deck). The calibrate bench reads each decision 8.5 ns after the clock edge, in a 10 ns run, because at the full trim code the latch can take 7 ns to resolve when hot; the trim recovery deck reads 32 ns after it. A threshold carries a numerical uncertainty of about 0.2 mV, because the operating point before each decision is converged only to within about 70 uV. The design log records the check of each setting against the one it replaced.
 
