@@ -338,4 +338,4 @@ Flow bench over a third of its time-out
    With other simulations on the machine the flow bench took 4.1 to 5.3 minutes, over a third of its 15-minute time-out. Its time-out is now 30 minutes.
 
 Power deck over a third of its time-out
-   On this machine the power deck took 2400 s of CPU at tt_1p20V_27C (``signoff sim signoff/asatrim.toml power --corner tt_1p20V_27C``, with other simulations on the machine), 144.414 uW as in the CI run of d2c311c. Released from reset a quarter clock after the operating point instead of after 3.25 clocks, and ended at 2.25 us, 35 ns after the second rising edge of ``done``, it gave 144.406 uW (104.80, 2.8875, 2.3088 and 34.41 uW by group, the same code 542 and 14 clocks a frame) in 2137 s. The operating point already holds every register of the engine in reset, so the three clocks of reset were spent on nothing. The deck keeps the trapezoidal rule with ``xmu=0.49`` and 1 ns steps. Faster numerics stopped on a time step at node ``vdd`` (at 1.00, 1.68 and 1.86 us), and the deck stays over a third of its 60-minute time-out.
+   On this machine the power deck took 2400 s of CPU at tt_1p20V_27C (``signoff sim signoff/asatrim.toml power --corner tt_1p20V_27C``, with other simulations on the machine), 144.414 uW as in the CI run of d2c311c. Released from reset a quarter clock after the operating point instead of after 3.25 clocks, and ended at 2.25 us, 35 ns after the second rising edge of ``done``, it gave 144.406 uW (104.80, 2.8875, 2.3088 and 34.41 uW by group, the same code 542 and 14 clocks a frame) in 2137 s. The operating point already holds every register of the engine in reset, so the three clocks of reset were spent on nothing. The deck keeps the trapezoidal rule with ``xmu=0.49`` and 1 ns steps. On the shortened deck, ``trtol=20`` stopped on a time step at node ``vdd`` at 1.00 us, KLU and ``reltol=1e-3`` with ``trtol=0.7`` both at 1.86 us, and gear at ``reltol=1e-3``, ``abstol=1e-10`` with steps of up to 2 ns at 1.68 us. The deck stays over a third of its 60-minute time-out.
