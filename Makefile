@@ -45,9 +45,12 @@ demo: all
 
 # Run every sign-off configuration, side by side
 #
-# The analog configuration is small, so it runs on two cores beside the converter's, which
-# takes every core, and both logs are printed once both have ended.
-SIGNOFF_CORES_comparator := -j 2
+# The converter's configuration runs six benches at once and the analog one a single
+# bench, because the adc bench's 24 conversion parts and the model bench's seeds run
+# beside them, and every run that starts early waits while the adc bench converts. Both
+# logs are printed once both have ended.
+SIGNOFF_CORES_asatrim := -j 6
+SIGNOFF_CORES_comparator := -j 1
 SIGNOFF_CONFIGS = $(filter-out %.limits,$(basename $(notdir $(wildcard signoff/*.toml))))
 
 signoff: all
@@ -56,7 +59,7 @@ signoff: all
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    name=$$(basename $$config .toml); configs="$$configs $$name"; \
 	    echo "signoff run $$config, log in $(BUILD)/signoff-$$name.log"; \
-	    case $$name in comparator) cores="$(SIGNOFF_CORES_comparator)" ;; *) cores="" ;; esac; \
+	    case $$name in comparator) cores="$(SIGNOFF_CORES_comparator)" ;; asatrim) cores="$(SIGNOFF_CORES_asatrim)" ;; *) cores="" ;; esac; \
 	    signoff run $$config $$cores > $(BUILD)/signoff-$$name.log 2>&1 & \
 	done; \
 	wait; status=0; \

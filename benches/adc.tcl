@@ -6,6 +6,9 @@ foreach name {ngspice stimulus codes endpoint threshold comparator_noise model_p
     source [file join $library $name.tcl]
 }
 
+# Run ahead of the calibrate and model benches, whose runs can wait, and the calibration
+# run, the head of the chain, at the priority of the decks that signoff starts
+set ::env(ASATRIM_NICE) 5
 set corner [ngspice::corner]
 set root [pwd]
 set folder [dict get $corner dir]
@@ -60,7 +63,7 @@ foreach node [stimulus::bus trim_in 11] {
 }
 lappend lines {*}[stimulus::calibration_run $stop $vdd]
 ngspice::write [file join $folder calibrate.sp] [join $lines \n]
-set calibration [ngspice::start [file join $folder calibrate.sp] [file join $folder calibrate.log]]
+set calibration [ngspice::start [file join $folder calibrate.sp] [file join $folder calibrate.log] 0]
 
 # Measure the model's parameters while the calibration runs, nominal arrays
 if {!$demo} {

@@ -48,8 +48,15 @@ proc model_run::start {program log arguments} {
     if {[auto_execok /usr/bin/time] eq ""} {
         error "model_run: /usr/bin/time is not installed"
     }
+    set niceness 10
+    if {[info exists ::env(ASATRIM_NICE)]} {
+        set niceness $::env(ASATRIM_NICE)
+        if {![string is integer -strict $niceness] || $niceness < 0 || $niceness > 19} {
+            error "model_run: ASATRIM_NICE is '$niceness', not a niceness from 0 to 19"
+        }
+    }
     set times [file rootname $log].time
-    return [list [open [list | /usr/bin/time -f "cpu_seconds %U %S %e" -o $times nice -n 10 vvp -n $program {*}$arguments >& $log] w] $log]
+    return [list [open [list | /usr/bin/time -f "cpu_seconds %U %S %e" -o $times nice -n $niceness vvp -n $program {*}$arguments >& $log] w] $log]
 }
 
 # Wait for a started model run and return its output

@@ -31,28 +31,44 @@ proc ngspice::write {path text} {
     close $handle
 }
 
+# Return the niceness of a command bench's runs: ASATRIM_NICE if set, else 10
+proc ngspice::niceness {} {
+    if {![info exists ::env(ASATRIM_NICE)]} {
+        return 10
+    }
+    set value $::env(ASATRIM_NICE)
+    if {![string is integer -strict $value] || $value < 0 || $value > 19} {
+        error "ngspice: ASATRIM_NICE is '$value', not a niceness from 0 to 19"
+    }
+    return $value
+}
+
 # Start one deck in batch mode, its output going to a log
 #
-# Command benches run ngspice at a lower priority. The adc bench runs eight conversion
-# parts side by side, which oversubscribes the machine, and the decks that signoff starts
-# itself, the power deck above all, would otherwise lose their cores and run into their
-# time-outs.
+# Command benches run ngspice at a lower priority than the decks that signoff starts
+# itself, so that the power deck keeps its core. The adc bench, the longest chain, runs
+# at a priority between the two, because its 24 conversion parts must finish within its
+# time-out while the calibrate runs can wait.
 #
 # /usr/bin/time writes the run's CPU time beside its log (search.log, search.time), from
 # which tcl/run_times.tcl tabulates a whole sign-off run.
-proc ngspice::start {deck log} {
+proc ngspice::start {deck log {niceness ""}} {
     foreach tool {ngspice nice /usr/bin/time} {
         if {[auto_execok $tool] eq ""} {
             error "ngspice: $tool is not installed"
         }
     }
+    if {$niceness eq ""} {
+        set niceness [niceness]
+    }
     set times [file rootname $log].time
-    return [list [open [list | /usr/bin/time -f "cpu_seconds %U %S %e" -o $times nice -n 10 ngspice -b $deck >& $log] w] $deck $log]
+    set command [list /usr/bin/time -f "cpu_seconds %U %S %e" -o $times nice -n $niceness ngspice -b $deck]
+    return [list [open [list | {*}$command >& $log] w] $deck $log $niceness]
 }
 
 # Wait for a started deck and return its log, failing on any simulator error
 proc ngspice::finish {run} {
-    lassign $run channel deck log
+    lassign $run channel deck log niceness
     set status [catch {close $channel} message]
     set handle [open $log]
     set text [read $handle]
@@ -68,8 +84,8 @@ proc ngspice::finish {run} {
 }
 
 # Run one deck and return its log
-proc ngspice::run {deck log} {
-    return [finish [start $deck $log]]
+proc ngspice::run {deck log {niceness ""}} {
+    return [finish [start $deck $log $niceness]]
 }
 
 # Run a deck, and again with other numerics if it stops on a time step
@@ -80,7 +96,7 @@ proc ngspice::run {deck log} {
 # 0.2 ns. A retry that fails in another way, as the operating point at reltol=1e-4 did
 # once, goes on to the next.
 proc ngspice::retry {run} {
-    lassign $run channel deck log
+    lassign $run channel deck log niceness
     if {![catch {finish $run} text]} {
         return $text
     }
@@ -98,7 +114,7 @@ proc ngspice::retry {run} {
         puts "ngspice: running [file tail $deck] again ($name)"
         set again [file rootname $deck]_$name.sp
         write $again $changed
-        if {![catch {run $again [file rootname $log]_$name.log} text]} {
+        if {![catch {run $again [file rootname $log]_$name.log $niceness} text]} {
             return $text
         }
     }
