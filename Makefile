@@ -47,10 +47,12 @@ demo: all
 #
 # The converter's configuration runs six benches at once and the analog one a single
 # bench, because the adc bench's 24 conversion parts and the model bench's seeds run
-# beside them, and every run that starts early waits while the adc bench converts. Both
-# logs are printed once both have ended.
+# beside them, and every run that starts early waits while the adc bench converts. The
+# analog configuration's calibrate runs start at once and share the adc bench's priority,
+# so that they end within their time-out. Both logs are printed once both have ended.
 SIGNOFF_CORES_asatrim := -j 6
 SIGNOFF_CORES_comparator := -j 1
+SIGNOFF_ENV_comparator := ASATRIM_NICE=5
 SIGNOFF_CONFIGS = $(filter-out %.limits,$(basename $(notdir $(wildcard signoff/*.toml))))
 
 signoff: all
@@ -59,8 +61,12 @@ signoff: all
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    name=$$(basename $$config .toml); configs="$$configs $$name"; \
 	    echo "signoff run $$config, log in $(BUILD)/signoff-$$name.log"; \
-	    case $$name in comparator) cores="$(SIGNOFF_CORES_comparator)" ;; asatrim) cores="$(SIGNOFF_CORES_asatrim)" ;; *) cores="" ;; esac; \
-	    signoff run $$config $$cores > $(BUILD)/signoff-$$name.log 2>&1 & \
+	    case $$name in \
+	        comparator) cores="$(SIGNOFF_CORES_comparator)"; settings="$(SIGNOFF_ENV_comparator)" ;; \
+	        asatrim) cores="$(SIGNOFF_CORES_asatrim)"; settings="" ;; \
+	        *) cores=""; settings="" ;; \
+	    esac; \
+	    env $$settings signoff run $$config $$cores > $(BUILD)/signoff-$$name.log 2>&1 & \
 	done; \
 	wait; status=0; \
 	for name in $$configs; do \
