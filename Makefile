@@ -45,12 +45,12 @@ demo: all
 
 # Run every sign-off configuration, side by side
 #
-# The converter's configuration runs six benches at once and the analog one a single
+# The converter's configuration runs seven benches at once and the analog one a single
 # bench, because the adc bench's 24 conversion parts and the model bench's seeds run
 # beside them, and every run that starts early waits while the adc bench converts. The
 # analog configuration's calibrate runs start at once and share the adc bench's priority,
 # so that they end within their time-out. Both logs are printed once both have ended.
-SIGNOFF_CORES_asatrim := -j 6
+SIGNOFF_CORES_asatrim := -j 7
 SIGNOFF_CORES_comparator := -j 1
 SIGNOFF_ENV_comparator := ASATRIM_NICE=5
 SIGNOFF_CONFIGS = $(filter-out %.limits,$(basename $(notdir $(wildcard signoff/*.toml))))

@@ -332,10 +332,10 @@ Conversion parts side by side
    The adc bench starts eight conversion parts at once and the model bench four seeds, beside signoff's own runs, so the cores carry more simulations than they have. Part 0 of the conversions at tt_1p20V_27C took 560 s of CPU beside up to eleven other simulations and 528 s alone, so the crowding costs about 6 % of CPU time.
 
 adc bench heading for its time-out
-   A whole ``.ci/run`` of the tree of 9b07650 on a clean clone was stopped after 34 minutes, because the adc bench could not end within its 60-minute time-out. The locked rows now lead with the power deck, the adc bench and the model, so all of them started at once, and every command bench ran its ngspice at ``nice -n 10``. The adc bench's calibration run at ff_1p26V_85C took 571 s of CPU in 1781 s, those at tt and ss had not ended after 30 minutes, and the 24 conversion parts then ran at 0.27 of a core each (36 s of CPU in 134 s), against about 530 s of CPU that a part needs on this machine. The calibrate and model runs, which can wait, shared the cores equally with the adc bench's. The adc bench now runs its calibration run at the priority of signoff's decks and every other run at ``nice -n 5``, between the decks and the other command benches at 10, so that the power deck keeps a core and the adc bench takes most of the rest while it converts. signoff runs six benches of the converter at once and one of the analog configuration, down from eight and two, so that fewer calibrate runs start early and wait, and the model bench's time-out is 60 minutes, since its runs wait while the adc bench converts. The run also gave 571 s of CPU for the adc calibration run at ff_1p26V_85C, 10.4 CPU-minutes for the three model sampling runs and 17.1 for the 60 model seeds, and 12.8 for the six startup runs.
+   A whole ``.ci/run`` of the tree of 9b07650 on a clean clone was stopped after 34 minutes, because the adc bench could not end within its 60-minute time-out. The locked rows now lead with the power deck, the adc bench and the model, so all of them started at once, and every command bench ran its ngspice at ``nice -n 10``. The adc bench's calibration run at ff_1p26V_85C took 571 s of CPU in 1781 s, those at tt and ss had not ended after 30 minutes, and the 24 conversion parts then ran at 0.27 of a core each (36 s of CPU in 134 s), against about 530 s of CPU that a part needs on this machine. The calibrate and model runs, which can wait, shared the cores equally with the adc bench's. The adc bench now runs its calibration run at the priority of signoff's decks and every other run at ``nice -n 5``, between the decks and the other command benches at 10, so that the power deck keeps a core and the adc bench takes most of the rest while it converts. signoff runs seven benches of the converter at once and one of the analog configuration, down from eight and two, so that fewer calibrate runs start early and wait, and the model bench's time-out is 60 minutes, since its runs wait while the adc bench converts. The run also gave 571 s of CPU for the adc calibration run at ff_1p26V_85C, 10.4 CPU-minutes for the three model sampling runs and 17.1 for the 60 model seeds, and 12.8 for the six startup runs.
 
 Analog configuration's first calibrate run near its time-out
-   In the CI run of 87fdd06 the adc bench ended 51.8 minutes after it started at ss_1p14V_0C and the power deck after about 52 minutes, each within its 60-minute time-out. The analog configuration's first calibrate run (ss_1p14V_0C), which started with them at ``nice -n 10``, waited while the adc bench converted and ended after 54.8 minutes. Its runs now run at the adc bench's priority (``ASATRIM_NICE=5`` in the Makefile), which takes about one core in 25 from the conversion parts. This change was made after that run and has not been through a whole CI run.
+   In the CI run of 87fdd06 the adc bench ended 51.8 minutes after it started at ss_1p14V_0C and the power deck after about 52 minutes, each within its 60-minute time-out. The analog configuration's first calibrate run (ss_1p14V_0C), which started with them at ``nice -n 10``, waited while the adc bench converted and ended after 54.8 minutes. Its runs now run at the adc bench's priority (``ASATRIM_NICE=5`` in the Makefile), which takes about one core in 25 from the conversion parts. In the same run, once the adc bench had ended, six converter benches and one analog bench left a core idle, so the converter now runs seven at once, which at the start are the power deck, the three adc runs and the three model runs. Both changes were made after that run and have not been through a whole CI run.
 
 Model's sampling run failed on the deck's CPU time line
    Each deck now ends with ``shell tclsh $ROOT/tcl/cpu_time.tcl``, which prints the CPU time of its ngspice, because ngspice's ``rusage`` reports the wall time only. The model's block runs reuse the sampling deck in a command bench, where signoff does not put in ``$ROOT``, and ngspice stopped with "ROOT: no such variable" (``signoff sim signoff/asatrim.toml adc --corner tt_1p20V_27C``). The model's parameter runs now put in the project's root themselves.

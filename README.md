@@ -36,21 +36,22 @@ The comparator and the trim DAC are drawn, and every transistor figure below is 
 | Threshold shift after a full-scale decision | at most 0.78 mV | 0.054 mV | ss_1p14V_0C | transistors |
 | Same, slow and fast at 85 C and 1.14 V (project row) | at most 0.78 mV | 0.171 and 0.278 mV | ss_1p14V_0C and ff_1p26V_85C at 85 C, 1.14 V | transistors |
 | Threshold with the trim word 1_01101_000000 | at least 10 mV | 15.60 mV | ss_1p14V_0C | transistors |
-| Clock cycles from reset release to ready | at most 160 | 123.77 | all three corners | transistors |
+| Clock cycles from reset release to ready, whole circuit (its transistors make no noise) | at most 160 | 77.77 at tt, 79.77 at ss, 75.77 at ff | all three corners | transistors |
+| Clock cycles from reset release to ready in the calibrate bench's search, with the comparator's noise (project rows) | at most 160 | SEARCH_FIGURE | SEARCH_WHERE | transistors |
 | Worst of 8 DC inputs from the end-point line | at most 1 LSB at tt, 2 LSB elsewhere | 0.1429 LSB at tt, 0.1786 LSB at ss, 0.1071 LSB at ff | all three corners | transistors |
-| Power at 1 MS/s, logic included | at most 400 uW | 144.41 uW | tt_1p20V_27C | transistors |
-| Histogram DNL, worst of 20 mismatch seeds | at most 0.5 LSB | 0.2779 LSB (0.2519 at tt, 0.2518 at ss) | ff_1p26V_85C | model |
+| Power at 1 MS/s, logic included | at most 400 uW | 144.63 uW | tt_1p20V_27C | transistors |
+| Histogram DNL, worst of 20 mismatch seeds | at most 0.5 LSB | 0.3141 LSB (0.2518 at ss, 0.3089 at ff) | tt_1p20V_27C | model |
 | Missing codes, most over 20 seeds | none | 0 | all three corners | model |
-| SNDR at 490 kHz, worst of 20 seeds | at least 57 dB, stretch 60 dB | 60.16 dB (60.27 at tt and ff) | ss_1p14V_0C | model |
-| INL from the end-point line, worst of 20 seeds, reported | no limit | 0.458 LSB (0.411 at tt, 0.348 at ff) | ss_1p14V_0C | model |
-| ENOB and SFDR at 490 kHz, worst of 20 seeds, reported | no limit | 9.70 bits and 69.1 dB (9.72 bits and 72.2 to 72.3 dB at tt and ff) | ss_1p14V_0C | model |
+| SNDR at 490 kHz, worst of 20 seeds | at least 57 dB, stretch 60 dB | 60.18 dB (60.30 at tt, 60.26 at ff) | ss_1p14V_0C | model |
+| INL from the end-point line, worst of 20 seeds, reported | no limit | 0.448 LSB (0.407 at tt, 0.427 at ff) | ss_1p14V_0C | model |
+| ENOB and SFDR at 490 kHz, worst of 20 seeds, reported | no limit | 9.70 bits and 69.3 dB (9.72 bits and 72.5 to 72.7 dB at tt and ff) | ss_1p14V_0C | model |
 | Model against the transistors on the 8 DC codes | at most 1 LSB | 0.25 LSB | all three corners | model and transistors |
 | Failures of the self-checking engine bench | none | 0 | no corner | RTL around the model |
 | Outputs unknown after reset | none | 0 | no corner | RTL in Icarus |
 | Worst setup and hold slack of the routed engine, slow and fast Liberty, 5 % derate | at least 0 ns | 8.446 ns and 0.124 ns | no corner | routed engine |
 | Detailed-route violations of the engine | none | 0 | no corner | routed engine |
 
-The power splits by supply group into 104.80 uW for the preamplifier loads, bias, trim reference and trim DAC (vdd_pre), 2.89 uW for the latch and clock buffers (vdd_latch), 2.31 uW for the DAC switching with its references (vdd_dac and the reference sources), and 34.41 uW for the engine in transistors. The extracted comparator carries about 1 mV of offset before trim at nominal devices, from the asymmetry of its wiring, where the schematic had 0.02 mV. `doc/datasheet.rst` holds every figure by corner, with DNL, INL and the spectrum plotted.
+The power splits by supply group into 104.80 uW for the preamplifier loads, bias, trim reference and trim DAC (vdd_pre), 2.89 uW for the latch and clock buffers (vdd_latch), 2.31 uW for the DAC switching with its references (vdd_dac and the reference sources), and 34.63 uW for the engine in transistors, whose early vote added 19 cells. The extracted comparator carries about 1 mV of offset before trim at nominal devices, from the asymmetry of its wiring, where the schematic had 0.02 mV. `doc/datasheet.rst` holds every figure by corner, with DNL, INL and the spectrum plotted.
 
 ## Getting started
 
