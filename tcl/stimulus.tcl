@@ -110,18 +110,21 @@ proc stimulus::transient {step stop saved} {
 
 # Return the deck's end for a calibration run, which reads ready and the trim word
 #
-# The run stops as soon as ready has risen, because the engine sets the last trim bit two
-# clocks earlier, and the word is read at the rising edge of ready. stop is the latest
-# end, past the 160 clocks that ready may take, so a run whose ready never rises fails on
-# the missing measure.
+# The run stops as soon as ready has risen. The engine sets the last trim bit two clocks
+# before ready, so the word is read one clock before the rising edge of ready, clear of
+# the last time point: at 85 C and 1.14 V a search failed to converge there after the
+# stop, and a read at the edge itself fell outside the data. stop is the latest end, past
+# the 160 clocks that ready may take, so a run whose ready never rises fails on the
+# missing measure.
 proc stimulus::calibration_run {stop vdd} {
+    variable period
     set trim [bus trim 11]
     set half [expr {$vdd / 2}]
     set lines [transient 2n $stop [concat v(ready) [lmap node $trim {string cat v( $node )}]]]
     set lines [linsert $lines end-1 "stop when v(ready) > $half"]
-    lappend lines "meas tran ready_at when v(ready)=$half rise=1"
+    lappend lines "meas tran ready_at when v(ready)=$half rise=1" "let read_at = ready_at - $period"
     foreach node $trim {
-        lappend lines "meas tran level_$node find v($node) at=\$&ready_at"
+        lappend lines "meas tran level_$node find v($node) at=\$&read_at"
     }
     lappend lines ".endc" ".end"
     return $lines

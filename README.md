@@ -18,7 +18,7 @@ engine --> sample, cal, up<8:0>, dn<8:0>, trim<11:0>, code<9:0>, done, ready
 
 ## Results
 
-The comparator and the trim DAC are drawn, and every transistor figure below is simulated with their extracted netlists (capacitance only), the other blocks being schematic. The model's figures come from the real-number model, whose parameters the model bench measures at each corner on those same netlists. The figures come from the CI run of commit d2c311c (`.ci/run` on a clean clone with an empty HOME), which ended `SIGNOFF PASS` on both configurations, with every planted fault caught.
+The comparator and the trim DAC are drawn, and every transistor figure below is simulated with their extracted netlists (capacitance only), the other blocks being schematic. The model's figures come from the real-number model, whose parameters the model bench measures at each corner on those same netlists. The figures come from the CI run of commit 87fdd06 (`.ci/run` on a clean clone with an empty HOME, on the 8-core machine that CI uses), VERDICT_NOTE
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
@@ -37,7 +37,7 @@ The comparator and the trim DAC are drawn, and every transistor figure below is 
 | Same, slow and fast at 85 C and 1.14 V (project row) | at most 0.78 mV | 0.171 and 0.278 mV | ss_1p14V_0C and ff_1p26V_85C at 85 C, 1.14 V | transistors |
 | Threshold with the trim word 1_01101_000000 | at least 10 mV | 15.60 mV | ss_1p14V_0C | transistors |
 | Clock cycles from reset release to ready, whole circuit (its transistors make no noise) | at most 160 | 77.77 at tt, 79.77 at ss, 75.77 at ff | all three corners | transistors |
-| Clock cycles from reset release to ready in the calibrate bench's search, with the comparator's noise (project rows) | at most 160 | SEARCH_FIGURE | SEARCH_WHERE | transistors |
+| Clock cycles from reset release to ready in the calibrate bench's search, with the comparator's noise (project rows) | at most 160 | 86.8 at tt, 85.8 at ss, 88.8 at ff, at most SEARCH_SAMPLES on the mismatch samples | all three corners, samples at ss_1p14V_0C | transistors |
 | Worst of 8 DC inputs from the end-point line | at most 1 LSB at tt, 2 LSB elsewhere | 0.1429 LSB at tt, 0.1786 LSB at ss, 0.1071 LSB at ff | all three corners | transistors |
 | Power at 1 MS/s, logic included | at most 400 uW | 144.63 uW | tt_1p20V_27C | transistors |
 | Histogram DNL, worst of 20 mismatch seeds | at most 0.5 LSB | 0.3141 LSB (0.2518 at ss, 0.3089 at ff) | tt_1p20V_27C | model |
@@ -48,7 +48,7 @@ The comparator and the trim DAC are drawn, and every transistor figure below is 
 | Model against the transistors on the 8 DC codes | at most 1 LSB | 0.25 LSB | all three corners | model and transistors |
 | Failures of the self-checking engine bench | none | 0 | no corner | RTL around the model |
 | Outputs unknown after reset | none | 0 | no corner | RTL in Icarus |
-| Worst setup and hold slack of the routed engine, slow and fast Liberty, 5 % derate | at least 0 ns | 8.446 ns and 0.124 ns | no corner | routed engine |
+| Worst setup and hold slack of the routed engine, slow and fast Liberty, 5 % derate | at least 0 ns | 8.802 ns and 0.121 ns | no corner | routed engine |
 | Detailed-route violations of the engine | none | 0 | no corner | routed engine |
 
 The power splits by supply group into 104.80 uW for the preamplifier loads, bias, trim reference and trim DAC (vdd_pre), 2.89 uW for the latch and clock buffers (vdd_latch), 2.31 uW for the DAC switching with its references (vdd_dac and the reference sources), and 34.63 uW for the engine in transistors, whose early vote added 19 cells. The extracted comparator carries about 1 mV of offset before trim at nominal devices, from the asymmetry of its wiring, where the schematic had 0.02 mV. `doc/datasheet.rst` holds every figure by corner, with DNL, INL and the spectrum plotted.
@@ -69,7 +69,7 @@ To run everything that CI runs (build, measurement-code tests, `signoff run` on 
 make check
 ```
 
-`.ci/run` installs the Debian packages it needs (tcllib among them), checks the tools and calls `make check` under `/usr/bin/time`. Each make target stops with a message naming the tool, PDK or file that is missing. The CI run of commit d2c311c took 60.0 minutes of wall time for `make check` on an 8-core machine (3599 s), and 442.2 CPU-minutes (26460 s user and 74 s system), against a budget of 60 minutes and 400 CPU-minutes, so it misses the CPU budget and meets the wall budget by one second. Expect an hour, and more on a slower machine. `make demo` on the tree of 0ee1cc3 took 14.8 minutes (891 s of CPU) with the build already made and nothing else running, and printed the codes 264, 511 and 759 with `ready` after 123.77 clocks, as it had on the tree of 528d604 in 10.3 minutes beside one other simulation.
+`.ci/run` installs the Debian packages it needs (tcllib and time among them), checks the tools and calls `make check` under `/usr/bin/time`. Each make target stops with a message naming the tool, PDK or file that is missing. The CI run of commit 87fdd06, on a clean clone with an empty HOME, took CI_FIGURES against a budget of 45 minutes and 360 CPU-minutes, so it misses both. This machine is one of the slower ones of its kind: the tree of d2c311c, which took 60.0 minutes and 442.2 CPU-minutes on the developers' machine of that time, took 102.7 minutes and 750.5 CPU-minutes on a slower machine of the same kind, 1.7 times as long. Expect about an hour and a half. `make demo` was not timed on this tree; on the tree of 0ee1cc3 it took 14.8 minutes and printed the codes 264, 511 and 759, with a calibration that now ends about 46 clocks sooner.
 
 To draw the datasheet's plots in `doc/` from a finished sign-off run (by default `build/signoff/asatrim`, after `make check`), with gnuplot:
 
@@ -158,7 +158,7 @@ The engine has three benches of its own, each a command bench that no process co
 | engine_reset | `benches/engine_reset_tb.sv`, which starts the engine from unknown registers with the clock running and asserts `rst_n` | `unknown_outputs`, the count of output bits that are X or Z after reset |
 | flow | `benches/flow.tcl`, the stock OpenROAD-flow-scripts flow of `$FLOW_HOME` on platform ihp-sg13g2 with the configuration and SDC of `flow/`, in the bench's own run folder | `setup_slack_ns` and `hold_slack_ns` from the final metrics, each checked against the final report, `route_violations` from the detailed router's report, checked against its log, `slew_slack_ns`, `capacitance_slack_pf` and `fanout_slack` from the final report's checks, and `antenna_violations` from the router's last antenna check. The bench stops with no figure on a listed slew, capacitance or fanout violator, a negative slack, an antenna violation, or a missing or garbled section |
 
-The flow repairs and times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) sg13g2_stdcell Liberty corners together, with a derate of 5 % on both edges (`set_timing_derate -early 0.95 -late 1.05`), the 14 MHz clock on `clk` and the engine's falling-edge registers. `comp` and the trim inputs arrive 10 ns after the rising clock edge at the latest, `rst_n` is bounded to 10 ns, and every output must reach its pin within 10.7 ns of the falling edge that launches it, 25 ns before the next rising edge, so that the DAC can settle before the comparator decides. Following the kit's limits, clock-tree leaves hold at most 8 sinks and the root is buffered every 50 um. In the flow run of the CI run of cf06d0d the routed engine held 483 cells (64 flip-flops, 21 clock buffers, 64 clock inverters and 89 repair buffers) in 6987 um2 of cells on a 26,691 um2 die.
+The flow repairs and times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) sg13g2_stdcell Liberty corners together, with a derate of 5 % on both edges (`set_timing_derate -early 0.95 -late 1.05`), the 14 MHz clock on `clk` and the engine's falling-edge registers. `comp` and the trim inputs arrive 10 ns after the rising clock edge at the latest, `rst_n` is bounded to 10 ns, and every output must reach its pin within 10.7 ns of the falling edge that launches it, 25 ns before the next rising edge, so that the DAC can settle before the comparator decides. Following the kit's limits, clock-tree leaves hold at most 8 sinks and the root is buffered every 50 um. In the flow run of the CI run of 87fdd06 the routed engine held 534 cells (64 flip-flops, 21 clock buffers, 64 clock inverters and 91 repair buffers) in 7488 um2 of cells on a 28,170 um2 die, with a worst slew slack of 1.77 ns, capacitance slack of 0.247 pF, fanout slack of 0 (a net drives exactly its limit of 8 loads) and no antenna violation.
 
 ## Layout
 
@@ -181,21 +181,21 @@ The sizes, areas, device counts and wiring capacitances above come from `signoff
 
 ## Benches
 
-Signoff runs the benches of `signoff/asatrim.toml` at tt_1p20V_27C, ss_1p14V_0C and ff_1p26V_85C, the calibrate bench also on 20 mismatch samples at ss_1p14V_0C and once at ss_1p14V_0C at 85 C and 1.14 V, the trim_recovery deck also at ss_1p14V_0C and ff_1p26V_85C at 85 C and 1.14 V, the three logic benches once, and the calibrate bench of `signoff/comparator.toml` at the same three corners. The wall times below are read from the file times of the CI run of commit d2c311c, in which 8 to 25 simulations shared the 8 cores for most of the run, so they are longer than on an idle machine. signoff starts the calibrate bench's 31 runs first, because its rows lead the specification, so the adc bench and the power deck started about 16 to 19 minutes into the run.
+Signoff runs the benches of `signoff/asatrim.toml` at tt_1p20V_27C, ss_1p14V_0C and ff_1p26V_85C, the calibrate bench also on 20 mismatch samples at ss_1p14V_0C and once at ss_1p14V_0C at 85 C and 1.14 V, the trim_recovery deck also at ss_1p14V_0C and ff_1p26V_85C at 85 C and 1.14 V, the three logic benches once, and the calibrate bench of `signoff/comparator.toml` at the same three corners. The locked rows lead with the power deck, the adc bench and the model, so signoff starts those first. `make check` runs the converter's configuration seven benches at a time and the analog one a bench at a time (`signoff run -j`), because the adc bench's eight conversion parts a corner and the model bench's four seeds run beside them. The decks that signoff starts run at normal priority, and so does the adc bench's calibration run, the head of its chain. The rest of the adc bench and the analog configuration's calibrate runs run at `nice -n 5`, and the converter's calibrate and model benches at `nice -n 10`, so the power deck keeps its core, the adc bench converts ahead of the runs that can wait, and those fill the cores that are left. Every simulation writes its CPU time beside its log (`NAME.time` from `/usr/bin/time` for the command benches, a line of `tcl/cpu_time.tcl` at the end of a deck's log), and `make check` ends with the table that `tcl/run_times.tcl` makes from them. The wall times in the table come from the file times of that CI run's folders, in which up to 30 simulations shared the 8 cores for the first 50 minutes, so they are longer than on an idle machine.
 
-| Bench | Kind | What it simulates | Figures | Wall time of one run |
+| Bench | Kind | What it simulates | Figures | Wall time of one run, CI run of 87fdd06 |
 |---|---|---|---|---|
-| calibrate | command (`benches/calibrate.tcl`) | Comparator with its trim (both extracted), bias, trim reference, cal switch, clock buffer and both capacitor arrays, with the engine in d_cosim. Two `.noise` estimates (preamplifier, and latch in its integration phase), the engine's search with that noise at the input, then input thresholds found one decision a run | offset_after_mv, offset_before_mv, calibrated, noise_uv, noise_preamp_uv, noise_latch_uv, latch_integration_ps, trim_range_mv, and on mismatch samples offset_hot_mv and calibrated_hot | 6.7 to 9.1 min (sample 13 with one rerun), and 16.9 min at 85 C and 1.14 V |
-| adc | command (`benches/adc.tcl`) | Whole circuit with the engine in d_cosim. Run 1 calibrates, while the model's parameters are measured beside it. Run 2 loads the word and converts 8 inputs over 94 % of full scale, each at offsets of -3/8, -1/8, +1/8 and +3/8 LSB, in eight parts side by side, one input a part. The real-number model then converts the same 32 inputs with the same word | ready_cycles, dc_error_lsb, model_error_lsb | 28.2 min at tt_1p20V_27C, 33.5 min at ss_1p14V_0C and 30.4 min at ff_1p26V_85C (two parts run again), with up to 25 simulations on the cores |
-| model | command (`benches/model.tcl`) | The model's block runs at the corner (comparator noise, threshold and trim steps, tracking and sampling table, both arrays on 20 mismatch seeds), then the model in Icarus on each seed: calibration, a ramp of 32 conversions a code and 4096 conversions of a 490 kHz sine | dnl_lsb, missing_codes, sndr_db, inl_lsb, enob_bits, sfdr_db, noise_uv, tau_track_ns | 4.2 to 4.5 min |
-| engine_bench | command (`benches/engine_bench.tcl`) | The engine around the model in Icarus, self-checking | failures | about 1 s |
+| calibrate | command (`benches/calibrate.tcl`) | Comparator with its trim (both extracted), bias, trim reference, cal switch, clock buffer and both capacitor arrays, with the engine in d_cosim. Two `.noise` estimates (preamplifier, and latch in its integration phase), the engine's search with that noise at the input, then input thresholds found one decision a run | offset_after_mv, offset_before_mv, calibrated, noise_uv, noise_preamp_uv, noise_latch_uv, latch_integration_ps, trim_range_mv, and on mismatch samples offset_hot_mv and calibrated_hot | 7.6 to 11.4 min |
+| adc | command (`benches/adc.tcl`) | Whole circuit with the engine in d_cosim. Run 1 calibrates, while the model's parameters are measured beside it. Run 2 loads the word and converts 8 inputs over 94 % of full scale, each at offsets of -3/8, -1/8, +1/8 and +3/8 LSB, in eight parts side by side, one input a part. The real-number model then converts the same 32 inputs with the same word | ready_cycles, dc_error_lsb, model_error_lsb | 47.9 to 51.8 min (ss_1p14V_0C), its conversion parts running at about a quarter of a core each; two parts at ff_1p26V_85C ran again after a time step |
+| model | command (`benches/model.tcl`) | The model's block runs at the corner (comparator noise, threshold and trim steps, tracking and sampling table, both arrays on 20 mismatch seeds), then the model in Icarus on each seed: calibration, a ramp of 32 conversions a code and 4096 conversions of a 490 kHz sine | dnl_lsb, missing_codes, sndr_db, inl_lsb, enob_bits, sfdr_db, noise_uv, tau_track_ns | 9.1 to 44.1 min, most of it waiting while the adc bench converts |
+| engine_bench | command (`benches/engine_bench.tcl`) | The engine around the model in Icarus, self-checking | failures | about 5 s |
 | engine_reset | command (`benches/engine_reset.tcl`) | The engine in Icarus from unknown registers | unknown_outputs | about 1 s |
-| flow | command (`benches/flow.tcl`) | The engine through the stock OpenROAD flow on ihp-sg13g2 | setup_slack_ns, hold_slack_ns, route_violations | 1.8 min |
-| sampling | deck | Bootstrap switches, arrays, bottom-plate switches and the comparator (extracted) with its input pair and its own bias. Residue of the 8 inputs after the ideal code | sampling_error_lsb, alpha | 1.4 to 1.7 min |
-| power | deck | Whole circuit with the engine as its synthesised sg13g2 netlist in transistors, word loaded, averaged over one conversion after a warm-up conversion, with the trapezoidal rule (xmu=0.49) and steps of up to 1 ns, each supply group through its own ammeter | power_uw, power_pre_uw, power_latch_uw, power_dac_uw, power_engine_uw, printed only while converting | 27.4 min; 23.2 min (1392 s of CPU) for a copy run with a few minutes of other simulations beside it |
-| startup | deck | Bias and trim reference on supply ramps of 1 us and 1 ms, against a forced copy, with the comparator as load | settle_us | 0.8 to 1.2 min a ramp |
-| stability | deck | Trim reference loop opened at the OTA output | phase_margin_deg | about 1 s |
-| trim_recovery | deck | Comparator with about 15 mV of trim, threshold after a rest and after a full-scale decision | trim_recovery_mv, trim_rest_mv | 2.2 to 2.4 min |
+| flow | command (`benches/flow.tcl`) | The engine through the stock OpenROAD flow on ihp-sg13g2 | setup_slack_ns, hold_slack_ns, route_violations | 5.3 min |
+| sampling | deck | Bootstrap switches, arrays, bottom-plate switches and the comparator (extracted) with its input pair and its own bias. Residue of the 8 inputs after the ideal code | sampling_error_lsb, alpha | 3.4 to 3.5 min |
+| power | deck | Whole circuit with the engine as its synthesised sg13g2 netlist in transistors, word loaded, averaged over one conversion after a warm-up conversion, with the trapezoidal rule (xmu=0.49) and steps of up to 1 ns, each supply group through its own ammeter | power_uw, power_pre_uw, power_latch_uw, power_dac_uw, power_engine_uw, printed only while converting | 53.2 min, 2711 s of CPU |
+| startup | deck | Bias and trim reference on supply ramps of 1 us and 1 ms, against a forced copy, with the comparator as load | settle_us | 2.5 to 2.8 min a ramp |
+| stability | deck | Trim reference loop opened at the OTA output | phase_margin_deg | about 5 s |
+| trim_recovery | deck | Comparator with about 15 mV of trim, threshold after a rest and after a full-scale decision | trim_recovery_mv, trim_rest_mv | 5.1 to 6.0 min |
 
 The whole-circuit benches start from the operating point, because the `startup` bench covers the bias, and hold reset for 3 clocks. The power deck releases reset a quarter clock after the operating point, whose reset already holds every register of the engine, so its warm-up is 3 clocks shorter. Noise figures are `.noise` estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The calibrate bench estimates the preamplifier's noise over its whole band, and the latch's noise over its integration phase, referred to the input through the preamplifier gain. It turns the sum into a seeded `trrandom` source at the comparator input during the engine's search.
 
@@ -207,7 +207,7 @@ The calibrate bench's search and the adc bench's calibration run stop at the fir
 
 ## Known limitations
 
-- CI is over its CPU budget. The last whole run (commit d2c311c) took 60.0 minutes, at its 60, and 442.2 CPU-minutes, over its 400. The 31 calibrate runs of the converter and the 3 of the analog configuration (6.7 to 9.1 minutes each in that run), the adc bench (three corners of a calibration run, the model's block runs and eight conversion parts) and the power deck take most of the time. The adc bench (28.2 to 33.5 minutes) and the power deck (27.4 minutes in that run, 23.2 minutes with little else on the machine) run longer than a third of their 60-minute time-out. The cores are oversubscribed while the adc bench's 24 conversion parts run beside the power deck, and the run before (commit cf06d0d, whose model bench ran its steps one after another) took 75.5 minutes and 515.5 CPU-minutes (design log). About one whole-circuit transient in eight or ten stops on "timestep too small" at or just after a rising clock edge and is run again, for a cause not found (design log, current tolerance); three did in the run of d2c311c.
+- CI is over its budget of 45 minutes and 360 CPU-minutes. The CI run of commit 87fdd06 took CI_FIGURES on this machine. Its table of CPU time by bench and part (below) puts most of it in the adc bench's 24 conversion parts (about 9 CPU-minutes each) and the 34 calibrate runs, whose time steps are dominated by the trim DAC's 287 extracted transistors and, in the whole circuit, by the 432 transistors of the bottom-plate switches. The power deck (53.2 minutes, 2711 s of CPU) and the adc bench (up to 51.8 minutes) run longer than a third of their 60-minute time-out. About one whole-circuit transient in eight or ten stops on "timestep too small" at or just after a rising clock edge and is run again, for a cause not found (design log, current tolerance); two conversion parts at ff_1p26V_85C did in that run.
 - A measured threshold carries a numerical uncertainty of about 0.2 mV, because the decision near the threshold depends on the path by which ngspice found the operating point before it (design log, threshold search).
 - The threshold shift after a full-scale decision at ff, 1.26 V, 85 C with wcs passives (0.3125 mV in `make crossed` on the tree of e2b1756, comparator and trim DAC extracted, the other blocks schematic) is held only by that target, outside CI, because no locked corner reaches that crossing.
 - The 3.76 pF on each trim gate line takes 5000 um2 of cap_cmim, about 60 % of the trim DAC's area, which the trim reference's layout will have to find.
