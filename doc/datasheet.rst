@@ -24,7 +24,7 @@ The input is sampled on the top plates of a binary-weighted cap_cmim array throu
    * - Offset calibration
      - 76 to 124 clocks after reset release (about 87 with the comparator's noise), or a stored trim word loaded in 2 clocks
    * - Power at 1 MS/s, tt_1p20V_27C
-     - 144.41 uW, logic included
+     - 144.63 uW, logic included
    * - Drawn cells
      - comparator (1571.5 um2) and trim DAC (8060.8 um2), the other blocks not yet drawn
 
@@ -185,11 +185,11 @@ Every figure comes from the CI run of commit d2c311c. The model's figures are th
      - Run
    * - Offset after calibration, nominal devices (mV)
      - at most 1.56, stretch 0.78
+     - 0.1367
+     - 0.1367
      - 0.2539
-     - 0.0586
-     - 0.4492
      - extracted layout
-     - CI d2c311c, both configurations
+     - CI 87fdd06, both configurations
    * - Mismatch samples calibrated to within 1.56 mV
      - at least 19 of 20
      - --
@@ -217,7 +217,7 @@ Every figure comes from the CI run of commit d2c311c. The model's figures are th
      - 0.8789
      - 1.1133
      - extracted layout
-     - CI d2c311c
+     - CI 87fdd06
    * - Offset before trim, 20 mismatch samples, sigma (mV)
      - reported
      - --
@@ -231,21 +231,21 @@ Every figure comes from the CI run of commit d2c311c. The model's figures are th
      - 140.3
      - 173.4
      - extracted layout
-     - CI d2c311c
+     - CI 87fdd06
    * - Latch part of that estimate, referred to the input (uV)
      - reported
      - 47.8
      - 42.9
      - 60.4
      - extracted layout
-     - CI d2c311c
+     - CI 87fdd06
    * - Trim range, the smaller polarity (mV)
      - at least 30
      - 36.25
      - 38.32
      - 33.75
      - extracted layout
-     - CI d2c311c
+     - CI 87fdd06
    * - Trim range at 85 C and 1.14 V (mV)
      - at least 30
      - --
@@ -276,32 +276,32 @@ Every figure comes from the CI run of commit d2c311c. The model's figures are th
      - CI d2c311c
    * - Clock cycles from reset release to ``ready``
      - at most 160
-     - 123.77
-     - 123.77
-     - 123.77
+     - 77.77
+     - 79.77
+     - 75.77
      - extracted layout
-     - CI d2c311c
+     - CI 87fdd06
    * - Worst of 8 DC inputs from the end-point line, word loaded (LSB)
      - at most 1 at tt, 2 elsewhere
      - 0.1429
      - 0.1786
      - 0.1071
      - extracted layout
-     - CI d2c311c
+     - CI 87fdd06
    * - Top-plate residue of the 8 DC inputs from a straight line (LSB)
      - at most 0.25
      - 0.0909
      - 0.1386
      - 0.0459
      - extracted layout
-     - CI d2c311c
+     - CI 87fdd06
    * - Power at 1 MS/s, logic included (uW)
      - at most 400
-     - 144.41
+     - 144.63
      - --
      - --
      - extracted layout
-     - CI d2c311c
+     - CI 87fdd06
    * - Bias settling after a 1 us supply ramp (us)
      - at most 5
      - 0.038
@@ -318,18 +318,18 @@ Every figure comes from the CI run of commit d2c311c. The model's figures are th
      - CI d2c311c
    * - Phase margin of the trim reference loop (deg)
      - at least 60
-     - 69.3
-     - 71.6
-     - 68.2
+     - 69.316
+     - 71.5663
+     - 68.1535
      - schematic
-     - CI d2c311c
+     - CI 87fdd06
    * - DNL, histogram, magnitude (LSB)
      - at most 0.5 at the worst corner
-     - 0.2519
+     - 0.3141
      - 0.2518
-     - 0.2779
+     - 0.3089
      - model
-     - CI d2c311c
+     - CI 87fdd06
    * - Missing codes
      - 0
      - 0
@@ -339,39 +339,39 @@ Every figure comes from the CI run of commit d2c311c. The model's figures are th
      - CI d2c311c
    * - SNDR at 490 kHz and 1 MS/s, sine fit (dB)
      - at least 57 at the worst corner, stretch 60
-     - 60.27
-     - 60.16
-     - 60.27
+     - 60.301
+     - 60.181
+     - 60.257
      - model
-     - CI d2c311c
+     - CI 87fdd06
    * - INL, magnitude (LSB)
      - reported
-     - 0.4112
-     - 0.4580
-     - 0.3475
+     - 0.4073
+     - 0.4477
+     - 0.4273
      - model
-     - CI d2c311c
+     - CI 87fdd06
    * - ENOB at 490 kHz (bits)
      - reported
-     - 9.720
-     - 9.701
-     - 9.719
+     - 9.724
+     - 9.704
+     - 9.717
      - model
-     - CI d2c311c
+     - CI 87fdd06
    * - SFDR at 490 kHz (dB)
      - reported
-     - 72.25
-     - 69.06
-     - 72.16
+     - 72.74
+     - 69.26
+     - 72.53
      - model
-     - CI d2c311c
+     - CI 87fdd06
    * - Model against transistors on the 8 DC codes (LSB)
      - at most 1
      - 0.25
      - 0.25
      - 0.25
      - model and extracted layout
-     - CI d2c311c
+     - CI 87fdd06
    * - Failures of the self-checking engine testbench
      - 0
      - 0
@@ -388,18 +388,18 @@ Every figure comes from the CI run of commit d2c311c. The model's figures are th
      - CI d2c311c
    * - Worst setup slack of the routed engine, slow and fast Liberty, 5 % derate (ns)
      - at least 0
-     - 8.446
+     - 8.8018
      - --
      - --
      - routed engine
-     - CI d2c311c
+     - CI 87fdd06
    * - Worst hold slack of the routed engine, slow and fast Liberty, 5 % derate (ns)
      - at least 0
-     - 0.124
+     - 0.1211
      - --
      - --
      - routed engine
-     - CI d2c311c
+     - CI 87fdd06
    * - Detailed-route violations of the engine
      - 0
      - 0

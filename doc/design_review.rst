@@ -148,4 +148,4 @@ Review of the built converter
      - CI took 60.0 minutes and 442.2 CPU-minutes on the developers' machine, and 102.7 minutes and 750.5 CPU-minutes on a clean clone of the same tree on another machine of this kind with nothing else running, 86 % of CI's limit of 120 minutes. The drawn blocks still to come, or a slower machine, would pass that limit.
      - serious
      - Calibration steps end at the fifth vote of either side, calibration transients stop when ``ready`` rises, the capacitor fault is aimed at a model row held at the typical corner, and the power deck is shortened. Budget of 45 minutes and 360 CPU-minutes, then 35 and 300.
-     - E7_COVER
+     - The CI run of 87fdd06 on this machine: 110.0 minutes and 700.6 CPU-minutes, against 102.7 and 750.5 for the old tree on a machine of the same speed, with every run inside its time-out. The budget is missed and stands in ``signoff/pending`` as ``ci_budget``. The README's table of CPU time by bench and part comes from that run.

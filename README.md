@@ -18,18 +18,18 @@ engine --> sample, cal, up<8:0>, dn<8:0>, trim<11:0>, code<9:0>, done, ready
 
 ## Results
 
-The comparator and the trim DAC are drawn, and every transistor figure below is simulated with their extracted netlists (capacitance only), the other blocks being schematic. The model's figures come from the real-number model, whose parameters the model bench measures at each corner on those same netlists. The figures come from the CI run of commit 87fdd06 (`.ci/run` on a clean clone with an empty HOME, on the 8-core machine that CI uses), VERDICT_NOTE
+The comparator and the trim DAC are drawn, and every transistor figure below is simulated with their extracted netlists (capacitance only), the other blocks being schematic. The model's figures come from the real-number model, whose parameters the model bench measures at each corner on those same netlists. The figures come from the CI run of commit 87fdd06 (`.ci/run` on a clean clone with an empty HOME, on the 8-core machine that CI uses), which ended `SIGNOFF PASS` on the analog configuration and `SIGNOFF FAIL` on the converter's: 26 of its 27 rows and all 5 planted faults passed, but the calibrate run at ss_1p14V_0C at 85 C and 1.14 V failed to read its word after its search had stopped, so `trim_range_hot` gave no figure. The read was mended afterwards (design log), and that row's figure below is still the one of the CI run of d2c311c. The mended tree has not been through a whole CI run.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| Offset after calibration, nominal devices, both configurations | at most 1.56 mV | 0.0586 to 0.4492 mV | worst at ff_1p26V_85C | transistors |
+| Offset after calibration, nominal devices, both configurations | at most 1.56 mV | 0.1367 to 0.2539 mV | worst at ff_1p26V_85C | transistors |
 | Offset after calibration, mismatch samples | at least 19 of 20 within 1.56 mV | 20 of 20, at most 0.137 mV | ss_1p14V_0C | transistors |
 | Same samples and words at 85 C | at least 19 of 20 within 1.56 mV | 20 of 20, at most 1.387 mV | ss_1p14V_0C | transistors |
 | Offset before trim, mismatch samples, reported | no limit | -12.25 to +7.44 mV, sigma 4.45 mV | ss_1p14V_0C | transistors |
 | Offset before trim, nominal devices, reported | no limit | 0.88 to 1.11 mV | all three corners | transistors |
 | Comparator noise, a .noise estimate of preamplifier and latch | no limit | 140.3 to 173.4 uV rms (latch part 42.9 to 60.4 uV) | all three corners | transistors |
 | Trim range, the smaller polarity | at least 30 mV | 33.75 mV | ff_1p26V_85C | transistors |
-| Trim range, slow at 85 C and 1.14 V (project row) | at least 30 mV | 34.73 mV | ss_1p14V_0C at 85 C, 1.14 V | transistors |
+| Trim range, slow at 85 C and 1.14 V (project row) | at least 30 mV | 34.73 mV (CI run of d2c311c; not measured in the run of 87fdd06) | ss_1p14V_0C at 85 C, 1.14 V | transistors |
 | Top-plate residue of the 8 DC inputs | at most 0.25 LSB | 0.139 LSB | ss_1p14V_0C | transistors |
 | Bias settling after the supply ramp | at most 5 us | 0.038 us | tt_1p20V_27C, 1 us ramp | transistors |
 | Phase margin of the trim reference loop | at least 60 deg | 68.2 deg | ff_1p26V_85C | transistors |
@@ -37,7 +37,7 @@ The comparator and the trim DAC are drawn, and every transistor figure below is 
 | Same, slow and fast at 85 C and 1.14 V (project row) | at most 0.78 mV | 0.171 and 0.278 mV | ss_1p14V_0C and ff_1p26V_85C at 85 C, 1.14 V | transistors |
 | Threshold with the trim word 1_01101_000000 | at least 10 mV | 15.60 mV | ss_1p14V_0C | transistors |
 | Clock cycles from reset release to ready, whole circuit (its transistors make no noise) | at most 160 | 77.77 at tt, 79.77 at ss, 75.77 at ff | all three corners | transistors |
-| Clock cycles from reset release to ready in the calibrate bench's search, with the comparator's noise (project rows) | at most 160 | 86.8 at tt, 85.8 at ss, 88.8 at ff, at most SEARCH_SAMPLES on the mismatch samples | all three corners, samples at ss_1p14V_0C | transistors |
+| Clock cycles from reset release to ready in the calibrate bench's search, with the comparator's noise (project rows) | at most 160 | 86.8 at tt, 85.8 at ss, 88.8 at ff, 79.8 to 88.8 on the mismatch samples | all three corners, samples at ss_1p14V_0C | transistors |
 | Worst of 8 DC inputs from the end-point line | at most 1 LSB at tt, 2 LSB elsewhere | 0.1429 LSB at tt, 0.1786 LSB at ss, 0.1071 LSB at ff | all three corners | transistors |
 | Power at 1 MS/s, logic included | at most 400 uW | 144.63 uW | tt_1p20V_27C | transistors |
 | Histogram DNL, worst of 20 mismatch seeds | at most 0.5 LSB | 0.3141 LSB (0.2518 at ss, 0.3089 at ff) | tt_1p20V_27C | model |
@@ -69,7 +69,7 @@ To run everything that CI runs (build, measurement-code tests, `signoff run` on 
 make check
 ```
 
-`.ci/run` installs the Debian packages it needs (tcllib and time among them), checks the tools and calls `make check` under `/usr/bin/time`. Each make target stops with a message naming the tool, PDK or file that is missing. The CI run of commit 87fdd06, on a clean clone with an empty HOME, took CI_FIGURES against a budget of 45 minutes and 360 CPU-minutes, so it misses both. This machine is one of the slower ones of its kind: the tree of d2c311c, which took 60.0 minutes and 442.2 CPU-minutes on the developers' machine of that time, took 102.7 minutes and 750.5 CPU-minutes on a slower machine of the same kind, 1.7 times as long. Expect about an hour and a half. `make demo` was not timed on this tree; on the tree of 0ee1cc3 it took 14.8 minutes and printed the codes 264, 511 and 759, with a calibration that now ends about 46 clocks sooner.
+`.ci/run` installs the Debian packages it needs (tcllib and time among them), checks the tools and calls `make check` under `/usr/bin/time`. Each make target stops with a message naming the tool, PDK or file that is missing. The CI run of commit 87fdd06, on a clean clone with an empty HOME, took 110.0 minutes of wall time for `make check` (6600 s) and 700.6 CPU-minutes (41888 s user and 150 s system) against a budget of 45 minutes and 360 CPU-minutes, so it misses both. This machine is one of the slower ones of its kind: the tree of d2c311c, which took 60.0 minutes and 442.2 CPU-minutes on the developers' machine of that time, took 102.7 minutes and 750.5 CPU-minutes on a slower machine of the same kind, 1.7 times as long. Expect about an hour and a half. `make demo` was not timed on this tree; on the tree of 0ee1cc3 it took 14.8 minutes and printed the codes 264, 511 and 759, with a calibration that now ends about 46 clocks sooner.
 
 To draw the datasheet's plots in `doc/` from a finished sign-off run (by default `build/signoff/asatrim`, after `make check`), with gnuplot:
 
@@ -197,6 +197,54 @@ Signoff runs the benches of `signoff/asatrim.toml` at tt_1p20V_27C, ss_1p14V_0C 
 | stability | deck | Trim reference loop opened at the OTA output | phase_margin_deg | about 5 s |
 | trim_recovery | deck | Comparator with about 15 mV of trim, threshold after a rest and after a full-scale decision | trim_recovery_mv, trim_rest_mv | 5.1 to 6.0 min |
 
+The CPU time of every simulation in the CI run of commit 87fdd06, as `tcl/run_times.tcl` printed it at the end of `make check`, is below. A part is a log's name less its number, so `convert` holds the eight conversion parts of each corner, and `_shifted` marks a run again after a time step. The table sums to 690.7 CPU-minutes of the 700.6 that `/usr/bin/time` gave for `make check`; the rest is the build, the flow (5.3 minutes of wall time), signoff's own DRC, LVS and extraction, and the Icarus runs of the two logic benches, which the table does not time.
+
+| Bench | Part | Runs | CPU minutes | Longest run, CPU minutes |
+|---|---|---|---|---|
+| adc | convert | 24 | 229.2 | 12.91 |
+| adc | calibrate | 3 | 29.9 | 11.01 |
+| adc | sampling | 3 | 10.5 | 3.57 |
+| adc | convert4_shifted | 1 | 9.5 | 9.48 |
+| adc | convert7_shifted | 1 | 9.3 | 9.31 |
+| adc | trim_steps | 3 | 4.8 | 1.72 |
+| adc | threshold | 3 | 2.6 | 0.90 |
+| adc | noise | 3 | 1.2 | 0.44 |
+| adc | tracking | 3 | 1.2 | 0.40 |
+| adc | latch_noise | 3 | 0.0 | 0.01 |
+| adc | arrays_nominal | 3 | 0.0 | 0.01 |
+| adc | model | 3 | 0.0 | 0.00 |
+| calibrate | search | 27 | 148.3 | 6.53 |
+| calibrate | thresholds | 26 | 63.6 | 3.36 |
+| calibrate | noise | 27 | 10.5 | 0.47 |
+| calibrate | search_shifted | 2 | 10.2 | 5.17 |
+| calibrate | latch_noise | 27 | 0.4 | 0.02 |
+| power | deck | 1 | 45.2 | 45.21 |
+| model | model_seed | 60 | 17.5 | 0.31 |
+| model | sampling | 3 | 10.8 | 3.69 |
+| model | trim_steps | 3 | 4.8 | 1.79 |
+| model | threshold | 3 | 2.6 | 0.87 |
+| model | tracking | 3 | 1.2 | 0.43 |
+| model | noise | 3 | 1.2 | 0.43 |
+| model | arrays_seed | 60 | 0.6 | 0.01 |
+| model | latch_noise | 3 | 0.0 | 0.01 |
+| model | arrays_nominal | 3 | 0.0 | 0.01 |
+| trim_recovery | deck | 3 | 17.7 | 6.20 |
+| model, fault array_plate_unit_missing | model_seed | 20 | 5.9 | 0.32 |
+| model, fault array_plate_unit_missing | sampling | 1 | 3.8 | 3.77 |
+| model, fault array_plate_unit_missing | trim_steps | 1 | 1.7 | 1.67 |
+| model, fault array_plate_unit_missing | threshold | 1 | 1.0 | 0.95 |
+| model, fault array_plate_unit_missing | noise | 1 | 0.5 | 0.45 |
+| model, fault array_plate_unit_missing | tracking | 1 | 0.4 | 0.41 |
+| model, fault array_plate_unit_missing | arrays_seed | 20 | 0.2 | 0.01 |
+| model, fault array_plate_unit_missing | latch_noise | 1 | 0.0 | 0.01 |
+| model, fault array_plate_unit_missing | arrays_nominal | 1 | 0.0 | 0.01 |
+| startup | deck | 6 | 13.2 | 2.28 |
+| startup, fault bias_startup_removed | deck | 6 | 12.9 | 2.40 |
+| sampling | deck | 3 | 10.2 | 3.52 |
+| trim_recovery, fault trim_polarity_swapped | deck | 1 | 8.0 | 8.05 |
+| stability | deck | 3 | 0.1 | 0.05 |
+| all | | 373 | 690.7 | |
+
 The whole-circuit benches start from the operating point, because the `startup` bench covers the bias, and hold reset for 3 clocks. The power deck releases reset a quarter clock after the operating point, whose reset already holds every register of the engine, so its warm-up is 3 clocks shorter. Noise figures are `.noise` estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The calibrate bench estimates the preamplifier's noise over its whole band, and the latch's noise over its integration phase, referred to the input through the preamplifier gain. It turns the sum into a seeded `trrandom` source at the comparator input during the engine's search.
 
 The calibrate bench's search and the adc bench's calibration run stop at the first time point after `ready` has risen (ngspice `stop when`) and read the word there, two clocks after the engine set its last bit; a run whose `ready` never rises fails, 162 clocks after reset release. The command benches run their whole-circuit transients (the calibrate bench's search, the adc bench's calibration run and conversions) at `reltol=1e-3` and `abstol=1e-10` with steps of up to 2 ns, and a run that stops on a time step is run again with the step limit at 1.9 ns, which changes the sequence of steps at the same tolerance, then at `reltol=1e-4`, and then with the step held to 0.2 ns. The thresholds run at the full tolerance with steps of up to 200 ps. Each threshold search (`tcl/threshold.tcl`, and its copy in the trim recovery deck) tests the grid point nearest the expected threshold, steps away with a doubling step until the decision changes, and bisects that bracket down to one cell of the grid (39 uV in the calibrate bench, 4.9 uV in the trim recovery deck). The calibrate bench reads each decision 8.5 ns after the clock edge, in a 10 ns run, because at the full trim code the latch can take 7 ns to resolve when hot; the trim recovery deck reads 32 ns after it. A threshold carries a numerical uncertainty of about 0.2 mV, because the operating point before each decision is converged only to within about 70 uV. The design log records the check of each setting against the one it replaced.
@@ -207,7 +255,7 @@ The calibrate bench's search and the adc bench's calibration run stop at the fir
 
 ## Known limitations
 
-- CI is over its budget of 45 minutes and 360 CPU-minutes. The CI run of commit 87fdd06 took CI_FIGURES on this machine. Its table of CPU time by bench and part (below) puts most of it in the adc bench's 24 conversion parts (about 9 CPU-minutes each) and the 34 calibrate runs, whose time steps are dominated by the trim DAC's 287 extracted transistors and, in the whole circuit, by the 432 transistors of the bottom-plate switches. The power deck (53.2 minutes, 2711 s of CPU) and the adc bench (up to 51.8 minutes) run longer than a third of their 60-minute time-out. About one whole-circuit transient in eight or ten stops on "timestep too small" at or just after a rising clock edge and is run again, for a cause not found (design log, current tolerance); two conversion parts at ff_1p26V_85C did in that run.
+- CI is over its budget of 45 minutes and 360 CPU-minutes. The CI run of commit 87fdd06 took 110.0 minutes of wall time for `make check` (6600 s) and 700.6 CPU-minutes (41888 s user and 150 s system) on this machine. Its table of CPU time by bench and part (below) puts most of it in the adc bench's 24 conversion parts (about 9 CPU-minutes each) and the 34 calibrate runs, whose time steps are dominated by the trim DAC's 287 extracted transistors and, in the whole circuit, by the 432 transistors of the bottom-plate switches. The power deck (53.2 minutes, 2711 s of CPU) and the adc bench (up to 51.8 minutes) run longer than a third of their 60-minute time-out. About one whole-circuit transient in eight or ten stops on "timestep too small" at or just after a rising clock edge and is run again, for a cause not found (design log, current tolerance); two conversion parts at ff_1p26V_85C did in that run.
 - A measured threshold carries a numerical uncertainty of about 0.2 mV, because the decision near the threshold depends on the path by which ngspice found the operating point before it (design log, threshold search).
 - The threshold shift after a full-scale decision at ff, 1.26 V, 85 C with wcs passives (0.3125 mV in `make crossed` on the tree of e2b1756, comparator and trim DAC extracted, the other blocks schematic) is held only by that target, outside CI, because no locked corner reaches that crossing.
 - The 3.76 pF on each trim gate line takes 5000 um2 of cap_cmim, about 60 % of the trim DAC's area, which the trim reference's layout will have to find.
