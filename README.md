@@ -18,7 +18,7 @@ engine --> sample, cal, up<8:0>, dn<8:0>, trim<11:0>, code<9:0>, done, ready
 
 ## Results
 
-The comparator and the trim DAC are drawn, and every transistor figure below is simulated with their extracted netlists (capacitance only), the other blocks being schematic. The model's figures come from the real-number model, whose parameters the model bench measures at each corner on those same netlists. The figures come from the CI run of commit 87fdd06 (`.ci/run` on a clean clone with an empty HOME, on the 8-core machine that CI uses), which ended `SIGNOFF PASS` on the analog configuration and `SIGNOFF FAIL` on the converter's: 26 of its 27 rows and all 5 planted faults passed, but the calibrate run at ss_1p14V_0C at 85 C and 1.14 V failed to read its word after its search had stopped, so `trim_range_hot` gave no figure. The read was mended afterwards (design log), and that row's figure below is still the one of the CI run of d2c311c. The mended tree has not been through a whole CI run.
+The comparator and the trim DAC are drawn, and every transistor figure below is simulated with their extracted netlists (capacitance only), the other blocks being schematic. The model's figures come from the real-number model, whose parameters the model bench measures at each corner on those same netlists. The figures come from the CI run of commit 87fdd06 (`.ci/run` on a clean clone with an empty HOME, on the 8-core machine that CI uses), which ended `SIGNOFF PASS` on the analog configuration and `SIGNOFF FAIL` on the converter's: 26 of its 27 rows and all 5 planted faults passed, but the calibrate run at ss_1p14V_0C at 85 C and 1.14 V failed to read its word after its search had stopped, so `trim_range_hot` gave no figure. The read was mended afterwards (design log), and that row's figure below comes from a `signoff sim` of the mended bench, which also gave the CI run's figures at ss_1p14V_0C itself. The mended tree has not been through a whole CI run.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
@@ -29,7 +29,7 @@ The comparator and the trim DAC are drawn, and every transistor figure below is 
 | Offset before trim, nominal devices, reported | no limit | 0.88 to 1.11 mV | all three corners | transistors |
 | Comparator noise, a .noise estimate of preamplifier and latch | no limit | 140.3 to 173.4 uV rms (latch part 42.9 to 60.4 uV) | all three corners | transistors |
 | Trim range, the smaller polarity | at least 30 mV | 33.75 mV | ff_1p26V_85C | transistors |
-| Trim range, slow at 85 C and 1.14 V (project row) | at least 30 mV | 34.73 mV (CI run of d2c311c; not measured in the run of 87fdd06) | ss_1p14V_0C at 85 C, 1.14 V | transistors |
+| Trim range, slow at 85 C and 1.14 V (project row) | at least 30 mV | 34.73 mV (`signoff sim signoff/asatrim.toml calibrate --corner ss_1p14V_0C --samples 0` on the mended tree of 3bf9efc; not measured in the CI run of 87fdd06) | ss_1p14V_0C at 85 C, 1.14 V | transistors |
 | Top-plate residue of the 8 DC inputs | at most 0.25 LSB | 0.139 LSB | ss_1p14V_0C | transistors |
 | Bias settling after the supply ramp | at most 5 us | 0.038 us | tt_1p20V_27C, 1 us ramp | transistors |
 | Phase margin of the trim reference loop | at least 60 deg | 68.2 deg | ff_1p26V_85C | transistors |
