@@ -348,3 +348,6 @@ Power deck over a third of its time-out
 
 Word read at the stop fell outside the data
    In the CI run of 87fdd06 the search of the calibrate bench at ss_1p14V_0C at 85 C and 1.14 V stopped when ``ready`` rose, as it should, but ngspice then printed "Too many iterations without convergence" for the step after the stop, and every read of the word at the rising edge of ``ready`` failed with "out of interval". The run failed, and with it the row ``trim_range_hot``. The engine sets its last trim bit two clocks before ``ready``, so the word is now read one clock before that edge, clear of the last time points. The failed search deck, run again by ``ngspice -b`` with that read, stopped and printed the same message, and read the word 0_00000_001101 with ``ready`` after 84.8 clocks (334 s of CPU). ``signoff sim signoff/asatrim.toml calibrate --corner ss_1p14V_0C --samples 0`` on the mended tree then gave a trim range of 34.727 mV at 85 C and 1.14 V, and at ss_1p14V_0C itself the CI run's offset after calibration (0.1367 mV), search length (85.8 clocks) and trim range (38.32 mV).
+
+Hot calibrate run queued last
+   In the CI run of 87fdd06 the calibrate run at ss_1p14V_0C at 85 C and 1.14 V, the longest calibrate run, started 91 minutes into the run, after every other spec run had been queued, because its row came late among the project rows. Its row now leads them, so the run is queued ahead of the sampling and trim recovery decks. This change has not been through a whole CI run.
