@@ -344,7 +344,12 @@ Flow bench over a third of its time-out
    With other simulations on the machine the flow bench took 4.1 to 5.3 minutes, over a third of its 15-minute time-out. Its time-out is now 30 minutes.
 
 Power deck over a third of its time-out
-   On this machine the power deck took 2400 s of CPU at tt_1p20V_27C (``signoff sim signoff/asatrim.toml power --corner tt_1p20V_27C``, with other simulations on the machine), 144.414 uW as in the CI run of d2c311c. Released from reset a quarter clock after the operating point instead of after 3.25 clocks, and ended at 2.25 us, 35 ns after the second rising edge of ``done``, it gave 144.406 uW (104.80, 2.8875, 2.3088 and 34.41 uW by group, the same code 542 and 14 clocks a frame) in 2137 s. The operating point already holds every register of the engine in reset, so the three clocks of reset were spent on nothing. The deck keeps the trapezoidal rule with ``xmu=0.49`` and 1 ns steps. On the shortened deck, ``trtol=20`` stopped on a time step at node ``vdd`` at 1.00 us, KLU and ``reltol=1e-3`` with ``trtol=0.7`` both at 1.86 us, and gear at ``reltol=1e-3``, ``abstol=1e-10`` with steps of up to 2 ns at 1.68 us. The deck stays over a third of its 60-minute time-out.
+   On this machine the power deck took 2400 s at tt_1p20V_27C (ngspice's total analysis time, which is wall time, with the run holding about 99 % of a core) (``signoff sim signoff/asatrim.toml power --corner tt_1p20V_27C``, with other simulations on the machine), 144.414 uW as in the CI run of d2c311c. Released from reset a quarter clock after the operating point instead of after 3.25 clocks, and ended at 2.25 us, 35 ns after the second rising edge of ``done``, it gave 144.406 uW (104.80, 2.8875, 2.3088 and 34.41 uW by group, the same code 542 and 14 clocks a frame) in 2137 s, and 31571 Newton iterations against 34694, a count that no load changes. The operating point already holds every register of the engine in reset, so the three clocks of reset were spent on nothing. The deck keeps the trapezoidal rule with ``xmu=0.49`` and 1 ns steps. On the shortened deck, ``trtol=20`` stopped on a time step at node ``vdd`` at 1.00 us, KLU and ``reltol=1e-3`` with ``trtol=0.7`` both at 1.86 us, and gear at ``reltol=1e-3``, ``abstol=1e-10`` with steps of up to 2 ns at 1.68 us. The deck stays over a third of its 60-minute time-out.
+
+Power deck time steps traced to the engine's clock
+   The shortened power deck at ``reltol=1e-3`` with ``trtol=0.7``, which had stopped at 1.858 us, was run again by hand with every node saved from 1.835 us. It stopped at the same time point after the same number of iterations, so the failure is repeatable. Up to the falling clock edge at 1.857 us the steps were 1 ns, the step limit. After the edge the engine's inverted clock ``n__001_``, which one ``sg13g2_inv_1`` drives into the clock pins of all 64 flip-flops, rose at about 0.9 V/ns. At the last accepted point (1.858068 us) the internal ``clkneg`` of every flip-flop stood between 0.62 and 0.65 V, so 64 clock inverters were in their high-gain region at once. The next step did not converge, and no shorter step converged down to 1.25e-21 s, while the kit's OSDI resistors warned of voltages beyond their ``vmax``. As read in ngspice's source, OSDI devices have no predictor and are evaluated at the last Newton iterate, and a step that fails is retried from that iterate, so one divergent step can end the run. Node ``vdd`` is named only because it is the first unknown that the convergence test checks. The four runs of the shortened deck that stopped did so 0.85 to 0.96 ns after a clock edge.
+
+   Counted in Newton iterations a microsecond, gear at ``reltol=1e-3`` and ``abstol=1e-10`` with steps of up to 2 ns took about 30 % fewer than the shortened deck, ``trtol=20`` about 5 % fewer, ``reltol=1e-3`` with ``trtol=0.7`` as many, and KLU about 22 % more, but each of them stopped. A longer first Newton attempt (``itl4``) was prepared and not run.
 
 Word read at the stop fell outside the data
    In the CI run of 87fdd06 the search of the calibrate bench at ss_1p14V_0C at 85 C and 1.14 V stopped when ``ready`` rose, as it should, but ngspice then printed "Too many iterations without convergence" for the step after the stop, and every read of the word at the rising edge of ``ready`` failed with "out of interval". The run failed, and with it the row ``trim_range_hot``. The engine sets its last trim bit two clocks before ``ready``, so the word is now read one clock before that edge, clear of the last time points. The failed search deck, run again by ``ngspice -b`` with that read, stopped and printed the same message, and read the word 0_00000_001101 with ``ready`` after 84.8 clocks (334 s of CPU). ``signoff sim signoff/asatrim.toml calibrate --corner ss_1p14V_0C --samples 0`` on the mended tree then gave a trim range of 34.727 mV at 85 C and 1.14 V, and at ss_1p14V_0C itself the CI run's offset after calibration (0.1367 mV), search length (85.8 clocks) and trim range (38.32 mV).
