@@ -1,5 +1,7 @@
 # Real-number model runs in Icarus
 
+source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
+
 namespace eval model_run {
     variable model_sources {model/asatrim_model.sv model/asatrim_model_top.sv rtl/sar_engine.sv benches/model_tb.sv}
 }
@@ -48,13 +50,7 @@ proc model_run::start {program log arguments} {
     if {[auto_execok /usr/bin/time] eq ""} {
         error "model_run: /usr/bin/time is not installed"
     }
-    set niceness 10
-    if {[info exists ::env(ASATRIM_NICE)]} {
-        set niceness $::env(ASATRIM_NICE)
-        if {![string is integer -strict $niceness] || $niceness < 0 || $niceness > 19} {
-            error "model_run: ASATRIM_NICE is '$niceness', not a niceness from 0 to 19"
-        }
-    }
+    set niceness [ngspice::niceness]
     set times [file rootname $log].time
     return [list [open [list | /usr/bin/time -f "cpu_seconds %U %S %e" -o $times nice -n $niceness vvp -n $program {*}$arguments >& $log] w] $log]
 }
