@@ -3,7 +3,7 @@ ASATRIM datasheet
 
 ASATRIM is one column of a column-parallel image-sensor readout. It is a 10-bit, 1 MS/s differential SAR ADC in IHP SG13G2, built from the 1.2 V sg13_lv devices. At reset release it measures and cancels its own comparator offset, so that the offset from column to column, seen as fixed-pattern noise, stays within one LSB across the array. The same successive-approximation engine then converts.
 
-The input is sampled on the top plates of a binary-weighted cap_cmim array through bootstrapped switches. The bottom plates move between vcm, vrefp and vrefn, so the comparator common mode stays at 0.7 V. The comparator is a resistively loaded preamplifier followed by a StrongARM latch and an SR latch. A trim DAC with a polarity bit, a 5-bit coarse and a 6-bit fine current sink injects into the preamplifier outputs. Its step is set by a resistor ratio, so a word found cold still holds hot.
+The input is sampled on the top plates of a binary-weighted cap_cmim array through bootstrapped switches. The bottom plates move between vcm, vrefp and vrefn, so the comparator common mode stays at 0.7 V. The comparator is a resistively loaded preamplifier followed by a StrongARM latch and an SR latch. A trim DAC with a polarity bit, a 5-bit coarse and a 6-bit fine current sink injects into the preamplifier outputs. Its step is set by a resistor ratio. A column's own offset still moves with temperature, so a word found cold can leave a column outside 1 LSB when hot.
 
 .. list-table::
    :header-rows: 1
@@ -150,11 +150,11 @@ Capture ``code`` at the rising edge of ``done``. The code is stable from one clo
 Trim word
 ~~~~~~~~~
 
-The trim word has the format {polarity, coarse<4:0>, fine<5:0>}. Read it from ``trim<11:0>`` once ``ready`` is high, and store it if you want to skip calibration at a later reset. To load it, drive the word on ``trim_in<11:0>`` and set ``trim_load`` high. Both must be stable from one clock before ``rst_n`` rises until ``ready`` is high. The engine reads them at the second falling clock edge after ``rst_n`` rises, and ``ready`` rises at that same edge. ``trim_load`` is ignored afterwards.
+The trim word has the format {polarity, coarse<4:0>, fine<5:0>}. Read it from ``trim<11:0>`` once ``ready`` is high, and store it if you want to skip calibration at a later reset. A stored word applies near the temperature at which it was found. A reset with ``trim_load`` low calibrates again, which is needed after the die has warmed wherever every column must stay within 1 LSB. To load it, drive the word on ``trim_in<11:0>`` and set ``trim_load`` high. Both must be stable from one clock before ``rst_n`` rises until ``ready`` is high. The engine reads them at the second falling clock edge after ``rst_n`` rises, and ``ready`` rises at that same edge. ``trim_load`` is ignored afterwards.
 
 The adc testbench converts with the word loaded this way, holding ``trim_load`` and ``trim_in`` static through the run. The engine testbench drops ``trim_load`` 0, 1 and 3 clocks after ``rst_n`` rises. Dropped 0 or 1 clock after, it is low when the engine reads it, so the engine calibrates and ``ready`` rises at the edge that the testbench's reference search gives for the decisions the engine read. Dropped 3 clocks after, it is read high, the word is loaded and ``ready`` rises at the second falling edge.
 
-The trim step follows the ratio of the bias and trim resistors, so a stored word holds over temperature. On 20 mismatch samples calibrated at ss_1p14V_0C, the same words kept every offset within 1.56 mV at 85 C, at most 1.387 mV. A stored word was not tested at another supply voltage. The word 1_01101_000000 (polarity 1, coarse 13) moves the input threshold by +15.60 mV at ss_1p14V_0C.
+The trim step follows the ratio of the bias and trim resistors, so it holds roughly over temperature, but a column's untrimmed offset does not, and no fixed word can follow that. In the CI run of d2c311c, 20 mismatch samples calibrated at ss_1p14V_0C kept every offset within 1.56 mV at 85 C with the same words, at most 1.387 mV. That is what those 20 samples gave, not a bound. In a run on other mismatch draws, a column calibrated at 0 C has been seen above 1.56 mV at 85 C with its word. What holds is a share of at least 19 of 20 columns within 1.56 mV, which the specification sets where the column is calibrated and the project's own row holds at 85 C with the word found at 0 C. A stored word was not tested at another supply voltage. The word 1_01101_000000 (polarity 1, coarse 13) moves the input threshold by +15.60 mV at ss_1p14V_0C.
 
 References
 ----------

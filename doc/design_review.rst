@@ -149,3 +149,8 @@ Review of the built converter
      - serious
      - Calibration steps end at the fifth vote of either side, calibration transients stop when ``ready`` rises, the capacitor fault is aimed at a model row held at the typical corner, and the power deck is shortened. Budget of 45 minutes and 360 CPU-minutes, then 35 and 300.
      - The CI run of 87fdd06 on this machine: 110.0 minutes and 700.6 CPU-minutes, against 102.7 and 750.5 for the old tree on a machine of the same speed, with every run inside its time-out. The budget is missed and stands in ``signoff/pending`` as ``ci_budget``. The README's table of CPU time by bench and part comes from that run.
+   * - E8
+     - A column calibrated at 0 C read over 1.56 mV at 85 C, though documents said a cold word holds hot.
+     - minor
+     - Documents say a stored word applies near its calibration temperature.
+     - Row ``offset_drift_hot`` (at least 19 of 20).

@@ -2,7 +2,7 @@
 
 ASATRIM is one column of a column-parallel image-sensor readout: a 10-bit, 1 MS/s differential SAR ADC in IHP SG13G2 with the 1.2 V sg13_lv devices. At reset release it measures and cancels its own comparator offset, so that the column-to-column offset, seen as fixed-pattern noise, stays within one LSB across the array. The same successive-approximation engine then converts.
 
-The sampling switches are bootstrapped and sample on the top plates of a binary-weighted cap_cmim array. The bottom plates move between vcm, vrefp and vrefn so that the comparator common mode stays at 0.7 V. The comparator is a resistively loaded preamplifier followed by a StrongARM latch and an SR latch. A polarity bit, a 5-bit coarse and a 6-bit fine current DAC inject into the preamplifier outputs, and their step is set by a resistor ratio, so a word found cold still holds hot. The engine is one SystemVerilog module, co-simulated in ngspice through d_cosim with Verilator. The comparator and the trim DAC are drawn in Magic, and every bench simulates their extracted netlists.
+The sampling switches are bootstrapped and sample on the top plates of a binary-weighted cap_cmim array. The bottom plates move between vcm, vrefp and vrefn so that the comparator common mode stays at 0.7 V. The comparator is a resistively loaded preamplifier followed by a StrongARM latch and an SR latch. A polarity bit, a 5-bit coarse and a 6-bit fine current DAC inject into the preamplifier outputs, and their step is set by a resistor ratio. A column's own offset still moves with temperature, so a word found cold can leave a column outside 1 LSB when hot. The engine is one SystemVerilog module, co-simulated in ngspice through d_cosim with Verilator. The comparator and the trim DAC are drawn in Magic, and every bench simulates their extracted netlists.
 
 ## Block diagram
 
