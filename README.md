@@ -18,7 +18,7 @@ engine --> sample, cal, up<8:0>, dn<8:0>, trim<11:0>, code<9:0>, done, ready
 
 ## Results
 
-The comparator and the trim DAC are drawn, and every transistor figure below is simulated with their extracted netlists (capacitance only), the other blocks being schematic. The model's figures come from the real-number model, whose parameters the model bench measures at each corner on those same netlists. The figures come from the CI run of commit 87fdd06 (`.ci/run` on a clean clone with an empty HOME, on the 8-core machine that CI uses), which ended `SIGNOFF PASS` on the analog configuration and `SIGNOFF FAIL` on the converter's: 26 of its 27 rows and all 5 planted faults passed, but the calibrate run at ss_1p14V_0C at 85 C and 1.14 V failed to read its word after its search had stopped, so `trim_range_hot` gave no figure. The read was mended afterwards (design log), and that row's figure below comes from a `signoff sim` of the mended bench, which also gave the CI run's figures at ss_1p14V_0C itself. The mended tree has not been through a whole CI run.
+The comparator and the trim DAC are drawn, and every transistor figure below is simulated with their extracted netlists (capacitance only), the other blocks being schematic. The model's figures come from the real-number model, whose parameters the model bench measures at each corner on those same netlists. The figures come from the CI run of commit 87fdd06 (`.ci/run` on a clean clone with an empty HOME, on the 8-core machine that CI uses), which ended `SIGNOFF PASS` on the analog configuration and `SIGNOFF FAIL` on the converter's: 26 of its 27 rows and all 5 planted faults passed, but the calibrate run at ss_1p14V_0C at 85 C and 1.14 V failed to read its word after its search had stopped, so `trim_range_hot` gave no figure. The read was mended afterwards (design log), and that row's figure below comes from a `signoff sim` of the mended bench, which also gave the CI run's figures at ss_1p14V_0C itself. The CI run of commit 01c6b57, which holds the mend, ended `SIGNOFF PASS` on both configurations, with all 27 rows and all 5 planted faults passed.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
@@ -29,7 +29,7 @@ The comparator and the trim DAC are drawn, and every transistor figure below is 
 | Offset before trim, nominal devices, reported | no limit | 0.88 to 1.11 mV | all three corners | transistors |
 | Comparator noise, a .noise estimate of preamplifier and latch | no limit | 140.3 to 173.4 uV rms (latch part 42.9 to 60.4 uV) | all three corners | transistors |
 | Trim range, the smaller polarity | at least 30 mV | 33.75 mV | ff_1p26V_85C | transistors |
-| Trim range, slow at 85 C and 1.14 V (project row) | at least 30 mV | 34.73 mV (`signoff sim signoff/asatrim.toml calibrate --corner ss_1p14V_0C --samples 0` on the mended tree of 3bf9efc; not measured in the CI run of 87fdd06) | ss_1p14V_0C at 85 C, 1.14 V | transistors |
+| Trim range, slow at 85 C and 1.14 V (project row) | at least 30 mV | 34.73 mV (`signoff sim signoff/asatrim.toml calibrate --corner ss_1p14V_0C --samples 0` on the mended tree of 3bf9efc, and the same in the CI run of 01c6b57; not measured in the CI run of 87fdd06) | ss_1p14V_0C at 85 C, 1.14 V | transistors |
 | Top-plate residue of the 8 DC inputs | at most 0.25 LSB | 0.139 LSB | ss_1p14V_0C | transistors |
 | Bias settling after the supply ramp | at most 5 us | 0.038 us | tt_1p20V_27C, 1 us ramp | transistors |
 | Phase margin of the trim reference loop | at least 60 deg | 68.2 deg | ff_1p26V_85C | transistors |
@@ -255,7 +255,7 @@ The calibrate bench's search and the adc bench's calibration run stop at the fir
 
 ## Known limitations
 
-- CI is over its budget of 45 minutes and 360 CPU-minutes. The CI run of commit 87fdd06 took 110.0 minutes of wall time for `make check` (6600 s) and 700.6 CPU-minutes (41888 s user and 150 s system) on this machine. Its table of CPU time by bench and part (below) puts most of it in the adc bench's 24 conversion parts (about 9 CPU-minutes each) and the 34 calibrate runs, whose time steps are dominated by the trim DAC's 287 extracted transistors and, in the whole circuit, by the 432 transistors of the bottom-plate switches. The power deck (53.2 minutes, 2711 s of CPU) and the adc bench (up to 51.8 minutes) run longer than a third of their 60-minute time-out. About one whole-circuit transient in eight or ten stops on "timestep too small" at or just after a rising clock edge and is run again, for a cause not found (design log, current tolerance); two conversion parts at ff_1p26V_85C did in that run.
+- CI is over its budget of 45 minutes and 360 CPU-minutes. The CI run of commit 87fdd06 took 110.0 minutes of wall time for `make check` (6600 s) and 700.6 CPU-minutes (41888 s user and 150 s system) on this machine. Its table of CPU time by bench and part (below) puts most of it in the adc bench's 24 conversion parts (about 9 CPU-minutes each) and the 34 calibrate runs, whose time steps are dominated by the trim DAC's 287 extracted transistors and, in the whole circuit, by the 432 transistors of the bottom-plate switches. The power deck (53.2 minutes, 2711 s of CPU) and the adc bench (up to 51.8 minutes) run longer than a third of their 60-minute time-out. The later CI run of commit 01c6b57 took 93.0 minutes (5578 s) and 652.9 CPU-minutes (39021 s user and 150 s system), with the power deck at 48.9 minutes and the adc bench at up to 48.6 minutes, each timed from the first to the last file written in its run folder, so the budget and the third of the time-out are still missed. About one whole-circuit transient in eight or ten stops on "timestep too small" at or just after a rising clock edge and is run again, for a cause not found (design log, current tolerance); two conversion parts at ff_1p26V_85C did in that run.
 - A measured threshold carries a numerical uncertainty of about 0.2 mV, because the decision near the threshold depends on the path by which ngspice found the operating point before it (design log, threshold search).
 - The threshold shift after a full-scale decision at ff, 1.26 V, 85 C with wcs passives (0.3125 mV in `make crossed` on the tree of e2b1756, comparator and trim DAC extracted, the other blocks schematic) is held only by that target, outside CI, because no locked corner reaches that crossing.
 - The 3.76 pF on each trim gate line takes 5000 um2 of cap_cmim, about 60 % of the trim DAC's area, which the trim reference's layout will have to find.
