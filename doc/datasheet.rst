@@ -154,7 +154,7 @@ The trim word has the format {polarity, coarse<4:0>, fine<5:0>}. Read it from ``
 
 The adc testbench converts with the word loaded this way, holding ``trim_load`` and ``trim_in`` static through the run. The engine testbench drops ``trim_load`` 0, 1 and 3 clocks after ``rst_n`` rises. Dropped 0 or 1 clock after, it is low when the engine reads it, so the engine calibrates and ``ready`` rises at the edge that the testbench's reference search gives for the decisions the engine read. Dropped 3 clocks after, it is read high, the word is loaded and ``ready`` rises at the second falling edge.
 
-The trim step follows the ratio of the bias and trim resistors, so it holds roughly over temperature, but a column's untrimmed offset does not, and no fixed word can follow that. In the CI runs of d2c311c and 01c6b57, 20 mismatch samples calibrated at ss_1p14V_0C kept every offset within 1.56 mV at 85 C with the same words, at most 1.387 mV. That is what those 20 samples gave, not a bound. In a run on other mismatch draws, a column calibrated at 0 C has been seen above 1.56 mV at 85 C with its word. What holds is a share of at least 19 of 20 columns within 1.56 mV, which the specification sets where the column is calibrated and the project's own row holds at 85 C with the word found at 0 C. A stored word was not tested at another supply voltage. The word 1_01101_000000 (polarity 1, coarse 13) moves the input threshold by +15.60 mV at ss_1p14V_0C.
+The trim step follows the ratio of the bias and trim resistors, so it holds roughly over temperature, but a column's untrimmed offset does not, and no fixed word can follow that. In the CI runs of d2c311c and 01c6b57, with the comparator and the trim DAC extracted, 20 mismatch samples calibrated at ss_1p14V_0C kept every offset within 1.56 mV at 85 C with the same words, at most 1.387 mV. That is what those 20 samples gave, not a bound. In a run on other mismatch draws, a column calibrated at 0 C has been seen above 1.56 mV at 85 C with its word. What holds is a share of at least 19 of 20 columns within 1.56 mV, which the specification sets where the column is calibrated and the project's own row holds at 85 C with the word found at 0 C. A stored word was not tested at another supply voltage. The word 1_01101_000000 (polarity 1, coarse 13) moves the input threshold by +15.60 mV at ss_1p14V_0C in the same two runs.
 
 References
 ----------
